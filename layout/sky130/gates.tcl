@@ -1,0 +1,228 @@
+# ============================================================================
+# gates.tcl  inverters and NAND2 at bitcell pitch, gates along the row
+# ============================================================================
+
+source [file join [file dirname [info script]] lib.tcl]
+
+# Every gate here is one bitcell high. Its devices lie on their side: each
+# gate is a horizontal poly line, so the channel width runs along the word
+# line and is not bounded by the pitch. The nmos sits in the lower band and
+# the pmos in the upper, one finger each. A wide device is broken into
+# islands no longer than finger_max_um, and a vertical poly spine between
+# islands contacts the gate to the metal1 input bus, so that no point of a
+# gate is further than one island from a contact.
+
+namespace eval ::draw::gate {
+    # rule                value    label
+    variable contact      0.17   ;# licon and mcon size
+    variable enclose      0.06   ;# diff around licon, licon to gate
+    variable endcap       0.13   ;# poly past diffusion
+    variable spine_gap    0.42   ;# island to island across a spine
+    variable tap_x        0.20   ;# tap column left edge
+    variable tap_size     0.41   ;# tap length along the row
+    variable first_spine  0.81   ;# centre of the leftmost spine
+    variable rail         0.24   ;# half rail inside the cell
+    variable nmos_bottom  0.20   ;# lowest nmos diffusion edge
+    variable pmos_top     0.22   ;# top pmos diffusion edge below cell top
+    variable bus_bottom   1.20   ;# input bus in metal1
+    variable bus_top      1.49
+    variable pad_bottom   1.18   ;# poly pad around the input licon
+    variable pad_top      1.51
+}
+
+# ---------------------------------------------------------------- bands
+
+# Vertical stack of one nmos finger, from its source row at the bottom.
+proc ::draw::gate::nmos_band {length} {
+    variable contact
+    variable enclose
+    variable nmos_bottom
+    set source [expr {$nmos_bottom + $enclose}]
+    set gate   [expr {$source + $contact + $enclose}]
+    set drain  [expr {$gate + $length + $enclose}]
+    dict create diff_bottom $nmos_bottom source $source gate $gate \
+        drain $drain diff_top [expr {$drain + $contact + $enclose}]
+}
+
+# Vertical stack of one pmos finger, from its source row at the top.
+proc ::draw::gate::pmos_band {height length} {
+    variable contact
+    variable enclose
+    variable pmos_top
+    set top    [expr {$height - $pmos_top}]
+    set source [expr {$top - $enclose - $contact}]
+    set gate   [expr {$source - $enclose - $length}]
+    set drain  [expr {$gate - $enclose - $contact}]
+    dict create diff_top $top source $source gate $gate \
+        drain $drain diff_bottom [expr {$drain - $enclose}]
+}
+
+# ---------------------------------------------------------------- pieces
+
+# One diffusion island with a contact row along its bottom and top edges.
+proc ::draw::gate::island {diff contact_layer x1 x2 bottom_row top_row diff_bottom diff_top} {
+    variable contact
+    variable enclose
+    ::draw::rect $diff $x1 $diff_bottom $x2 $diff_top
+    foreach row [list $bottom_row $top_row] {
+        ::draw::rect $contact_layer [expr {$x1 + $enclose}] $row \
+            [expr {$x2 - $enclose}] [expr {$row + $contact}]
+    }
+}
+
+# A contact row strapped in locali and metal1 from x1 to x2.
+proc ::draw::gate::strap {x1 x2 row} {
+    variable contact
+    ::draw::rect li     [expr {$x1 - 0.08}] $row [expr {$x2 + 0.08}] [expr {$row + $contact}]
+    ::draw::rect mcon   [expr {$x1 + 0.04}] $row [expr {$x2 - 0.04}] [expr {$row + $contact}]
+    ::draw::rect metal1 [expr {$x1 - 0.08}] [expr {$row - 0.03}] \
+        [expr {$x2 + 0.08}] [expr {$row + $contact + 0.03}]
+}
+
+# A vertical poly spine at centre x with its input contact to metal1.
+proc ::draw::gate::spine {x bottom top} {
+    variable pad_bottom
+    variable pad_top
+    ::draw::rect poly [expr {$x - 0.085}] $bottom [expr {$x + 0.085}] $top
+    ::draw::rect poly [expr {$x - 0.135}] $pad_bottom [expr {$x + 0.135}] $pad_top
+    ::draw::rect polycont [expr {$x - 0.085}] [expr {$pad_bottom + 0.08}] \
+        [expr {$x + 0.085}] [expr {$pad_top - 0.08}]
+    ::draw::rect li [expr {$x - 0.125}] $pad_bottom [expr {$x + 0.125}] $pad_top
+    ::draw::rect mcon [expr {$x - 0.085}] [expr {$pad_bottom + 0.08}] \
+        [expr {$x + 0.085}] [expr {$pad_top - 0.08}]
+}
+
+# Rails and the well for a cell of the given width, with a ptap and an
+# ntap at each x of taps.
+proc ::draw::gate::frame {width height nmos pmos taps} {
+    variable rail
+    variable tap_size
+    variable contact
+
+    ::draw::rect nwell 0 [expr {$height / 2.0}] $width $height
+    ::draw::rect metal1 0 0 $width $rail
+    ::draw::rect metal1 0 [expr {$height - $rail}] $width $height
+
+    set lift [expr {($tap_size - $contact) / 2.0}]
+    foreach x $taps {
+        foreach {band diff cont} {nmos psubdiff psubdiffcont pmos nsubdiff nsubdiffcont} {
+            set row [dict get [set $band] source]
+            ::draw::rect $diff $x [expr {$row - 0.06}] [expr {$x + $tap_size}] \
+                [expr {$row + $contact + 0.06}]
+            ::draw::rect $cont [expr {$x + $lift}] $row \
+                [expr {$x + $lift + $contact}] [expr {$row + $contact}]
+        }
+    }
+}
+
+# Taps at the left end, and at the right end too where the far diffusion
+# would lie beyond the latch-up distance (LU.3, 15 um) of the left ones.
+proc ::draw::gate::tap_places {end} {
+    variable tap_x
+    variable tap_size
+    if {$end - $tap_x < 14.0} {
+        return [list $tap_x]
+    }
+    list $tap_x [expr {$end + 0.27}]
+}
+
+# Source rows of both bands tied to their rails, from the tap column to x.
+proc ::draw::gate::sources {x height nmos pmos {nmos_end ""}} {
+    variable rail
+    variable tap_x
+    variable contact
+    if {$nmos_end eq ""} {
+        set nmos_end $x
+    }
+    set low  [expr {($rail - $contact) / 2.0}]
+    set high [expr {$height - $rail + $low}]
+
+    set top [expr {[dict get $nmos source] + $contact}]
+    ::draw::rect li   $tap_x $low $nmos_end $top
+    ::draw::rect mcon [expr {$tap_x + 0.06}] $low [expr {$nmos_end - 0.06}] [expr {$low + $contact}]
+
+    set bottom [dict get $pmos source]
+    ::draw::rect li   $tap_x $bottom $x [expr {$high + $contact}]
+    ::draw::rect mcon [expr {$tap_x + 0.06}] $high [expr {$x - 0.06}] [expr {$high + $contact}]
+}
+
+proc ::draw::gate::islands {total} {
+    set count [expr {int(ceil($total / [::draw::kit finger_max_um] - 1e-9))}]
+    list $count [::draw::on_grid [expr {$total / $count}]]
+}
+
+# ---------------------------------------------------------------- inverter
+
+# An inverter of the given multiple of the kit's minimum inverter. role
+# selects the pmos length: wordline for the stage that drives a word line.
+proc ::draw::inverter {cell size role} {
+    namespace upvar ::draw::gate spine_gap spine_gap first_spine first_spine \
+        endcap endcap bus_bottom bus_bottom bus_top bus_top contact contact \
+        tap_size tap_size
+
+    set height [::draw::kit bitcell_height_um]
+    set ln     [::draw::kit nmos_length_um]
+    set lp     [::hullpath::kit::pmos_length $::draw::kit $role]
+    set nmos   [::draw::gate::nmos_band $ln]
+    set pmos   [::draw::gate::pmos_band $height $lp]
+    lassign [::draw::gate::islands [expr {$size * [::draw::kit pmos_width_um]}]] count wp
+    set wn [::draw::on_grid [expr {$size * [::draw::kit nmos_width_um] / $count}]]
+
+    ::draw::begin $cell
+
+    # islands and spines
+    set spines {}
+    set x [expr {$first_spine - $spine_gap / 2.0}]
+    for {set i 0} {$i < $count} {incr i} {
+        set centre [expr {$x + $spine_gap / 2.0}]
+        lappend spines $centre
+        set x [expr {$centre + $spine_gap / 2.0}]
+        ::draw::gate::island ndiff ndiffc $x [expr {$x + $wn}] \
+            [dict get $nmos source] [dict get $nmos drain] \
+            [dict get $nmos diff_bottom] [dict get $nmos diff_top]
+        ::draw::gate::island pdiff pdiffc $x [expr {$x + $wp}] \
+            [dict get $pmos drain] [dict get $pmos source] \
+            [dict get $pmos diff_bottom] [dict get $pmos diff_top]
+        if {$i == 0} {
+            set start $x
+        }
+        set x [expr {$x + $wp}]
+    }
+    set end   $x
+    set taps  [::draw::gate::tap_places $end]
+    set right [expr {max($end + $endcap + 0.105, [lindex $taps end] + $tap_size + 0.2)}]
+    set width [::draw::on_grid $right]
+
+    ::draw::gate::frame $width $height $nmos $pmos $taps
+
+    # gates and spines
+    set left [expr {[lindex $spines 0] - 0.085}]
+    ::draw::rect poly $left [dict get $nmos gate] [expr {$end + $endcap}] \
+        [expr {[dict get $nmos gate] + $ln}]
+    ::draw::rect poly $left [dict get $pmos gate] [expr {$end + $endcap}] \
+        [expr {[dict get $pmos gate] + $lp}]
+    foreach centre $spines {
+        ::draw::gate::spine $centre [dict get $nmos gate] [expr {[dict get $pmos gate] + $lp}]
+    }
+    ::draw::rect metal1 [expr {[lindex $spines 0] - 0.145}] $bus_bottom \
+        [expr {[lindex $spines end] + 0.145}] $bus_top
+
+    # drains to the output strap
+    ::draw::gate::strap [expr {$start + 0.06}] [expr {$end - 0.06}] [dict get $nmos drain]
+    ::draw::gate::strap [expr {$start + 0.06}] [expr {$end - 0.06}] [dict get $pmos drain]
+    set strap [expr {$end - 0.32}]
+    ::draw::rect metal1 $strap [expr {[dict get $nmos drain] - 0.03}] \
+        [expr {$end - 0.04}] [expr {[dict get $pmos drain] + $contact + 0.03}]
+
+    ::draw::gate::sources [expr {max($end + 0.02, [lindex $taps end] + $tap_size)}] \
+        $height $nmos $pmos
+
+    # ports
+    set a [lindex $spines 0]
+    ::draw::pin A   metal1 [expr {$a - 0.1}] $bus_bottom [expr {$a + 0.1}] $bus_top 1
+    ::draw::pin Y   metal1 $strap [expr {$bus_bottom}] [expr {$end - 0.04}] $bus_top 2
+    ::draw::pin VDD metal1 0 [expr {$height - 0.24}] $width $height 3 power
+    ::draw::pin VSS metal1 0 0 $width 0.24 4 ground
+
+    ::draw::finish $cell
+}

@@ -1,0 +1,79 @@
+# ============================================================================
+# lib.tcl  drawing procedures shared by the SKY130 leaf cells
+# ============================================================================
+
+namespace eval ::draw {
+    variable root   [file normalize [file join [file dirname [info script]] .. ..]]
+    variable output [file join $root build sky130 mag]
+}
+
+source [file join $::draw::root tcl hullpath kit.tcl]
+set ::draw::kit [::hullpath::kit::load sky130]
+
+# ---------------------------------------------------------------- units
+
+# Magic's internal grid here is 5 nm, so every coordinate is rounded to it.
+proc ::draw::grid {um} {
+    expr {round($um * 200.0)}
+}
+
+proc ::draw::on_grid {um} {
+    expr {[grid $um] / 200.0}
+}
+
+proc ::draw::kit {key} {
+    dict get $::draw::kit $key
+}
+
+# ---------------------------------------------------------------- painting
+
+proc ::draw::rect {layer x1 y1 x2 y2} {
+    magic::box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
+    magic::paint $layer
+}
+
+proc ::draw::erase_rect {layer x1 y1 x2 y2} {
+    magic::box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
+    magic::erase $layer
+}
+
+# A port label on a metal rectangle, numbered in the order given.
+proc ::draw::pin {name layer x1 y1 x2 y2 index {use signal}} {
+    magic::box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
+    magic::label $name c $layer
+    magic::port make $index
+    magic::port use $use
+    magic::port class inout
+}
+
+# ---------------------------------------------------------------- cells
+
+proc ::draw::begin {cell} {
+    catch {magic::load $cell -silent}
+    if {[magic::cellname list self] ne $cell} {
+        error "draw: cannot open a new cell $cell"
+    }
+    magic::snap internal
+    magic::box values 0 0 0 0
+    magic::select top cell
+    magic::erase *
+}
+
+# DRC in the full rule set; the count goes to stdout for the build log.
+proc ::draw::finish {cell} {
+    variable output
+    file mkdir $output
+    magic::select top cell
+    magic::drc style drc(full)
+    magic::drc check
+    magic::drc catchup
+    set count [magic::drc list count total]
+    puts "draw: $cell drc errors = $count"
+    if {$count > 0} {
+        foreach {why boxes} [magic::drc listall why] {
+            puts "draw: $cell drc: $why ([llength $boxes] places, first [lindex $boxes 0])"
+        }
+    }
+    magic::save [file join $output $cell]
+    return $count
+}
