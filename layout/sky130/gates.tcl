@@ -226,3 +226,87 @@ proc ::draw::inverter {cell size role} {
 
     ::draw::finish $cell
 }
+
+# ---------------------------------------------------------------- nand2
+
+# A NAND2 of the given multiple of minimum: each series nmos is twice the
+# inverter's nmos and each pmos equals the inverter's pmos. Input A drives
+# the device pair at the left and B the pair at the right. The series node
+# runs in locali from the top row of the left nmos down through the gap to
+# the bottom row of the right one.
+proc ::draw::nand2 {cell size} {
+    namespace upvar ::draw::gate spine_gap spine_gap first_spine first_spine \
+        endcap endcap bus_bottom bus_bottom bus_top bus_top contact contact \
+        tap_size tap_size
+
+    set height [::draw::kit bitcell_height_um]
+    set ln     [::draw::kit nmos_length_um]
+    set lp     [::draw::kit pmos_length_other_um]
+    set nmos   [::draw::gate::nmos_band $ln]
+    set pmos   [::draw::gate::pmos_band $height $lp]
+    set wn     [::draw::on_grid [expr {2 * $size * [::draw::kit nmos_width_um]}]]
+    set wp     [::draw::on_grid [expr {$size * [::draw::kit pmos_width_um]}]]
+    set long   [expr {max($wn, $wp)}]
+    if {$long > [::draw::kit finger_max_um]} {
+        error "draw: nand2 of size $size needs islands, which this cell does not draw"
+    }
+
+    ::draw::begin $cell
+
+    # islands
+    set a_spine $first_spine
+    set a_left  [expr {$a_spine + $spine_gap / 2.0}]
+    set a_right [expr {$a_left + $long}]
+    set b_left  [expr {$a_right + 0.63}]
+    set b_right [expr {$b_left + $long}]
+    set b_spine [expr {$b_right + $spine_gap / 2.0}]
+    foreach left [list $a_left $b_left] {
+        ::draw::gate::island ndiff ndiffc $left [expr {$left + $wn}] \
+            [dict get $nmos source] [dict get $nmos drain] \
+            [dict get $nmos diff_bottom] [dict get $nmos diff_top]
+        ::draw::gate::island pdiff pdiffc $left [expr {$left + $wp}] \
+            [dict get $pmos drain] [dict get $pmos source] \
+            [dict get $pmos diff_bottom] [dict get $pmos diff_top]
+    }
+    set width [::draw::on_grid [expr {$b_spine + 0.135 + 0.105}]]
+    ::draw::gate::frame $width $height $nmos $pmos [::draw::gate::tap_places $b_right]
+
+    # gates and spines
+    foreach {band gate length} [list nmos [dict get $nmos gate] $ln pmos [dict get $pmos gate] $lp] {
+        ::draw::rect poly [expr {$a_spine - 0.085}] $gate [expr {$a_right + $endcap}] \
+            [expr {$gate + $length}]
+        ::draw::rect poly [expr {$b_left - $endcap}] $gate [expr {$b_spine + 0.085}] \
+            [expr {$gate + $length}]
+    }
+    foreach centre [list $a_spine $b_spine] {
+        ::draw::gate::spine $centre [dict get $nmos gate] [expr {[dict get $pmos gate] + $lp}]
+        ::draw::rect metal1 [expr {$centre - 0.145}] $bus_bottom [expr {$centre + 0.145}] $bus_top
+    }
+
+    # series node in locali
+    set drain  [dict get $nmos drain]
+    set source [dict get $nmos source]
+    set gap    [expr {$a_right + 0.21}]
+    ::draw::rect li [expr {$a_left - 0.02}] $drain [expr {$gap + 0.17}] [expr {$drain + $contact}]
+    ::draw::rect li $gap $source [expr {$gap + 0.17}] [expr {$drain + $contact}]
+    ::draw::rect li $gap $source [expr {$b_left + $wn + 0.02}] [expr {$source + $contact}]
+
+    # output
+    ::draw::gate::strap [expr {$b_left + 0.06}] [expr {$b_left + $wn - 0.06}] $drain
+    ::draw::gate::strap [expr {$a_left + 0.06}] [expr {$b_right - 0.06}] [dict get $pmos drain]
+    set strap [expr {$b_right - 0.40}]
+    ::draw::rect metal1 $strap [expr {$drain - 0.03}] [expr {$b_right - 0.12}] \
+        [expr {[dict get $pmos drain] + $contact + 0.03}]
+
+    # sources: the left nmos alone reaches the ground rail
+    ::draw::gate::sources [expr {$b_right + 0.02}] $height $nmos $pmos [expr {$a_left + $wn + 0.02}]
+
+    # ports
+    ::draw::pin A   metal1 [expr {$a_spine - 0.1}] $bus_bottom [expr {$a_spine + 0.1}] $bus_top 1
+    ::draw::pin B   metal1 [expr {$b_spine - 0.1}] $bus_bottom [expr {$b_spine + 0.1}] $bus_top 2
+    ::draw::pin Y   metal1 $strap $bus_bottom [expr {$b_right - 0.12}] $bus_top 3
+    ::draw::pin VDD metal1 0 [expr {$height - 0.24}] $width $height 4 power
+    ::draw::pin VSS metal1 0 0 $width 0.24 5 ground
+
+    ::draw::finish $cell
+}
