@@ -80,18 +80,24 @@ proc ::hullpath::kit::parse {path} {
 
 # ---------------------------------------------------------------- lookup
 
-proc ::hullpath::kit::names {} {
+proc ::hullpath::kit::names {{from ""}} {
     variable folder
-    lmap path [lsort [glob -nocomplain -directory $folder *.kit]] {
+    if {$from eq ""} {
+        set from $folder
+    }
+    lmap path [lsort [glob -nocomplain -directory $from *.kit]] {
         file rootname [file tail $path]
     }
 }
 
-proc ::hullpath::kit::load {name} {
+proc ::hullpath::kit::load {name {from ""}} {
     variable folder
-    set path [file join $folder $name.kit]
+    if {$from eq ""} {
+        set from $folder
+    }
+    set path [file join $from $name.kit]
     if {![file exists $path]} {
-        error "hullpath: unknown kit '$name' (known: [join [names] {, }])"
+        error "hullpath: unknown kit '$name' (known: [join [names $from] {, }])"
     }
     set kit [parse $path]
     if {[dict get $kit name] ne $name} {

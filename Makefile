@@ -1,0 +1,104 @@
+# ============================================================================
+# Makefile  layout, tests and sign-off of the hullpath decoders
+# ============================================================================
+
+KIT      ?= sky130
+PDK_ROOT ?= /opt/pdk
+
+# ---------------------------------------------------------------- kits
+
+PDK_sky130     = sky130A
+CELLS_sky130   = inv1 inv4 inv16 nand2 bitcell welltap bitcell_tile
+SUBCELLS_bitcell_tile = bitcell welltap
+
+# ---------------------------------------------------------------- tools
+
+# Debian packages the flow runs, and tools that come with the machine.
+PACKAGES = tcl8.6 tcllib make rsync time
+TOOLS    = magic netgen ngspice klayout signoff
+
+# Parallel sign-off runs: one per core, at most ten, so that ten runs of
+# the 2 GB budget per SKY130 bench stay under 20 GB.
+CORES       := $(shell nproc 2>/dev/null || echo 1)
+SIGNOFF_JOBS ?= $(shell n=$(CORES); [ $$n -gt 10 ] && n=10; echo $$n)
+
+MAGIC = magic -dnull -noconsole \
+        -rcfile $(PDK_ROOT)/$(PDK_$(KIT))/libs.tech/magic/$(PDK_$(KIT)).magicrc
+
+MAG_DIR    = build/$(KIT)/mag
+LOG_DIR    = build/$(KIT)/log
+CELL_MAGS  = $(foreach cell,$(CELLS_$(KIT)),$(MAG_DIR)/$(cell).mag)
+DRAW_DEPS  = $(wildcard layout/$(KIT)/*.tcl) layout/build.tcl \
+             kits/$(KIT).kit tcl/hullpath/kit.tcl
+
+.PHONY: all deps layout test signoff memory clean
+
+all: layout signoff
+
+# ---------------------------------------------------------------- deps
+
+# Installs only what is missing, so a second run changes nothing.
+deps:
+	@missing=""; \
+	for package in $(PACKAGES); do \
+	    dpkg -s $$package >/dev/null 2>&1 || missing="$$missing $$package"; \
+	done; \
+	if [ -n "$$missing" ]; then \
+	    if [ "$$(id -u)" != 0 ]; then \
+	        echo "deps: missing Debian packages:$$missing (run make deps as root)"; exit 1; \
+	    fi; \
+	    echo "deps: installing$$missing"; \
+	    DEBIAN_FRONTEND=noninteractive apt-get update -qq && \
+	    DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $$missing >/dev/null || exit 1; \
+	fi; \
+	for tool in $(TOOLS); do \
+	    command -v $$tool >/dev/null 2>&1 || { echo "deps: $$tool is not on PATH"; exit 1; }; \
+	done; \
+	[ -d "$(PDK_ROOT)/$(PDK_$(KIT))" ] || { echo "deps: no $(PDK_ROOT)/$(PDK_$(KIT))"; exit 1; }; \
+	echo "deps: all present"
+
+# ---------------------------------------------------------------- layout
+
+layout: deps $(CELL_MAGS)
+
+# The target is removed first, so a failed script leaves no stale cell.
+$(MAG_DIR)/%.mag: layout/$(KIT)/%.tcl $(DRAW_DEPS)
+	@mkdir -p $(MAG_DIR) $(LOG_DIR)
+	@rm -f $@
+	@CELL_SCRIPT=$< $(MAGIC) layout/build.tcl </dev/null >$(LOG_DIR)/$*.log 2>&1 \
+	    || { tail -5 $(LOG_DIR)/$*.log; echo "layout: $* failed, see $(LOG_DIR)/$*.log"; exit 1; }
+	@grep -h "^draw:" $(LOG_DIR)/$*.log
+	@test -f $@ || { echo "layout: $* wrote no $@"; exit 1; }
+
+$(MAG_DIR)/bitcell_tile.mag: $(foreach cell,$(SUBCELLS_bitcell_tile),$(MAG_DIR)/$(cell).mag)
+
+# ---------------------------------------------------------------- tests
+
+test: deps layout
+	tclsh tests/all.tcl
+
+# ---------------------------------------------------------------- sign-off
+
+signoff: deps layout
+	signoff run signoff/rowdec6_$(KIT).toml -j $(SIGNOFF_JOBS)
+
+clean:
+	rm -rf build
+
+# ---------------------------------------------------------------- memory
+
+# One ngspice run of the extracted inv16, for the peak memory in the CI
+# time report. ngbehavior must be set before the deck is read, so it goes
+# in the run folder's .spiceinit.
+MEMORY_DIR = build/$(KIT)/memory
+
+memory: deps layout
+	signoff extract signoff/rowdec6_$(KIT).toml inv16
+	@mkdir -p $(MEMORY_DIR)
+	@echo "set ngbehavior=hsa" > $(MEMORY_DIR)/.spiceinit
+	@printf '%s\n' "* inv16 step, models and extracted cell" \
+	    ".lib $(PDK_ROOT)/$(PDK_$(KIT))/libs.tech/combined/sky130.lib.spice tt" \
+	    ".include $(CURDIR)/build/extracted/inv16.spice" \
+	    ".include $(CURDIR)/benches/$(KIT)/inv16_step.sp" > $(MEMORY_DIR)/run.sp
+	cd $(MEMORY_DIR) && /usr/bin/time -f "peak_kb = %M\nwall_s = %e" \
+	    ngspice -b run.sp 2>&1 | grep -E "^(fall_ps|rise_ps|peak_kb|wall_s) = "

@@ -1,0 +1,362 @@
+=============================
+hullpath design review record
+=============================
+
+1. Scope
+========
+
+This is the project's own record of the findings of the design review of the
+architecture, L1 to L5, B1 to B5 and O1 to O5, and of one further case, R1,
+from a second reading of the plan. Each row gives the failing case, its
+severity, the fix made to the plan and the test or run that covers it, with
+the part of the project that holds that test.
+
+The figures in the failing cases are the reviewers' own, from small SKY130
+ngspice decks of the decode path with lumped wires and no extracted wiring.
+None of them was run again for this record. Nothing was simulated for R1, and
+its severity is the project's own grading.
+
+The project is at its first step. The SKY130 kit file, its reader and the leaf
+cells inv1, inv4, inv16 and nand2 exist, and the SKY130 sign-off configuration
+lists these cells for DRC, LVS and extraction. The bitcell and its tile are
+not in the repository yet. No covering test of this record exists yet. Where
+the first step already carries part of a fix, the last column says so.
+
+2. Findings
+===========
+
+2.1 Limits and errors
+---------------------
+
+The findings on limits, errors and mode changes are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 17 15
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - State
+   * - L1
+     - The pick was screened at nominal supply and temperature only. A path
+       with 1.08 ns and 325 ps at ss, 1.8 V and 27 C took 1.56 ns and 489 ps
+       at ss, 1.6 V and -40 C, so the least-energy pick would fail the delay
+       and rise rows. At 1.6 V the cold end is the slower one.
+     - Blocker
+     - ``hullpath pick`` screens delay and rise at ss at the low supply and at
+       both temperature ends, energy at tt at the high supply, and leakage at
+       ff, 125 C and the high supply (architecture, section 3.8 Corners, hull
+       and pick).
+     - A tool test in which the pick rejects a candidate that passes only at
+       nominal. The delay and rise rows.
+     - Not built. The test comes with the pick, the rows with the benches.
+   * - L2
+     - The design file was not tied to the drawn shape. The plan swept only
+       16,384 bits, whose r = 6 shape (6,3) has 256 cells on a word line,
+       while the layout is shape (6,0) of 2,048 bits with 32 cells. The
+       prediction with 512 access gates and the extracted bench with 64 read
+       1.31 ns and 0.77 ns at tt with a 4x last stage, 41% apart.
+     - Major
+     - The design file is picked from shape (6,0) of 2,048 bits, and
+       ``hullpath predict`` uses the bench's load (architecture, sections 3.1
+       Shapes and 3.8 Corners, hull and pick).
+     - The delay_error row. A test that the design file's shape equals the
+       drawn array's.
+     - Not built. The test comes with the pick, the row with the benches.
+   * - L3
+     - Leakage was never screened, and SG13G2 kept its minimum lengths. With a
+       0.15/0.3 um inverter and k = 2, each of the 63 idle lines holds
+       19.2 um of off pmos, which leaks 18.1 uA at ff, 125 C and 1.32 V
+       against the 10 uA row.
+     - Major
+     - The tool computes the leakage of every candidate and the pick filters
+       on it. The SG13G2 lengths and largest pmos width are set from one
+       leakage run (architecture, sections 3.4 Minimum devices, 3.7 Delay and
+       energy models and 3.8 Corners, hull and pick).
+     - The leakage row on both kits. A tool test that compares the tool's
+       leakage with a static run of the full decoder.
+     - Not built. The test comes with the sizing tool's energy and leakage,
+       the rows with the benches and the SG13G2 part.
+   * - L4
+     - The full bench at c = 3 could not run. Shape (6,3) with real access
+       gates on all 64 lines is about 33,800 kit devices, more than the
+       24 GB machine holds. One merged gate of 256 x 0.42 um = 107.5 um was
+       also wider than the 100 um widest bin of nfet_01v8 that the reviewers
+       used.
+     - Major
+     - The access gates are lumped at the two ends of the word-line pi section
+       as kit devices no wider than the widest bin, alike in path and full
+       netlists (architecture, section 3.6 Wire model).
+     - The r = 6 acceptance on (6,0) in CI and on (6,3) in a committed report.
+       A second simulation of 256 real cells against the lumped load on one
+       line.
+     - The kit file names the combined model set, whose widest bin ends at
+       1010 um at every length, and sets ``width_max_um`` to 1000 um. Lumping
+       and splitting come with the sizing tool, the runs with the acceptance.
+   * - L5
+     - A 5 ns energy window cut slow transitions. Candidate (6,3) with n = 1
+       and k = 0 crossed VDD/2 3.1 ns after the step and rose over 6.3 ns,
+       so its energy read 26% low. At ss, 1.6 V and -40 C it crossed at
+       6.1 ns, and a legal candidate became an error.
+     - Minor
+     - Each run lasts until every node has settled within 1% of VDD, up to
+       50 ns of simulated time. A candidate that has not settled by then is
+       marked too slow, apart from simulator errors (architecture, section 3.7
+       Delay and energy models).
+     - A test with a deliberately slow candidate that must be reported too
+       slow and not as an error.
+     - Not built. Comes with the sizing tool's ngspice runner.
+
+2.2 Budgets
+-----------
+
+The findings on run time, memory and leakage budgets are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 17 15
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - State
+   * - B1
+     - The r = 6 full bench needed about 51 minutes and 27 GB a run. With 512
+       real access gates on each of 64 lines it holds about 33,800 devices,
+       and the measured cost grows as about N^1.64.
+     - Blocker
+     - The lumping of L4, which brings the full bench to about 1,300 devices.
+     - The measured time and memory of the full bench in the first acceptance
+       report.
+     - Not built. Comes with the acceptance.
+   * - B2
+     - Eight SKY130 runs at once needed about 34 GB. Folded at bitcell pitch
+       into fingers of about 0.5 um, a 16x inverter was about 41 devices and
+       a word-line driver about 63, so the access bench reached about 5,400
+       devices, 2.5 minutes and 4.3 GB a run.
+     - Blocker
+     - Driver devices are drawn as few wide fingers with the gate along the
+       word line. Every SKY130 bench stays under 2,000 kit devices. Parallel
+       runs are capped by memory through ``signoff run -j`` and the tool's
+       worker count (architecture, sections 3.9 ngspice runs, 5.1 Leaf cells
+       and 10 Budgets).
+     - The device count and peak memory of one access run, measured and
+       reported when the bench lands.
+     - The leaf cells are drawn this way, and inv16 is 8 devices. The worker
+       count comes with the sizing tool, the measured run with the benches.
+   * - B3
+     - CI on SKY130 alone came to about 69 minutes at 2 minutes a run. It held
+       54 sign-off runs, 36 fault runs, 48 acceptance runs and RC extraction of
+       the whole assembly of about 16,500 transistors.
+     - Blocker
+     - The 20 mismatch samples run once, at tt, the low supply and -40 C.
+       Benches stay under 2,000 devices, about 30 s a run. The assembly is
+       extracted with capacitance only, since no bench simulates it
+       (architecture, sections 6.3 Corners and rows and 10 Budgets).
+     - The CI time table, measured by part on each landing that adds runs.
+     - Not built. The table starts with the first part that adds simulation
+       runs.
+   * - B4
+     - No single SKY130 pmos length met both delay and leakage. About 1,189
+       minimum pmos widths are off with the address held. At L = 0.18 um
+       they leak 12.0 uA, over the row. At L = 0.25 um throughout, the path
+       takes 1.61 to 1.68 ns at ss, 1.6 V and -40 C, over 1.5 ns.
+     - Major
+     - The kit file sets the length per role, starting from 0.25 um on the
+       word-line stage pmos and 0.18 um on every other pmos, which gave about
+       1.16 ns, 208 ps and 1.9 uA in the reviewer's deck. The pick screens at
+       the worst conditions as in L1 (architecture, section 3.4 Minimum
+       devices).
+     - The delay and leakage rows.
+     - The kit file holds 0.25 um for the word-line stage pmos, 0.18 um for
+       other pmos and 0.15 um for nmos, and the leaf cells take their pmos
+       length by role. The rows come with the benches.
+   * - B5
+     - SG13G2 leakage rules out k = 2 and caps the pmos width. At L = 0.13 um
+       a 0.3/0.6 um inverter leaks 11.4 uA. With k = 2 about 4,480 minimum
+       pmos widths are off, 10.1 uA from the pmos alone even at 0.15 um.
+     - Major
+     - As L3, with the largest pmos width and the lengths set in the SG13G2
+       kit file from one leakage run.
+     - The SG13G2 leakage row. The pick's leakage screen.
+     - Not built. Comes with the SG13G2 part and the pick.
+
+2.3 Ordinary operation
+----------------------
+
+The findings on ordinary operation are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 17 15
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - State
+   * - O1
+     - No pmos length passed delay and leakage for every candidate, and the
+       sweep could not tell. In the whole r = 6 decoder with 32-cell lines,
+       no candidate met 1.5 ns at ss, 1.6 V and -40 C with L = 0.25 um, and
+       (1,1.5) took 1.73 ns there while the sweep saw 1.26 ns at ss, 1.8 V
+       and 27 C. At L = 0.18 um, (1.5,1.5) met delay at 1.10 ns and leakage
+       at 7.6 uA, but k = 2 leaked 15 to 17 uA. With the delay row failing on
+       the clean design, kchain_1x could not turn a passing row into a
+       failing one.
+     - Blocker
+     - The screens of L1 and L3, with lengths per role as in B4 chosen from
+       those screens (architecture, sections 3.4 Minimum devices and 3.8
+       Corners, hull and pick).
+     - The pick report, which lists every length tried with its screened
+       delay and leakage. The delay and leakage rows.
+     - Not built. The report comes with the pick, the rows with the benches.
+   * - O2
+     - The tool sized a 256-cell line while the layout has 32 cells. For
+       (1.5,1.5) at L = 0.18 um the 256-cell line gave 1.44 ns and an 862 ps
+       rise at ss, 1.6 V and -40 C, against 1.10 ns and 100 ps with 32 cells,
+       so the delay_error row would miss by 31 to 39%.
+     - Major
+     - As L2. The design file also records the shape and the cells per word
+       line, and ``hullpath predict`` reads them.
+     - As L2.
+     - As L2.
+   * - O3
+     - The full bench was too slow, and the merge rule could not be built. A
+       full decoder of 1,598 devices took 3.4 minutes for a 4 ns transient at
+       a 2 ps step, one of 3,934 devices 17 minutes, and one of 5,438 devices
+       did not finish its operating point in 28 minutes, so 48 full-bench runs
+       put CI far past 60 minutes. No SKY130 bin held a single wide gate
+       (pfet_01v8 at L = 0.25 um ended at 7 um), ``nf`` stopped with a fatal
+       model error and the kit's ``mult`` was ignored. ``m=64`` on the kit
+       instance matched 64 repeated instances exactly.
+     - Major
+     - Identical loads are merged with ``m=`` on kit device instances,
+       checked once per kit against repeated instances. A device above the
+       widest bin is split into instances. CI runs three full-bench
+       candidates at three corners and a committed report holds all 16
+       (architecture, sections 3.5 Path netlist, 3.6 Wire model and
+       4 Verification of the model).
+     - The ``m=`` test. The acceptance in CI and its report.
+     - The kit file holds ``width_max_um`` as for L4. The ``m=`` test and the
+       split come with the sizing tool's path netlists, the runs with the
+       acceptance.
+   * - O4
+     - The strap_open fault could not fail. With continuous poly under the
+       strap, a cut strap leaves the word line one net, so LVS sees nothing.
+       The added 1 kOhm of poly on a quiet line moved no unselected line by
+       more than 34 uV against a 180 mV limit. A fault entry also names only
+       one check.
+     - Major
+     - Each cell's poly word line is contacted to the metal strap and not
+       joined to the next cell's poly, so the strap alone joins the line and
+       a cut splits it. The fault names ``lvs`` (architecture, sections 5.1
+       Leaf cells and 6.4 Faults).
+     - The strap_open fault entry.
+     - This is the drawing rule of the bitcell and row32, neither of which is
+       drawn yet. The fault comes with the four faults.
+   * - O5
+     - The 4, 2, 1 weight check did not match the tool's own structure. The
+       plan's r = 4 decoder of a 3-bit and a 1-bit predecoder has rising
+       counts of 4, 1, 1, 2, 2, 1 and 1 per gate stage, so a 4, 2, 1 test
+       would fail or test a structure never built.
+     - Minor
+     - The enumerator takes any gate structure. The source method's two
+       2-to-4 predecoders give 4, 2 and 1, and the r = 6 decoder gives 6, 2,
+       2, 2, 2, 1 and 1 (architecture, section 3.7 Delay and energy models).
+     - Both enumeration tests.
+     - Not built. Comes with the sizing tool's class enumerator.
+
+2.4 Second review
+-----------------
+
+The case from the second reading of the plan is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 17 15
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - State
+   * - R1
+     - No check shows that each address selects its own word line. If the
+       rowdec6 schematic and the tiling script both swapped the two predecode
+       groups, address 1 would raise word line 8 and LVS would stay clean,
+       because both views agree. The access and leak benches apply only
+       addresses 0 and 63, so every row of the specification would pass. A
+       driver on lines 1 to 62 that never asserts would pass as well, and
+       line 63 is not part of the glitch figure.
+     - Major
+     - A decode test applies all 64 addresses to the LVS schematic of
+       rowdec6, at switch level or in ngspice without array rows, and
+       requires the addressed word line high and the other 63 low. LVS ties
+       the drawn decoder to that schematic.
+     - The decode test.
+     - Not built. Comes with rowdec6.
+
+3. Parts
+========
+
+The parts named in the last column are listed below with their state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 60 20
+
+   * - Part
+     - Contents
+     - State
+   * - Kit and leaf cells
+     - SKY130 kit file, kit reader, inv1, inv4, inv16 and nand2 in layout and
+       schematic
+     - Built
+   * - Bitcell
+     - 6T bitcell and its tile
+     - Not in the repository yet
+   * - Sizing tool
+     - ``hullpath shapes`` and ``hullpath sweep`` with shapes, decode logic,
+       class enumerator, path netlists with ``m=`` merging and device
+       splitting, the ngspice runner with its 50 ns cap, energy and leakage
+     - Not built
+   * - Pick
+     - ``hullpath pick`` with its screens, the design file of shape (6,0),
+       ``hullpath predict`` and the pick report
+     - Not built
+   * - Acceptance
+     - ``hullpath verify`` and its reports
+     - Not built
+   * - Decoder layout
+     - predec3to8, wldrv, row32, rowdec6 and rowdec6_array
+     - Not built
+   * - Benches
+     - access and leak benches with the specification rows
+     - Not built
+   * - Faults
+     - kchain_1x, strap_open, source_coupled and poly_diff_space
+     - Not built
+   * - Wire calibration
+     - per-length wire values from drawn test wires
+     - Not built
+   * - SG13G2
+     - kit file, cells, layout, benches, faults and own rule script
+     - Not built
+   * - CI time table and datasheet
+     - measured CI time by part, and the datasheet
+     - Not built
+
+4. Specification
+================
+
+No fix eased a requirement, and every limit stands as written in the locked
+limits files. The mismatch row runs its 20 samples at one point, tt at the
+low supply and -40 C, as the locked limits file sets it.

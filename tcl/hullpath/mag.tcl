@@ -1,0 +1,144 @@
+# ============================================================================
+# mag.tcl  Magic cell files read without Magic
+# ============================================================================
+
+package require Tcl 8.6
+
+namespace eval ::hullpath::mag {
+    # Magic's sky130A and sg13g2 techs both use a lambda of 10 nm.
+    variable lambda_um 0.01
+}
+
+# ---------------------------------------------------------------- reading
+
+# Bounding box {x1 y1 x2 y2} in um of the paint of a .mag file and of
+# the boxes of its subcell uses. Labels do not count.
+proc ::hullpath::mag::bbox {path} {
+    variable lambda_um
+    if {[catch {open $path r} channel]} {
+        error "hullpath: cannot read layout $path"
+    }
+    set lines [split [read $channel] \n]
+    close $channel
+    if {[lindex $lines 0] ne "magic"} {
+        error "hullpath: $path is not a Magic cell file"
+    }
+
+    set scale  ""
+    set layer  ""
+    set boxes  {}
+    set number 0
+    set use    ""
+    foreach line $lines {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        set head  [lindex $words 0]
+        set where "$path line $number"
+
+        if {[regexp {^<< (\S+) >>$} $line -> layer]} {
+            set use ""
+            continue
+        }
+        switch -- $head {
+            magscale {
+                lassign [numbers $where [lrange $words 1 end] 2] top bottom
+                if {$top <= 0 || $bottom <= 0} {
+                    error "hullpath: $where has a scale that is not positive"
+                }
+                set scale [expr {$lambda_um * $top / $bottom}]
+            }
+            rect {
+                if {$layer in {labels properties end}} {
+                    error "hullpath: $where has a rect outside a paint layer"
+                }
+                # checkpaint is Magic's DRC halo around subcells, not paint
+                if {$layer eq "checkpaint" || [string match error_* $layer]} {
+                    continue
+                }
+                lappend boxes [numbers $where [lrange $words 1 end] 4]
+            }
+            use {
+                set use [lindex $words 1]
+            }
+            transform {
+                if {$use eq ""} {
+                    error "hullpath: $where has a transform outside a use"
+                }
+                set transform [numbers $where [lrange $words 1 end] 6]
+            }
+            box {
+                if {$use eq "" || ![info exists transform]} {
+                    error "hullpath: $where has a box outside a use"
+                }
+                lappend boxes [place $transform [numbers $where [lrange $words 1 end] 4]]
+                unset transform
+                set use ""
+            }
+        }
+    }
+
+    if {$scale eq ""} {
+        error "hullpath: $path has no magscale line"
+    }
+    if {![llength $boxes]} {
+        error "hullpath: $path holds no paint"
+    }
+    lassign [lindex $boxes 0] left bottom right top
+    foreach box $boxes {
+        lassign $box x1 y1 x2 y2
+        set left   [expr {min($left, $x1)}]
+        set bottom [expr {min($bottom, $y1)}]
+        set right  [expr {max($right, $x2)}]
+        set top    [expr {max($top, $y2)}]
+    }
+    lmap value [list $left $bottom $right $top] {
+        expr {$value * $scale}
+    }
+}
+
+proc ::hullpath::mag::numbers {where words count} {
+    if {[llength $words] < $count} {
+        error "hullpath: $where has [llength $words] numbers, $count needed"
+    }
+    set values [lrange $words 0 [expr {$count - 1}]]
+    foreach value $values {
+        if {![string is entier -strict $value]} {
+            error "hullpath: $where has '$value' where an integer belongs"
+        }
+    }
+    return $values
+}
+
+# A subcell's box moved by its transform a b c d e f, where
+# x' = a x + b y + c and y' = d x + e y + f.
+proc ::hullpath::mag::place {transform box} {
+    lassign $transform a b c d e f
+    lassign $box x1 y1 x2 y2
+    set xs {}
+    set ys {}
+    foreach {x y} [list $x1 $y1 $x1 $y2 $x2 $y1 $x2 $y2] {
+        lappend xs [expr {$a * $x + $b * $y + $c}]
+        lappend ys [expr {$d * $x + $e * $y + $f}]
+    }
+    list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
+        [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]
+}
+
+# ---------------------------------------------------------------- checks
+
+# The kit's bitcell pitch against a drawn bitcell, to the 5 nm grid.
+proc ::hullpath::mag::check_pitch {kit path} {
+    lassign [bbox $path] x1 y1 x2 y2
+    set width  [expr {round(($x2 - $x1) * 200.0)}]
+    set height [expr {round(($y2 - $y1) * 200.0)}]
+    set kit_width  [expr {round([dict get $kit bitcell_width_um] * 200.0)}]
+    set kit_height [expr {round([dict get $kit bitcell_height_um] * 200.0)}]
+    if {$width != $kit_width || $height != $kit_height} {
+        error [format "hullpath: %s is %.3f x %.3f um, the kit says %.3f x %.3f um" \
+            $path [expr {$width / 200.0}] [expr {$height / 200.0}] \
+            [dict get $kit bitcell_width_um] [dict get $kit bitcell_height_um]]
+    }
+    list [expr {$width / 200.0}] [expr {$height / 200.0}]
+}
+
+package provide hullpath::mag 0.1

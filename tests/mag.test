@@ -1,0 +1,95 @@
+# ============================================================================
+# mag.test  layout bounding boxes and the bitcell pitch
+# ============================================================================
+
+package require tcltest 2.5
+namespace import -force ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tcl hullpath kit.tcl]
+source [file join $root tcl hullpath mag.tcl]
+set cases [file join $root tests cases mag]
+
+proc mag_case {name} {
+    file join $::cases $name.mag
+}
+
+proc rounded {values} {
+    lmap value $values {format %.3f $value}
+}
+
+# ---------------------------------------------------------------- bbox
+
+test mag-bbox {paint gives the box, labels do not} -body {
+    rounded [::hullpath::mag::bbox [mag_case two_rects]]
+} -result {-0.100 0.000 2.000 2.720}
+
+test mag-bbox-order {the box does not depend on layer order} -body {
+    expr {[::hullpath::mag::bbox [mag_case two_rects]]
+        eq [::hullpath::mag::bbox [mag_case two_rects_reversed]]}
+} -result 1
+
+test mag-bbox-uses {mirrored uses count, the DRC halo does not} -body {
+    rounded [::hullpath::mag::bbox [mag_case mirrored_use]]
+} -result {0.000 0.000 4.000 2.720}
+
+test mag-garbled-rect {a letter in a coordinate fails} -body {
+    ::hullpath::mag::bbox [mag_case garbled_rect]
+} -returnCodes error -match glob -result {*line 6 has '4O0' where an integer belongs}
+
+test mag-no-scale {a file without magscale fails} -body {
+    ::hullpath::mag::bbox [mag_case no_scale]
+} -returnCodes error -match glob -result {*has no magscale line}
+
+test mag-no-header {a file that is not a Magic cell fails} -body {
+    ::hullpath::mag::bbox [mag_case no_header]
+} -returnCodes error -match glob -result {*is not a Magic cell file}
+
+test mag-no-paint {an empty cell fails} -body {
+    ::hullpath::mag::bbox [mag_case no_paint]
+} -returnCodes error -match glob -result {*holds no paint}
+
+test mag-missing {a missing layout fails} -body {
+    ::hullpath::mag::bbox [mag_case absent]
+} -returnCodes error -match glob -result {hullpath: cannot read layout *absent.mag}
+
+# ---------------------------------------------------------------- pitch
+
+set kit     [::hullpath::kit::load sky130]
+set bitcell [file join $root build sky130 mag bitcell.mag]
+
+test pitch-bitcell {the kit's pitch is the built bitcell's box} -body {
+    ::hullpath::mag::check_pitch $kit $bitcell
+} -result [list [dict get $kit bitcell_width_um] [dict get $kit bitcell_height_um]]
+
+test pitch-double-height {a kit height twice the cell's fails} -body {
+    set wrong $kit
+    dict set wrong bitcell_height_um [expr {2 * [dict get $kit bitcell_height_um]}]
+    ::hullpath::mag::check_pitch $wrong $bitcell
+} -returnCodes error -match glob -result {*the kit says*}
+
+test pitch-half-width {a kit width half the cell's fails} -body {
+    set wrong $kit
+    dict set wrong bitcell_width_um [expr {[dict get $kit bitcell_width_um] / 2.0}]
+    ::hullpath::mag::check_pitch $wrong $bitcell
+} -returnCodes error -match glob -result {*the kit says*}
+
+test pitch-swapped {swapped width and height fail} -body {
+    set wrong $kit
+    dict set wrong bitcell_width_um  [dict get $kit bitcell_height_um]
+    dict set wrong bitcell_height_um [dict get $kit bitcell_width_um]
+    ::hullpath::mag::check_pitch $wrong $bitcell
+} -returnCodes error -match glob -result {*the kit says*}
+
+test pitch-one-step {a width one 5 nm step wider fails} -body {
+    set wrong $kit
+    dict set wrong bitcell_width_um [expr {[dict get $kit bitcell_width_um] + 0.005}]
+    ::hullpath::mag::check_pitch $wrong $bitcell
+} -returnCodes error -match glob -result {*the kit says*}
+
+test pitch-case {a hand-written cell of known box passes its own pitch} -body {
+    set case $kit
+    dict set case bitcell_width_um  2.1
+    dict set case bitcell_height_um 2.72
+    ::hullpath::mag::check_pitch $case [mag_case two_rects]
+} -result {2.1 2.72}
