@@ -54,7 +54,8 @@ proc ::tcltest::test {name args} {
 
 set passed {}
 set failed {}
-::tcltest::configure -verbose {error} -testdir $here
+file mkdir [file join $root build tests]
+::tcltest::configure -verbose {error} -testdir $here -tmpdir [file join $root build tests]
 
 # ---------------------------------------------------------------- suites
 

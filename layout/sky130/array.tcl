@@ -32,6 +32,7 @@ namespace eval ::draw::array {
     variable poly_space   0.21   ;# poly to poly
     variable poly_diff    0.075  ;# poly to unrelated diffusion
     variable pc_diff      0.19   ;# poly contact to diffusion
+    variable pc_pdiff     0.235  ;# poly contact to p diffusion
     variable pc_short     0.05   ;# poly around poly contact
     variable overlap      0.08   ;# poly or locali past licon, one direction
     variable diff_space   0.27   ;# diffusion and tap spacing
@@ -60,95 +61,96 @@ namespace eval ::draw::array {
 # Every coordinate of the bitcell, from the kit's devices and height.
 proc ::draw::array::plan {} {
     namespace upvar ::draw::array contact contact enclose enclose \
-        enclose_end enclose_end gate_gap gate_gap endcap endcap \
-        poly_width poly_width poly_space poly_space poly_diff poly_diff \
-        pc_diff pc_diff pc_short pc_short overlap overlap \
-        diff_space diff_space li_space li_space mcon_space mcon_space \
-        m1_enclose m1_enclose ndiff_well ndiff_well well_enclose well_enclose
+        gate_gap gate_gap endcap endcap poly_width poly_width \
+        poly_space poly_space poly_diff poly_diff pc_diff pc_diff \
+        pc_short pc_short pc_pdiff pc_pdiff overlap overlap \
+        diff_space diff_space li_space li_space ndiff_well ndiff_well \
+        well_enclose well_enclose m1_enclose m1_enclose via via
 
     set height [::draw::kit bitcell_height_um]
-    set wa     [::draw::kit access_width_um]
-    set la     [::draw::kit access_length_um]
-    set wd     [::draw::kit pulldown_width_um]
-    set ld     [::draw::kit pulldown_length_um]
-    set wu     [::draw::kit pullup_width_um]
-    set lu     [::draw::kit pullup_length_um]
+    set p [dict create height $height \
+        wa [::draw::kit access_width_um]   la [::draw::kit access_length_um] \
+        wd [::draw::kit pulldown_width_um] ld [::draw::kit pulldown_length_um] \
+        wu [::draw::kit pullup_width_um]   lu [::draw::kit pullup_length_um]]
+    dict with p {}
     set middle [expr {$height / 2.0}]
-    set p [dict create height $height wa $wa la $la ld $ld lu $lu]
 
-    # inverter columns from the edge
-    set source [expr {$contact / 2.0}]
-    set gate   [expr {$source + $contact + $gate_gap}]
-    set ndrain [expr {$gate + $ld + $gate_gap}]
-    set pdrain [expr {$gate + $lu + $gate_gap}]
-    set strip  [expr {$ndrain + $contact + $enclose}]
-    dict set p source $source
-    dict set p gate   $gate
-    dict set p ndrain $ndrain
-    dict set p pdrain $pdrain
-    dict set p nstrip $strip
-    dict set p pstrip [expr {$pdrain + $contact + $enclose}]
+    # inverter columns from the edge; the pullup keeps the well overlap
+    set nsource [expr {$contact / 2.0}]
+    set ngate   [expr {$nsource + $contact + $gate_gap}]
+    set ndrain  [expr {$ngate + $ld + $gate_gap}]
+    set nstrip  [expr {$ndrain + $contact + $enclose}]
+    set pedge   $well_enclose
+    set psource [expr {$pedge + $enclose}]
+    set pgate   [expr {$psource + $contact + $gate_gap}]
+    set pdrain  [expr {$pgate + $lu + $gate_gap}]
+    set pstrip  [expr {$pdrain + $contact + $enclose}]
 
     # access columns and the word-line spine between them
-    set access [expr {$strip + $diff_space}]
+    set access [expr {$nstrip + $diff_space}]
     set gap    [expr {max($diff_space, $poly_width + 2 * $poly_diff)}]
     set width  [::draw::on_grid [expr {2 * ($access + $wa) + $gap}]]
-    set centre [expr {$width / 2.0}]
-    dict set p access $access
-    dict set p width  $width
-    dict set p centre $centre
+    set centre [expr {$access + $wa + $gap / 2.0}]
+    set line_left  [expr {$access + ($wa - $via) / 2.0}]
+    set line_right [expr {$line_left + $via}]
 
     # lower band, rising from the shared ground rail
     set pd_bottom [expr {$poly_space / 2.0 + $endcap}]
+    set pd_top    [expr {$pd_bottom + $wd}]
     set ax_bottom [expr {$diff_space / 2.0}]
     set ax_low    [expr {$ax_bottom + $enclose}]
     set ax_gate   [expr {$ax_low + $contact + $gate_gap}]
     set ax_high   [expr {$ax_gate + $la + $gate_gap}]
     set ax_top    [expr {$ax_high + $contact + $enclose}]
-    dict set p pd_bottom $pd_bottom
-    dict set p pd_top    [expr {$pd_bottom + $wd}]
-    dict set p ax_bottom $ax_bottom
-    dict set p ax_low    $ax_low
-    dict set p ax_gate   $ax_gate
-    dict set p ax_high   $ax_high
-    dict set p ax_top    $ax_top
-    if {max($pd_bottom + $wd, $ax_top) + $ndiff_well > $middle + 1e-9} {
+    if {max($pd_top, $ax_top) + $ndiff_well > $middle + 1e-9} {
         error "draw: bitcell nmos devices do not fit below the nwell"
     }
 
     # upper band, hanging from the shared supply rail
-    set pu_top [expr {$height - $poly_space / 2.0 - $endcap}]
-    dict set p pu_top    $pu_top
-    dict set p pu_bottom [expr {$pu_top - $wu}]
-    if {$pu_top - $wu < $middle + $well_enclose - 1e-9} {
+    set pu_top    [expr {$height - $poly_space / 2.0 - $endcap}]
+    set pu_bottom [expr {$pu_top - $wu}]
+    if {$pu_bottom < $middle + $well_enclose - 1e-9} {
         error "draw: bitcell pmos devices do not fit in the nwell"
     }
 
     # word-line contact above the spine, under the strap
     set wl_contact [expr {$ax_top + $pc_diff}]
     set wl_pad     [expr {$contact / 2.0 + $pc_short}]
-    dict set p wl_contact $wl_contact
-    dict set p wl_pad     $wl_pad
-    dict set p wl_li      [expr {$wl_contact + $contact + 0.02}]
+
+    set strap_low  [expr {$wl_contact - $m1_enclose}]
+    set strap_high [expr {$wl_contact + $contact + $m1_enclose}]
+
+    # The word-line locali grows 20 nm each way to meet the locali area rule.
+    set wl_li_bottom [expr {$wl_contact - 0.02}]
+    set wl_li_top    [expr {$wl_contact + $contact + 0.02}]
 
     # storage bars: the lower from the left inverter, the upper from the right
-    set low  [expr {[dict get $p wl_li] + $li_space}]
-    set high [expr {$low + $contact + $li_space}]
-    dict set p bar_low  $low
-    dict set p bar_high $high
+    set bar_low  [expr {$wl_li_top + $li_space}]
+    set bar_high [expr {$bar_low + $contact + $li_space}]
 
-    # A jog pad keeps the poly space to the word-line pad across the middle.
-    set jog_half [expr {$contact / 2.0 + $overlap}]
-    set reach    [expr {$wl_pad + $poly_space + $jog_half}]
-    set near     [expr {$ndrain + $contact + $li_space + $jog_half}]
-    set reach    [expr {max($reach, $centre - $near)}]
-    dict set p jog_half $jog_half
-    dict set p jog_near [expr {$centre - $reach}]
-    dict set p jog_far  [expr {$centre + $reach}]
-    return $p
+    # The left gate's jog meets the upper bar clear of the pullup, and the
+    # right gate's jog meets the lower bar clear of the word-line pad.
+    set jog_half  [expr {$contact / 2.0 + $overlap}]
+    set jog_left  [expr {max($pdrain + $contact + $li_space + $jog_half,
+                             $pstrip + $pc_pdiff + $contact / 2.0)}]
+    set jog_right [expr {$centre + $wl_pad + $poly_space + $jog_half}]
+    if {$jog_right + $jog_half + $li_space > $width - $ndrain - $contact + 1e-9} {
+        error "draw: bitcell lower bar does not clear the right storage node"
+    }
+
+    set plan {}
+    foreach name {height wa la wd ld wu lu nsource ngate ndrain nstrip
+            pedge psource pgate pdrain pstrip access width centre
+            line_left line_right strap_low strap_high
+            pd_bottom pd_top ax_bottom ax_low ax_gate ax_high ax_top
+            pu_top pu_bottom wl_contact wl_pad wl_li_bottom wl_li_top
+            bar_low bar_high jog_half jog_left jog_right} {
+        dict set plan $name [set $name]
+    }
+    return $plan
 }
 
-# ---------------------------------------------------------------- painting
+# ---------------------------------------------------------------- bitcell
 
 # A rectangle in the left half, or its mirror image in the right half.
 proc ::draw::array::put {side width layer x1 y1 x2 y2} {
@@ -158,62 +160,275 @@ proc ::draw::array::put {side width layer x1 y1 x2 y2} {
     ::draw::rect $layer $x1 $y1 $x2 $y2
 }
 
-# One inverter, its access device and its storage node. The node's bar
-# lies at bar; the gate's jog reaches the other node's bar at jog.
-proc ::draw::array::half {p side bar jog} {
-    namespace upvar ::draw::array contact contact enclose enclose \
-        enclose_end enclose_end endcap endcap overlap overlap \
-        mcon_space mcon_space m1_enclose m1_enclose m1_end m1_end \
-        via via via_end via_end pc_short pc_short
-    dict with p {}
+# One inverter, its access device and its storage node, in the half's own
+# coordinates from its edge. The node's bar lies at bar and ends at
+# bar_end; the gate's jog reaches the other node's bar at jog_x, jog.
+proc ::draw::array::half {plan side bar bar_end jog_x jog} {
+    namespace upvar ::draw::array contact contact enclose_end enclose_end \
+        endcap endcap overlap overlap poly_width poly_width pc_short pc_short \
+        mcon_space mcon_space m1_enclose m1_enclose m1_end m1_end
+    dict with plan {}
     set w $width
 
     # pulldown and pullup strips
-    put $side $w ndiff 0 $pd_bottom $nstrip [expr {$pd_bottom + $wd_}]
-    put $side $w pdiff 0 $pu_bottom $pstrip $pu_top
-    set nrow [list [expr {$pd_bottom + $enclose_end}] [expr {$pd_bottom + $wd_ - $enclose_end}]]
-    set prow [list [expr {$pu_bottom + $enclose_end}] [expr {$pu_top - $enclose_end}]]
-    put $side $w ndiffc $source [lindex $nrow 0] [expr {$source + $contact}] [lindex $nrow 1]
-    put $side $w ndiffc $ndrain [lindex $nrow 0] [expr {$ndrain + $contact}] [lindex $nrow 1]
-    put $side $w pdiffc $source [lindex $prow 0] [expr {$source + $contact}] [lindex $prow 1]
-    put $side $w pdiffc $pdrain [lindex $prow 0] [expr {$pdrain + $contact}] [lindex $prow 1]
+    set n_low  [expr {$pd_bottom + $enclose_end}]
+    set n_high [expr {$pd_top - $enclose_end}]
+    set p_low  [expr {$pu_bottom + $enclose_end}]
+    set p_high [expr {$pu_top - $enclose_end}]
+    put $side $w ndiff  0 $pd_bottom $nstrip $pd_top
+    put $side $w pdiff  $pedge $pu_bottom $pstrip $pu_top
+    put $side $w ndiffc $nsource $n_low [expr {$nsource + $contact}] $n_high
+    put $side $w ndiffc $ndrain  $n_low [expr {$ndrain + $contact}]  $n_high
+    put $side $w pdiffc $psource $p_low [expr {$psource + $contact}] $p_high
+    put $side $w pdiffc $pdrain  $p_low [expr {$pdrain + $contact}]  $p_high
 
-    # inverter gate, edge to edge of both bands
-    set middle [expr {$height / 2.0}]
-    put $side $w poly $gate [expr {$pd_bottom - $endcap}] [expr {$gate + $ld}] $middle
-    put $side $w poly $gate $middle [expr {$gate + $lu}] [expr {$pu_top + $endcap}]
+    # inverter gate, stepping over to the pullup above the pulldown
+    set step [expr {$pd_top + $endcap}]
+    set rise [expr {$step + $poly_width}]
+    put $side $w poly $ngate [expr {$pd_bottom - $endcap}] [expr {$ngate + $ld}] $rise
+    put $side $w poly $ngate $step [expr {$pgate + $lu}] $rise
+    put $side $w poly $pgate $step [expr {$pgate + $lu}] [expr {$pu_top + $endcap}]
 
     # access device
-    set ax_right [expr {$access + $wa}]
-    set ax_mid   [expr {$access + $wa / 2.0}]
-    set cut      [expr {$ax_mid - $contact / 2.0}]
-    put $side $w ndiff $access $ax_bottom $ax_right $ax_top
-    put $side $w ndiffc $cut $ax_low [expr {$cut + $contact}] [expr {$ax_low + $contact}]
+    set cut [expr {$access + ($wa - $contact) / 2.0}]
+    put $side $w ndiff  $access $ax_bottom [expr {$access + $wa}] $ax_top
+    put $side $w ndiffc $cut $ax_low  [expr {$cut + $contact}] [expr {$ax_low + $contact}]
     put $side $w ndiffc $cut $ax_high [expr {$cut + $contact}] [expr {$ax_high + $contact}]
 
     # sources to the rails
-    set reach [expr {$mcon_space / 2.0 + $contact}]
+    set inset [expr {$mcon_space / 2.0}]
+    set reach [expr {$inset + $contact}]
     set bump  [expr {$reach + $m1_enclose}]
-    put $side $w li 0 0 $reach [expr {[lindex $nrow 1] + $overlap}]
-    put $side $w li 0 [expr {[lindex $prow 0] - $overlap}] $reach $height
-    foreach {low high} [list 0 $bump [expr {$height - $bump}] $height] {
-        put $side $w metal1 0 $low [expr {$reach + $m1_end}] $high
-    }
-    put $side $w mcon [expr {$mcon_space / 2.0}] [expr {$mcon_space / 2.0}] \
-        $reach $reach
-    put $side $w mcon [expr {$mcon_space / 2.0}] [expr {$height - $reach}] \
-        $reach [expr {$height - $mcon_space / 2.0}]
+    put $side $w li 0 0 $reach [expr {$n_high + $overlap}]
+    put $side $w li 0 [expr {$p_low - $overlap}] [expr {max($reach, $psource + $contact)}] $height
+    put $side $w mcon $inset $inset $reach $reach
+    put $side $w mcon $inset [expr {$height - $reach}] $reach [expr {$height - $inset}]
+    put $side $w metal1 0 0 [expr {$reach + $m1_end}] $bump
+    put $side $w metal1 0 [expr {$height - $bump}] [expr {$reach + $m1_end}] $height
 
-    # storage node: drains, access contact and the bar
-    set left  $ndrain
-    set right [expr {max($ndrain, $pdrain) + $contact}]
-    set end   [expr {$jog_far + $jog_half}]
-    put $side $w li $left $ax_low $right [expr {[lindex $prow 1] + $overlap}]
-    put $side $w li $left $ax_low [expr {$cut + $contact + $overlap}] [expr {$ax_low + $contact}]
-    put $side $w li $left $bar $end [expr {$bar + $contact}]
+    # storage node: drains, access contact, bar, and a link under the
+    # upper bar that steps over to the pullup drain
+    set link [expr {$bar_high + $contact}]
+    put $side $w li $ndrain $ax_low [expr {$ndrain + $contact}] $link
+    put $side $w li $ndrain $ax_low [expr {$cut + $contact + $overlap}] \
+        [expr {$ax_low + $contact}]
+    put $side $w li $ndrain $bar_high [expr {$pdrain + $contact}] $link
+    put $side $w li $pdrain $bar_high [expr {$pdrain + $contact}] [expr {$p_high + $overlap}]
+    put $side $w li $ndrain $bar $bar_end [expr {$bar + $contact}]
 
     # gate jog to the other node's bar
-    set pad_x [expr {$jog_near - $contact / 2.0}]
-    set jog_y [expr {$bar_jog(centre) - $poly_width_ / 2.0}]
-    return
+    set pad_left  [expr {$jog_x - $jog_half}]
+    set pad_right [expr {$jog_x + $jog_half}]
+    set line      [expr {$jog + ($contact - $poly_width) / 2.0}]
+    put $side $w poly [expr {$pgate + $lu}] $line $pad_left [expr {$line + $poly_width}]
+    put $side $w poly $pad_left [expr {$jog - $pc_short}] $pad_right \
+        [expr {$jog + $contact + $pc_short}]
+    put $side $w polycont [expr {$jog_x - $contact / 2.0}] $jog \
+        [expr {$jog_x + $contact / 2.0}] [expr {$jog + $contact}]
+}
+
+# The word line: access gates, spine, contact and the metal1 strap.
+proc ::draw::array::word_line {plan} {
+    namespace upvar ::draw::array contact contact endcap endcap \
+        overlap overlap poly_width poly_width
+    dict with plan {}
+
+    set half [expr {$contact / 2.0}]
+    ::draw::rect poly [expr {$access - $endcap}] $ax_gate \
+        [expr {$width - $access + $endcap}] [expr {$ax_gate + $la}]
+    ::draw::rect poly [expr {$centre - $poly_width / 2.0}] $ax_gate \
+        [expr {$centre + $poly_width / 2.0}] $wl_contact
+    ::draw::rect poly [expr {$centre - $wl_pad}] [expr {$wl_contact - $overlap}] \
+        [expr {$centre + $wl_pad}] [expr {$wl_contact + $contact + $overlap}]
+    ::draw::rect polycont [expr {$centre - $half}] $wl_contact \
+        [expr {$centre + $half}] [expr {$wl_contact + $contact}]
+    ::draw::rect li [expr {$centre - $half - $overlap}] $wl_li_bottom \
+        [expr {$centre + $half + $overlap}] $wl_li_top
+    ::draw::rect mcon [expr {$centre - $half}] $wl_contact \
+        [expr {$centre + $half}] [expr {$wl_contact + $contact}]
+    ::draw::rect metal1 0 $strap_low $width $strap_high
+}
+
+# A bit line over one access device, from its far contact to metal2.
+proc ::draw::array::bit_line {plan side} {
+    namespace upvar ::draw::array contact contact overlap overlap via_end via_end
+    dict with plan {}
+    set w $width
+
+    set cut [expr {$access + ($wa - $contact) / 2.0}]
+    set low [expr {$ax_high + ($contact - ($line_right - $line_left)) / 2.0}]
+    set top [expr {$low + $line_right - $line_left}]
+    put $side $w li [expr {$cut - $overlap}] [expr {$ax_high - 0.02}] \
+        [expr {$cut + $contact + $overlap}] [expr {$ax_high + $contact + 0.02}]
+    put $side $w mcon $cut $ax_high [expr {$cut + $contact}] [expr {$ax_high + $contact}]
+    put $side $w metal1 [expr {$line_left - $via_end}] $low \
+        [expr {$line_right + $via_end}] $top
+    put $side $w via1 $line_left $low $line_right $top
+    put $side $w metal2 $line_left 0 $line_right $height
+}
+
+# The 6T core cell, with no taps of its own.
+proc ::draw::bitcell {cell} {
+    namespace upvar ::draw::array rail rail
+    set plan [::draw::array::plan]
+    dict with plan {}
+
+    ::draw::begin $cell
+
+    ::draw::rect nwell 0 [expr {$height / 2.0}] $width $height
+    ::draw::rect metal1 0 0 $width $rail
+    ::draw::rect metal1 0 [expr {$height - $rail}] $width $height
+
+    ::draw::array::half $plan left $bar_low [expr {$jog_right + $jog_half}] \
+        $jog_left $bar_high
+    ::draw::array::half $plan right $bar_high [expr {$width - $jog_left + $jog_half}] \
+        [expr {$width - $jog_right}] $bar_low
+    ::draw::array::word_line $plan
+    ::draw::array::bit_line $plan left
+    ::draw::array::bit_line $plan right
+
+    # storage node names
+    set y [::draw::grid [expr {$bar_low + 0.085}]]
+    foreach {name x} [list Q [expr {$ndrain + 0.085}] QB [expr {$width - $ndrain - 0.085}]] {
+        magic::box values [::draw::grid $x] $y [::draw::grid $x] $y
+        magic::label $name c li
+    }
+
+    # ports
+    ::draw::pin BL  metal2 $line_left 0 $line_right $height 1
+    ::draw::pin BLB metal2 [expr {$width - $line_right}] 0 [expr {$width - $line_left}] $height 2
+    ::draw::pin WL  metal1 0 $strap_low $width $strap_high 3
+    ::draw::pin VDD metal1 0 [expr {$height - $rail}] $width $height 4 power
+    ::draw::pin VSS metal1 0 0 $width $rail 5 ground
+
+    ::draw::finish $cell {nwell.4 LU.2 LU.3}
+}
+
+# ---------------------------------------------------------------- well tap
+
+# Width of the tap column: a tap between two diffusion spaces.
+proc ::draw::array::tap_width {} {
+    namespace upvar ::draw::array contact contact enclose_end enclose_end \
+        diff_space diff_space
+    ::draw::on_grid [expr {2 * $diff_space + $contact + 2 * $enclose_end}]
+}
+
+# A column of bitcell height with a ptap in the lower band and an ntap in
+# the nwell. A metal2 strap at the left joins the ground rails of the rows,
+# which meet at the top rail of every other row.
+proc ::draw::welltap {cell} {
+    namespace upvar ::draw::array contact contact enclose_end enclose_end \
+        tap_end tap_end diff_space diff_space overlap overlap rail rail \
+        mcon_space mcon_space m1_enclose m1_enclose via via via_end via_end
+    set plan   [::draw::array::plan]
+    set height [dict get $plan height]
+    set width  [::draw::array::tap_width]
+
+    ::draw::begin $cell
+
+    set inset [expr {$mcon_space / 2.0}]
+    set reach [expr {$inset + $contact}]
+    set bump  [expr {$reach + $m1_enclose}]
+    ::draw::rect nwell  0 [expr {$height / 2.0}] $width $height
+    ::draw::rect metal1 0 0 $width $bump
+    ::draw::rect metal1 0 [expr {$height - $bump}] $width $height
+
+    # taps level with the pulldown and the pullup strips
+    set left   $diff_space
+    set right  [expr {$left + $contact + 2 * $enclose_end}]
+    set cut    [expr {$left + $enclose_end}]
+    set length [expr {$contact + 2 * $tap_end}]
+    set ptap   [dict get $plan pd_bottom]
+    set ntap   [expr {[dict get $plan pu_top] - $length}]
+    foreach {diff cont bottom} [list psubdiff psubdiffcont $ptap nsubdiff nsubdiffcont $ntap] {
+        ::draw::rect $diff $left $bottom $right [expr {$bottom + $length}]
+        ::draw::rect $cont $cut [expr {$bottom + $tap_end}] \
+            [expr {$cut + $contact}] [expr {$bottom + $tap_end + $contact}]
+    }
+
+    # taps to the rails
+    set li_left  [expr {$cut - $overlap}]
+    set li_right [expr {$cut + $contact + $overlap}]
+    ::draw::rect li $li_left 0 $li_right [expr {$ptap + $tap_end + $contact}]
+    ::draw::rect li $li_left [expr {$ntap + $tap_end}] $li_right $height
+    ::draw::rect mcon $cut $inset [expr {$cut + $contact}] $reach
+    ::draw::rect mcon $cut [expr {$height - $reach}] [expr {$cut + $contact}] \
+        [expr {$height - $inset}]
+
+    # ground strap
+    set strap [expr {$via_end}]
+    ::draw::rect via1 $strap [expr {$bump - $via}] [expr {$strap + $via}] $bump
+    ::draw::rect metal2 $strap 0 [expr {$strap + $via}] $height
+
+    ::draw::pin VDD metal1 0 [expr {$height - $rail}] $width $height 1 power
+    ::draw::pin VSS metal1 0 0 $width $rail 2 ground
+
+    ::draw::finish $cell
+}
+
+# ---------------------------------------------------------------- tile
+
+# One instance at x, y in um, turned as Magic's getcell names it.
+proc ::draw::array::place {cell name x y turn} {
+    magic::box values [::draw::grid $x] [::draw::grid $y] [::draw::grid $x] [::draw::grid $y]
+    if {$turn eq ""} {
+        magic::getcell $cell
+    } else {
+        magic::getcell $cell $turn
+    }
+    magic::identify $name
+}
+
+# Two rows of two bitcells as an array tiles them, each row led by a well
+# tap: the right column is mirrored in x, the upper row in y so that the
+# rows share the supply rail. Ports are labelled on metal painted over the
+# cells' own.
+proc ::draw::bitcell_tile {cell core tap} {
+    namespace upvar ::draw::array places places rail rail
+    set plan   [::draw::array::plan]
+    set height [dict get $plan height]
+    set width  [dict get $plan width]
+    set lead   [::draw::array::tap_width]
+
+    ::draw::begin $cell
+
+    # instances
+    foreach row {0 1} turn {"" v} {
+        ::draw::array::place $tap tap$row 0 [expr {$row * $height}] $turn
+    }
+    foreach {name column row} $places {
+        set turn [lindex {"" h v 180} [expr {$column + 2 * $row}]]
+        ::draw::array::place $core $name [expr {$lead + $column * $width}] \
+            [expr {$row * $height}] $turn
+    }
+
+    # ports
+    set line_left  [dict get $plan line_left]
+    set line_right [dict get $plan line_right]
+    set lines [list $line_left $line_right \
+        [expr {$width - $line_right}] [expr {$width - $line_left}] \
+        [expr {2 * $width - $line_right}] [expr {2 * $width - $line_left}] \
+        [expr {$width + $line_left}] [expr {$width + $line_right}]]
+    set index 0
+    foreach port {BL0 BLB0 BL1 BLB1} {x1 x2} $lines {
+        set x1 [expr {$lead + $x1}]
+        set x2 [expr {$lead + $x2}]
+        ::draw::rect metal2 $x1 0 $x2 $rail
+        ::draw::pin $port metal2 $x1 0 $x2 $rail [incr index]
+    }
+    set low    [dict get $plan strap_low]
+    set high   [dict get $plan strap_high]
+    set right  [expr {$lead + 2 * $width}]
+    foreach port {WL0 WL1} y1 [list $low [expr {2 * $height - $high}]] \
+            y2 [list $high [expr {2 * $height - $low}]] {
+        ::draw::rect metal1 $lead $y1 $right $y2
+        ::draw::pin $port metal1 $lead $y1 $right $y2 [incr index]
+    }
+    ::draw::rect metal1 0 [expr {$height - $rail}] $right [expr {$height + $rail}]
+    ::draw::pin VDD metal1 0 [expr {$height - $rail}] $right [expr {$height + $rail}] \
+        [incr index] power
+    ::draw::rect metal1 0 0 $right $rail
+    ::draw::pin VSS metal1 0 0 $right $rail [incr index] ground
+
+    ::draw::finish $cell
 }

@@ -146,8 +146,11 @@ proc ::draw::gate::sources {x height nmos pmos {nmos_end ""}} {
     ::draw::rect mcon [expr {$tap_x + 0.06}] $high [expr {$x - 0.06}] [expr {$high + $contact}]
 }
 
+# Islands of equal width, none longer than a poly run between contacts
+# nor wider than the widest model bin.
 proc ::draw::gate::islands {total} {
-    set count [expr {int(ceil($total / [::draw::kit finger_max_um] - 1e-9))}]
+    set longest [expr {min([::draw::kit finger_max_um], [::draw::kit width_max_um])}]
+    set count   [expr {int(ceil($total / $longest - 1e-9))}]
     list $count [::draw::on_grid [expr {$total / $count}]]
 }
 
@@ -247,7 +250,7 @@ proc ::draw::nand2 {cell size} {
     set wn     [::draw::on_grid [expr {2 * $size * [::draw::kit nmos_width_um]}]]
     set wp     [::draw::on_grid [expr {$size * [::draw::kit pmos_width_um]}]]
     set long   [expr {max($wn, $wp)}]
-    if {$long > [::draw::kit finger_max_um]} {
+    if {$long > min([::draw::kit finger_max_um], [::draw::kit width_max_um])} {
         error "draw: nand2 of size $size needs islands, which this cell does not draw"
     }
 

@@ -124,6 +124,46 @@ proc ::hullpath::mag::place {transform box} {
         [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]
 }
 
+# Rectangles {x1 y1 x2 y2} in um of one paint layer, in file order.
+proc ::hullpath::mag::rects {path layer} {
+    variable lambda_um
+    if {[catch {open $path r} channel]} {
+        error "hullpath: cannot read layout $path"
+    }
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set scale   ""
+    set current ""
+    set found   {}
+    set number  0
+    foreach line $lines {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        if {[regexp {^<< (\S+) >>$} $line -> current]} {
+            continue
+        }
+        switch -- [lindex $words 0] {
+            magscale {
+                lassign [numbers "$path line $number" [lrange $words 1 end] 2] top bottom
+                set scale [expr {$lambda_um * $top / $bottom}]
+            }
+            rect {
+                if {$current eq $layer} {
+                    if {$scale eq ""} {
+                        error "hullpath: $path has paint before its magscale line"
+                    }
+                    lappend found [lmap value \
+                        [numbers "$path line $number" [lrange $words 1 end] 4] {
+                        expr {$value * $scale}
+                    }]
+                }
+            }
+        }
+    }
+    return $found
+}
+
 # ---------------------------------------------------------------- checks
 
 # The kit's bitcell pitch against a drawn bitcell, to the 5 nm grid.

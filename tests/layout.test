@@ -1,0 +1,94 @@
+# ============================================================================
+# layout.test  leaf cells follow the kit's device sizes
+# ============================================================================
+
+package require tcltest 2.5
+namespace import -force ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tcl hullpath kit.tcl]
+source [file join $root tcl hullpath mag.tcl]
+
+# Channel lengths and widths of one device layer, rounded to the grid.
+# Gates run along the row, so a channel's length is its rect's height.
+proc channels {path layer} {
+    set lengths {}
+    set widths  {}
+    foreach box [::hullpath::mag::rects $path $layer] {
+        lassign $box x1 y1 x2 y2
+        lappend lengths [format %.3f [expr {$y2 - $y1}]]
+        lappend widths  [format %.3f [expr {$x2 - $x1}]]
+    }
+    if {![llength $lengths]} {
+        error "no $layer in $path"
+    }
+    list [lsort -unique $lengths] [lsort -unique $widths]
+}
+
+# Draws one cell in a copy of the layout scripts with a changed kit.
+proc draw_with {cell changes} {
+    set copy [file join [temporaryDirectory] redraw]
+    file delete -force $copy
+    file mkdir [file join $copy tcl] [file join $copy layout]
+    file copy [file join $::root tcl hullpath] [file join $copy tcl hullpath]
+    file copy [file join $::root kits] [file join $copy kits]
+    file copy [file join $::root layout sky130] [file join $copy layout sky130]
+    file copy [file join $::root layout build.tcl] [file join $copy layout build.tcl]
+
+    set path [file join $copy kits sky130.kit]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    dict for {key value} $changes {
+        if {![regsub -line "^(dict set kit $key\\s+)\\S+" $text "\\1$value" text]} {
+            error "no key $key in the kit"
+        }
+    }
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+
+    set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    set ::env(CELL_SCRIPT) [file join $copy layout sky130 $cell.tcl]
+    exec magic -dnull -noconsole -rcfile $rc [file join $copy layout build.tcl] \
+        < /dev/null >& [file join $copy magic.log]
+    file join $copy build sky130 mag $cell.mag
+}
+
+if {![info exists ::env(PDK_ROOT)]} {
+    set ::env(PDK_ROOT) /opt/pdk
+}
+set built [file join $root build sky130 mag]
+set kit   [::hullpath::kit::load sky130]
+
+# ---------------------------------------------------------------- built cells
+
+test layout-inv1-sizes {inv1 has the kit's minimum devices} -body {
+    list [channels [file join $built inv1.mag] nmos] [channels [file join $built inv1.mag] pmos]
+} -result [list [list [format %.3f [dict get $kit nmos_length_um]] [format %.3f [dict get $kit nmos_width_um]]] \
+                [list [format %.3f [dict get $kit pmos_length_other_um]] [format %.3f [dict get $kit pmos_width_um]]]]
+
+test layout-inv16-islands {inv16 is four islands within the finger limit} -body {
+    lassign [channels [file join $built inv16.mag] pmos] lengths widths
+    list [llength [::hullpath::mag::rects [file join $built inv16.mag] pmos]] $widths
+} -result {4 3.360}
+
+# ---------------------------------------------------------------- redraw
+
+test layout-redraw-lengths {a changed length per role redraws inv1} -body {
+    set mag [draw_with inv1 {pmos_length_other_um 0.2 nmos_length_um 0.18}]
+    list [lindex [channels $mag pmos] 0] [lindex [channels $mag nmos] 0]
+} -result {0.200 0.180}
+
+test layout-redraw-width {a changed minimum width redraws inv4} -body {
+    set mag [draw_with inv4 {pmos_width_um 1.0}]
+    lindex [channels $mag pmos] 1
+} -result 4.000
+
+test layout-redraw-refused {a nand2 too wide for one island stops with a status} -body {
+    set code [catch {draw_with nand2 {pmos_width_um 4.2}}]
+    set channel [open [file join [temporaryDirectory] redraw magic.log] r]
+    set log [read $channel]
+    close $channel
+    list $code [string match {*nand2 of size 1 needs islands*} $log]
+} -result {1 1}
