@@ -343,7 +343,8 @@ The parts named in the last column are listed below with their state.
      - Not built
    * - Faults
      - kchain_1x, strap_open, source_coupled and poly_diff_space
-     - Not built
+     - poly_diff_space is built on nand2 and caught by the sign-off DRC. The
+       other three are not built.
    * - Wire calibration
      - per-length wire values from drawn test wires
      - Not built

@@ -17,9 +17,10 @@ source [file join [file dirname [info script]] lib.tcl]
 # devices.
 #
 # Rows mirror in y and columns mirror in x. The edges hold only supply
-# nets, shared with the neighbour: source diffusion, locali and the rail
-# widening run to the edge and merge, while contacts and poly keep half
-# their spacing from it.
+# nets, shared with the neighbour: the pulldown source, its locali and the
+# rail widening run to the edge and merge, while contacts and poly keep
+# half their spacing from it. The pullup keeps its nwell overlap from the
+# side edges, so that the lone cell is clean too.
 
 namespace eval ::draw::array {
     # rule                value    label
@@ -37,6 +38,7 @@ namespace eval ::draw::array {
     variable overlap      0.08   ;# poly or locali past licon, one direction
     variable diff_space   0.27   ;# diffusion and tap spacing
     variable li_space     0.17   ;# locali spacing
+    variable li_grow      0.02   ;# locali widened for its area rule
     variable mcon_space   0.19   ;# mcon spacing
     variable m1_enclose   0.03   ;# metal1 around mcon
     variable m1_end       0.06   ;# metal1 around mcon, one direction
@@ -45,14 +47,15 @@ namespace eval ::draw::array {
     variable rail         0.24   ;# half rail inside the cell
     variable ndiff_well   0.34   ;# n diffusion to nwell
     variable well_enclose 0.18   ;# nwell around p diffusion and ntap
+    variable well_width   0.84   ;# narrowest nwell
     variable tap_end      0.12   ;# tap around licon, one direction
 
-    # tile instances     column row
+    # tile instance      column row
     variable places {
-        x0y0             0      0
-        x1y0             1      0
-        x0y1             0      1
-        x1y1             1      1
+        r0c0             0      0
+        r0c1             1      0
+        r1c0             0      1
+        r1c1             1      1
     }
 }
 
@@ -65,15 +68,17 @@ proc ::draw::array::plan {} {
         poly_space poly_space poly_diff poly_diff pc_diff pc_diff \
         pc_short pc_short pc_pdiff pc_pdiff overlap overlap \
         diff_space diff_space li_space li_space ndiff_well ndiff_well \
-        well_enclose well_enclose m1_enclose m1_enclose via via
+        well_enclose well_enclose m1_enclose m1_enclose via via \
+        li_grow li_grow enclose_end enclose_end
 
     set height [::draw::kit bitcell_height_um]
-    set p [dict create height $height \
-        wa [::draw::kit access_width_um]   la [::draw::kit access_length_um] \
-        wd [::draw::kit pulldown_width_um] ld [::draw::kit pulldown_length_um] \
-        wu [::draw::kit pullup_width_um]   lu [::draw::kit pullup_length_um]]
-    dict with p {}
     set middle [expr {$height / 2.0}]
+    set wa     [::draw::kit access_width_um]
+    set la     [::draw::kit access_length_um]
+    set wd     [::draw::kit pulldown_width_um]
+    set ld     [::draw::kit pulldown_length_um]
+    set wu     [::draw::kit pullup_width_um]
+    set lu     [::draw::kit pullup_length_um]
 
     # inverter columns from the edge; the pullup keeps the well overlap
     set nsource [expr {$contact / 2.0}]
@@ -87,10 +92,10 @@ proc ::draw::array::plan {} {
     set pstrip  [expr {$pdrain + $contact + $enclose}]
 
     # access columns and the word-line spine between them
-    set access [expr {$nstrip + $diff_space}]
-    set gap    [expr {max($diff_space, $poly_width + 2 * $poly_diff)}]
-    set width  [::draw::on_grid [expr {2 * ($access + $wa) + $gap}]]
-    set centre [expr {$access + $wa + $gap / 2.0}]
+    set access     [expr {$nstrip + $diff_space}]
+    set gap        [expr {max($diff_space, $poly_width + 2 * $poly_diff)}]
+    set width      [::draw::on_grid [expr {2 * ($access + $wa) + $gap}]]
+    set centre     [expr {$access + $wa + $gap / 2.0}]
     set line_left  [expr {$access + ($wa - $via) / 2.0}]
     set line_right [expr {$line_left + $via}]
 
@@ -114,19 +119,22 @@ proc ::draw::array::plan {} {
     }
 
     # word-line contact above the spine, under the strap
-    set wl_contact [expr {$ax_top + $pc_diff}]
-    set wl_pad     [expr {$contact / 2.0 + $pc_short}]
-
-    set strap_low  [expr {$wl_contact - $m1_enclose}]
-    set strap_high [expr {$wl_contact + $contact + $m1_enclose}]
-
-    # The word-line locali grows 20 nm each way to meet the locali area rule.
-    set wl_li_bottom [expr {$wl_contact - 0.02}]
-    set wl_li_top    [expr {$wl_contact + $contact + 0.02}]
+    set wl_contact   [expr {$ax_top + $pc_diff}]
+    set wl_pad       [expr {$contact / 2.0 + $pc_short}]
+    set wl_li_bottom [expr {$wl_contact - $li_grow}]
+    set wl_li_top    [expr {$wl_contact + $contact + $li_grow}]
+    set strap_low    [expr {$wl_contact - $m1_enclose}]
+    set strap_high   [expr {$wl_contact + $contact + $m1_enclose}]
 
     # storage bars: the lower from the left inverter, the upper from the right
-    set bar_low  [expr {$wl_li_top + $li_space}]
-    set bar_high [expr {$bar_low + $contact + $li_space}]
+    set bar_low    [expr {$wl_li_top + $li_space}]
+    set bar_high   [expr {$bar_low + $contact + $li_space}]
+    set bar_top    [expr {$bar_high + $contact}]
+    set jog_top    [expr {$bar_top - ($contact - $poly_width) / 2.0}]
+    set supply_li  [expr {$pu_bottom + $enclose_end - $overlap}]
+    if {$bar_top + $li_space > $supply_li + 1e-9 || $jog_top + $poly_diff > $pu_bottom + 1e-9} {
+        error "draw: bitcell storage bars do not fit below the pullups"
+    }
 
     # The left gate's jog meets the upper bar clear of the pullup, and the
     # right gate's jog meets the lower bar clear of the word-line pad.
@@ -206,8 +214,8 @@ proc ::draw::array::half {plan side bar bar_end jog_x jog} {
     put $side $w metal1 0 0 [expr {$reach + $m1_end}] $bump
     put $side $w metal1 0 [expr {$height - $bump}] [expr {$reach + $m1_end}] $height
 
-    # storage node: drains, access contact, bar, and a link under the
-    # upper bar that steps over to the pullup drain
+    # storage node: drains, access contact, bar, and a link at the height
+    # of the upper bar that steps over to the pullup drain
     set link [expr {$bar_high + $contact}]
     put $side $w li $ndrain $ax_low [expr {$ndrain + $contact}] $link
     put $side $w li $ndrain $ax_low [expr {$cut + $contact + $overlap}] \
@@ -251,15 +259,16 @@ proc ::draw::array::word_line {plan} {
 
 # A bit line over one access device, from its far contact to metal2.
 proc ::draw::array::bit_line {plan side} {
-    namespace upvar ::draw::array contact contact overlap overlap via_end via_end
+    namespace upvar ::draw::array contact contact overlap overlap \
+        via_end via_end li_grow li_grow
     dict with plan {}
     set w $width
 
     set cut [expr {$access + ($wa - $contact) / 2.0}]
     set low [expr {$ax_high + ($contact - ($line_right - $line_left)) / 2.0}]
     set top [expr {$low + $line_right - $line_left}]
-    put $side $w li [expr {$cut - $overlap}] [expr {$ax_high - 0.02}] \
-        [expr {$cut + $contact + $overlap}] [expr {$ax_high + $contact + 0.02}]
+    put $side $w li [expr {$cut - $overlap}] [expr {$ax_high - $li_grow}] \
+        [expr {$cut + $contact + $overlap}] [expr {$ax_high + $contact + $li_grow}]
     put $side $w mcon $cut $ax_high [expr {$cut + $contact}] [expr {$ax_high + $contact}]
     put $side $w metal1 [expr {$line_left - $via_end}] $low \
         [expr {$line_right + $via_end}] $top
@@ -269,7 +278,7 @@ proc ::draw::array::bit_line {plan side} {
 
 # The 6T core cell, with no taps of its own.
 proc ::draw::bitcell {cell} {
-    namespace upvar ::draw::array rail rail
+    namespace upvar ::draw::array rail rail contact contact
     set plan [::draw::array::plan]
     dict with plan {}
 
@@ -288,8 +297,9 @@ proc ::draw::bitcell {cell} {
     ::draw::array::bit_line $plan right
 
     # storage node names
-    set y [::draw::grid [expr {$bar_low + 0.085}]]
-    foreach {name x} [list Q [expr {$ndrain + 0.085}] QB [expr {$width - $ndrain - 0.085}]] {
+    set half [expr {$contact / 2.0}]
+    set y    [::draw::grid [expr {$bar_low + $half}]]
+    foreach {name x} [list Q [expr {$ndrain + $half}] QB [expr {$width - $ndrain - $half}]] {
         magic::box values [::draw::grid $x] $y [::draw::grid $x] $y
         magic::label $name c li
     }
@@ -301,21 +311,27 @@ proc ::draw::bitcell {cell} {
     ::draw::pin VDD metal1 0 [expr {$height - $rail}] $width $height 4 power
     ::draw::pin VSS metal1 0 0 $width $rail 5 ground
 
-    ::draw::finish $cell {nwell.4 LU.2 LU.3}
+    # A lone core has no taps, so Magic's well and latch-up tap rules fail
+    # on it. Its DRC is run in bitcell_tile, where a well tap leads each row.
+    ::draw::save $cell
+    puts "draw: $cell drc runs in bitcell_tile"
+    return 0
 }
 
 # ---------------------------------------------------------------- well tap
 
-# Width of the tap column: a tap between two diffusion spaces.
+# Width of the tap column: a tap between two diffusion spaces, or the
+# narrowest nwell if that is wider.
 proc ::draw::array::tap_width {} {
     namespace upvar ::draw::array contact contact enclose_end enclose_end \
-        diff_space diff_space
-    ::draw::on_grid [expr {2 * $diff_space + $contact + 2 * $enclose_end}]
+        diff_space diff_space well_width well_width
+    ::draw::on_grid [expr {max(2 * $diff_space + $contact + 2 * $enclose_end, $well_width)}]
 }
 
 # A column of bitcell height with a ptap in the lower band and an ntap in
-# the nwell. A metal2 strap at the left joins the ground rails of the rows,
-# which meet at the top rail of every other row.
+# the nwell. Rows mirror in y, so every other row has its ground rail at
+# the top; a metal2 strap at the left, with a via1 on each tap's ground
+# rail, ties them all.
 proc ::draw::welltap {cell} {
     namespace upvar ::draw::array contact contact enclose_end enclose_end \
         tap_end tap_end diff_space diff_space overlap overlap rail rail \
@@ -356,9 +372,8 @@ proc ::draw::welltap {cell} {
         [expr {$height - $inset}]
 
     # ground strap
-    set strap [expr {$via_end}]
-    ::draw::rect via1 $strap [expr {$bump - $via}] [expr {$strap + $via}] $bump
-    ::draw::rect metal2 $strap 0 [expr {$strap + $via}] $height
+    ::draw::rect via1 $via_end [expr {$bump - $via}] [expr {$via_end + $via}] $bump
+    ::draw::rect metal2 $via_end 0 [expr {$via_end + $via}] $height
 
     ::draw::pin VDD metal1 0 [expr {$height - $rail}] $width $height 1 power
     ::draw::pin VSS metal1 0 0 $width $rail 2 ground
@@ -368,13 +383,18 @@ proc ::draw::welltap {cell} {
 
 # ---------------------------------------------------------------- tile
 
-# One instance at x, y in um, turned as Magic's getcell names it.
-proc ::draw::array::place {cell name x y turn} {
-    magic::box values [::draw::grid $x] [::draw::grid $y] [::draw::grid $x] [::draw::grid $y]
-    if {$turn eq ""} {
-        magic::getcell $cell
-    } else {
-        magic::getcell $cell $turn
+# One instance at x, y in um, turned as Magic's getcell names it. The cell
+# comes from the build folder and must have the size that the kit gives.
+proc ::draw::array::place {cell name x y turn width height} {
+    set x [::draw::grid $x]
+    set y [::draw::grid $y]
+    magic::box values $x $y $x $y
+    if {[catch {magic::getcell $cell {*}$turn}] || [magic::box values] eq "$x $y $x $y"} {
+        error "draw: cannot place $cell; draw it first"
+    }
+    lassign [magic::box values] x1 y1 x2 y2
+    if {$x2 - $x1 != [::draw::grid $width] || $y2 - $y1 != [::draw::grid $height]} {
+        error "draw: $cell is not $width by $height um; draw it again from the kit"
     }
     magic::identify $name
 }
@@ -391,34 +411,41 @@ proc ::draw::bitcell_tile {cell core tap} {
     set lead   [::draw::array::tap_width]
 
     ::draw::begin $cell
+    magic::addpath $::draw::output
 
     # instances
     foreach row {0 1} turn {"" v} {
-        ::draw::array::place $tap tap$row 0 [expr {$row * $height}] $turn
+        ::draw::array::place $tap tap$row 0 [expr {$row * $height}] $turn $lead $height
     }
     foreach {name column row} $places {
         set turn [lindex {"" h v 180} [expr {$column + 2 * $row}]]
         ::draw::array::place $core $name [expr {$lead + $column * $width}] \
-            [expr {$row * $height}] $turn
+            [expr {$row * $height}] $turn $width $height
     }
 
-    # ports
+    # Magic's port command takes the labels under its box, so the bit-line
+    # labels sit between the lower word-line strap and the supply rail,
+    # clear of the boxes of the other ports.
     set line_left  [dict get $plan line_left]
     set line_right [dict get $plan line_right]
     set lines [list $line_left $line_right \
         [expr {$width - $line_right}] [expr {$width - $line_left}] \
         [expr {2 * $width - $line_right}] [expr {2 * $width - $line_left}] \
         [expr {$width + $line_left}] [expr {$width + $line_right}]]
+    set low   [expr {([dict get $plan strap_high] + $height - $rail) / 2.0 - 0.2}]
+    set high  [expr {$low + 0.4}]
     set index 0
     foreach port {BL0 BLB0 BL1 BLB1} {x1 x2} $lines {
         set x1 [expr {$lead + $x1}]
         set x2 [expr {$lead + $x2}]
-        ::draw::rect metal2 $x1 0 $x2 $rail
-        ::draw::pin $port metal2 $x1 0 $x2 $rail [incr index]
+        ::draw::rect metal2 $x1 $low $x2 $high
+        ::draw::pin $port metal2 $x1 $low $x2 $high [incr index]
     }
-    set low    [dict get $plan strap_low]
-    set high   [dict get $plan strap_high]
-    set right  [expr {$lead + 2 * $width}]
+
+    # word lines and supplies
+    set low   [dict get $plan strap_low]
+    set high  [dict get $plan strap_high]
+    set right [expr {$lead + 2 * $width}]
     foreach port {WL0 WL1} y1 [list $low [expr {2 * $height - $high}]] \
             y2 [list $high [expr {2 * $height - $low}]] {
         ::draw::rect metal1 $lead $y1 $right $y2

@@ -59,38 +59,25 @@ proc ::draw::begin {cell} {
     magic::erase *
 }
 
-# DRC in the full rule set; the count goes to stdout for the build log.
-# Errors of a rule named in waived, by its identifier such as LU.2, are
-# listed but not counted, and the count is then of error places. A cell that
-# relies on a neighbour's taps waives the tap rules this way.
-proc ::draw::finish {cell {waived {}}} {
+proc ::draw::save {cell} {
     variable output
     file mkdir $output
+    magic::save [file join $output $cell]
+}
+
+# DRC in the full rule set; the count goes to stdout for the build log.
+proc ::draw::finish {cell} {
     magic::select top cell
     magic::drc style drc(full)
     magic::drc check
     magic::drc catchup
     set count [magic::drc list count total]
-    set found {}
-    if {$count > 0} {
-        set found [magic::drc listall why]
-    }
-    if {[llength $waived] > 0} {
-        set count 0
-        foreach {why boxes} $found {
-            if {![regexp {\(([^()]*)\)$} $why -> rule] || $rule ni $waived} {
-                incr count [llength $boxes]
-            }
-        }
-    }
     puts "draw: $cell drc errors = $count"
-    foreach {why boxes} $found {
-        set kind drc
-        if {[regexp {\(([^()]*)\)$} $why -> rule] && $rule in $waived} {
-            set kind waived
+    if {$count > 0} {
+        foreach {why boxes} [magic::drc listall why] {
+            puts "draw: $cell drc: $why ([llength $boxes] places, first [lindex $boxes 0])"
         }
-        puts "draw: $cell $kind: $why ([llength $boxes] places, first [lindex $boxes 0])"
     }
-    magic::save [file join $output $cell]
+    save $cell
     return $count
 }

@@ -11,7 +11,7 @@ Two commands do all the set-up on a fresh machine. Both first run `make deps`, w
 | `make` | builds every layout from source and runs sign-off on SKY130 |
 | `make test` | builds every layout and runs the tcltest suites, ending in a line `N passed, N failed` |
 
-The parts can also be run alone with `make deps`, `make layout KIT=sky130` and `make signoff KIT=sky130`. Built files go to `build/` and are never committed.
+The parts can also be run alone with `make deps`, `make layout KIT=sky130` and `make signoff KIT=sky130`. `make memory KIT=sky130` runs one transient of the extracted inv16 and prints its peak memory. Built files go to `build/` and are never committed.
 
 ## 2. Tools
 
@@ -38,6 +38,7 @@ The folders follow the flow, with a subfolder per kit wherever cells, layout or 
 | `kits/` | one kit file per kit: devices, channel length per role, bitcell pitch |
 | `cells/KIT/` | SPICE schematics of the leaf cells, written apart from the layout |
 | `layout/KIT/` | Magic Tcl, one script per leaf cell |
+| `benches/KIT/` | ngspice decks run on extracted cells |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | tcltest suites, with inputs written here in `tests/cases/` and known misses in `tests/misses` |
 | `doc/` | the project's record of the design review |
