@@ -16,11 +16,12 @@ ngspice decks of the decode path with lumped wires and no extracted wiring.
 None of them was run again for this record. Nothing was simulated for R1, and
 its severity is the project's own grading.
 
-The project is at its first step. The SKY130 kit file, its reader and the leaf
-cells inv1, inv4, inv16 and nand2 exist, and the SKY130 sign-off configuration
-lists these cells for DRC, LVS and extraction. The bitcell and its tile are
-not in the repository yet. No covering test of this record exists yet. Where
-the first step already carries part of a fix, the last column says so.
+The project is at its first step. The SKY130 kit file, its reader, the leaf
+cells inv1, inv4, inv16 and nand2, and the bitcell with its well tap exist.
+The SKY130 sign-off configuration lists the four gates and the bitcell tile
+for DRC, LVS and extraction. No covering test of a finding exists yet. Where
+the first step already carries part of a fix, the last column says so. Every
+part that is not built stands in the project's pending list.
 
 2. Findings
 ===========
@@ -159,8 +160,9 @@ The findings on run time, memory and leakage budgets are listed below.
        extracted with capacitance only, since no bench simulates it
        (architecture, sections 6.3 Corners and rows and 10 Budgets).
      - The CI time table, measured by part on each landing that adds runs.
-     - Not built. The table starts with the first part that adds simulation
-       runs.
+     - The table exists with the times of the leaf cells' layout, tests and
+       sign-off and the peak memory of one run of an extracted inv16. It
+       grows with each part that adds simulation runs.
    * - B4
      - No single SKY130 pmos length met both delay and leakage. About 1,189
        minimum pmos widths are off with the address held. At L = 0.18 um
@@ -259,8 +261,10 @@ The findings on ordinary operation are listed below.
        a cut splits it. The fault names ``lvs`` (architecture, sections 5.1
        Leaf cells and 6.4 Faults).
      - The strap_open fault entry.
-     - This is the drawing rule of the bitcell and row32, neither of which is
-       drawn yet. The fault comes with the four faults.
+     - The bitcell follows the rule. Its poly word line is contacted to the
+       metal1 strap in the middle of the cell and stops 0.865 um inside both
+       side edges, and the bitcell tile passes LVS with one word line per
+       row. row32 and the strap_open fault are not built yet.
    * - O5
      - The 4, 2, 1 weight check did not match the tool's own structure. The
        plan's r = 4 decoder of a 3-bit and a 1-bit predecoder has rising
@@ -321,8 +325,8 @@ The parts named in the last column are listed below with their state.
        schematic
      - Built
    * - Bitcell
-     - 6T bitcell and its tile
-     - Not in the repository yet
+     - 6T bitcell, well tap and the signed-off 2 x 2 bitcell tile
+     - Built
    * - Sizing tool
      - ``hullpath shapes`` and ``hullpath sweep`` with shapes, decode logic,
        class enumerator, path netlists with ``m=`` merging and device
@@ -351,8 +355,11 @@ The parts named in the last column are listed below with their state.
    * - SG13G2
      - kit file, cells, layout, benches, faults and own rule script
      - Not built
-   * - CI time table and datasheet
-     - measured CI time by part, and the datasheet
+   * - CI time table
+     - measured CI time by part and check, with the peak memory of one run
+     - Built for the leaf cells
+   * - Datasheet
+     - the decoder datasheet
      - Not built
 
 4. Specification
