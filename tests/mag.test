@@ -53,6 +53,15 @@ test mag-missing {a missing layout fails} -body {
     ::hullpath::mag::bbox [mag_case absent]
 } -returnCodes error -match glob -result {hullpath: cannot read layout *absent.mag}
 
+test mag-rects {one layer's rects in um, in file order} -body {
+    list [lmap box [::hullpath::mag::rects [mag_case two_rects] nwell] {rounded $box}] \
+        [::hullpath::mag::rects [mag_case two_rects] poly]
+} -result {{{0.000 1.360 2.000 2.720}} {}}
+
+test mag-rects-garbled {a garbled file fails for rects too} -body {
+    ::hullpath::mag::rects [mag_case garbled_rect] metal1
+} -returnCodes error -match glob -result {*'4O0' where an integer belongs}
+
 # ---------------------------------------------------------------- pitch
 
 set kit     [::hullpath::kit::load sky130]

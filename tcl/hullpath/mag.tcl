@@ -11,9 +11,10 @@ namespace eval ::hullpath::mag {
 
 # ---------------------------------------------------------------- reading
 
-# Bounding box {x1 y1 x2 y2} in um of the paint of a .mag file and of
-# the boxes of its subcell uses. Labels do not count.
-proc ::hullpath::mag::bbox {path} {
+# A .mag file as a dict: layers maps each paint layer to its rects and
+# uses lists the placed boxes of subcells, all {x1 y1 x2 y2} in um.
+# Labels do not count.
+proc ::hullpath::mag::parse {path} {
     variable lambda_um
     if {[catch {open $path r} channel]} {
         error "hullpath: cannot read layout $path"
@@ -26,20 +27,20 @@ proc ::hullpath::mag::bbox {path} {
 
     set scale  ""
     set layer  ""
-    set boxes  {}
+    set layers [dict create]
+    set uses   {}
     set number 0
     set use    ""
     foreach line $lines {
         incr number
         set words [regexp -all -inline {\S+} $line]
-        set head  [lindex $words 0]
         set where "$path line $number"
 
         if {[regexp {^<< (\S+) >>$} $line -> layer]} {
             set use ""
             continue
         }
-        switch -- $head {
+        switch -- [lindex $words 0] {
             magscale {
                 lassign [numbers $where [lrange $words 1 end] 2] top bottom
                 if {$top <= 0 || $bottom <= 0} {
@@ -48,14 +49,10 @@ proc ::hullpath::mag::bbox {path} {
                 set scale [expr {$lambda_um * $top / $bottom}]
             }
             rect {
-                if {$layer in {labels properties end}} {
+                if {$layer in {"" labels properties end}} {
                     error "hullpath: $where has a rect outside a paint layer"
                 }
-                # checkpaint is Magic's DRC halo around subcells, not paint
-                if {$layer eq "checkpaint" || [string match error_* $layer]} {
-                    continue
-                }
-                lappend boxes [numbers $where [lrange $words 1 end] 4]
+                dict lappend layers $layer [numbers $where [lrange $words 1 end] 4]
             }
             use {
                 set use [lindex $words 1]
@@ -70,30 +67,25 @@ proc ::hullpath::mag::bbox {path} {
                 if {$use eq "" || ![info exists transform]} {
                     error "hullpath: $where has a box outside a use"
                 }
-                lappend boxes [place $transform [numbers $where [lrange $words 1 end] 4]]
+                lappend uses [place $transform [numbers $where [lrange $words 1 end] 4]]
                 unset transform
                 set use ""
             }
         }
     }
-
     if {$scale eq ""} {
         error "hullpath: $path has no magscale line"
     }
-    if {![llength $boxes]} {
-        error "hullpath: $path holds no paint"
+
+    set scaled [dict create]
+    dict for {name boxes} $layers {
+        dict set scaled $name [lmap box $boxes {scale $box $scale}]
     }
-    lassign [lindex $boxes 0] left bottom right top
-    foreach box $boxes {
-        lassign $box x1 y1 x2 y2
-        set left   [expr {min($left, $x1)}]
-        set bottom [expr {min($bottom, $y1)}]
-        set right  [expr {max($right, $x2)}]
-        set top    [expr {max($top, $y2)}]
-    }
-    lmap value [list $left $bottom $right $top] {
-        expr {$value * $scale}
-    }
+    dict create layers $scaled uses [lmap box $uses {scale $box $scale}]
+}
+
+proc ::hullpath::mag::scale {box factor} {
+    lmap value $box {expr {$value * $factor}}
 }
 
 proc ::hullpath::mag::numbers {where words count} {
@@ -124,44 +116,40 @@ proc ::hullpath::mag::place {transform box} {
         [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]
 }
 
+# ---------------------------------------------------------------- queries
+
+# Bounding box {x1 y1 x2 y2} in um of the paint and the subcells.
+proc ::hullpath::mag::bbox {path} {
+    set cell  [parse $path]
+    set boxes [dict get $cell uses]
+    dict for {layer rects} [dict get $cell layers] {
+        # checkpaint is Magic's DRC halo around subcells, not paint
+        if {$layer ne "checkpaint" && ![string match error_* $layer]} {
+            lappend boxes {*}$rects
+        }
+    }
+    if {![llength $boxes]} {
+        error "hullpath: $path holds no paint"
+    }
+
+    lassign [lindex $boxes 0] left bottom right top
+    foreach box $boxes {
+        lassign $box x1 y1 x2 y2
+        set left   [expr {min($left, $x1)}]
+        set bottom [expr {min($bottom, $y1)}]
+        set right  [expr {max($right, $x2)}]
+        set top    [expr {max($top, $y2)}]
+    }
+    list $left $bottom $right $top
+}
+
 # Rectangles {x1 y1 x2 y2} in um of one paint layer, in file order.
 proc ::hullpath::mag::rects {path layer} {
-    variable lambda_um
-    if {[catch {open $path r} channel]} {
-        error "hullpath: cannot read layout $path"
+    set layers [dict get [parse $path] layers]
+    if {![dict exists $layers $layer]} {
+        return {}
     }
-    set lines [split [read $channel] \n]
-    close $channel
-
-    set scale   ""
-    set current ""
-    set found   {}
-    set number  0
-    foreach line $lines {
-        incr number
-        set words [regexp -all -inline {\S+} $line]
-        if {[regexp {^<< (\S+) >>$} $line -> current]} {
-            continue
-        }
-        switch -- [lindex $words 0] {
-            magscale {
-                lassign [numbers "$path line $number" [lrange $words 1 end] 2] top bottom
-                set scale [expr {$lambda_um * $top / $bottom}]
-            }
-            rect {
-                if {$current eq $layer} {
-                    if {$scale eq ""} {
-                        error "hullpath: $path has paint before its magscale line"
-                    }
-                    lappend found [lmap value \
-                        [numbers "$path line $number" [lrange $words 1 end] 4] {
-                        expr {$value * $scale}
-                    }]
-                }
-            }
-        }
-    }
-    return $found
+    dict get $layers $layer
 }
 
 # ---------------------------------------------------------------- checks
