@@ -146,12 +146,25 @@ proc ::draw::gate::sources {x height nmos pmos {nmos_end ""}} {
     ::draw::rect mcon [expr {$tap_x + 0.06}] $high [expr {$x - 0.06}] [expr {$high + $contact}]
 }
 
-# Islands of equal width, none longer than a poly run between contacts
-# nor wider than the widest model bin.
+# The longest island: a poly run between contacts, and no wider than the
+# widest model bin.
+proc ::draw::gate::longest {} {
+    expr {min([::draw::kit finger_max_um], [::draw::kit width_max_um])}
+}
+
 proc ::draw::gate::islands {total} {
-    set longest [expr {min([::draw::kit finger_max_um], [::draw::kit width_max_um])}]
-    set count   [expr {int(ceil($total / $longest - 1e-9))}]
+    set count [expr {int(ceil($total / [longest] - 1e-9))}]
     list $count [::draw::on_grid [expr {$total / $count}]]
+}
+
+# An nmos island of width wn under a pmos island of width wp, from x.
+proc ::draw::gate::pair {x wn wp nmos pmos} {
+    island ndiff ndiffc $x [expr {$x + $wn}] \
+        [dict get $nmos source] [dict get $nmos drain] \
+        [dict get $nmos diff_bottom] [dict get $nmos diff_top]
+    island pdiff pdiffc $x [expr {$x + $wp}] \
+        [dict get $pmos drain] [dict get $pmos source] \
+        [dict get $pmos diff_bottom] [dict get $pmos diff_top]
 }
 
 # ---------------------------------------------------------------- inverter
@@ -180,12 +193,7 @@ proc ::draw::inverter {cell size role} {
         set centre [expr {$x + $spine_gap / 2.0}]
         lappend spines $centre
         set x [expr {$centre + $spine_gap / 2.0}]
-        ::draw::gate::island ndiff ndiffc $x [expr {$x + $wn}] \
-            [dict get $nmos source] [dict get $nmos drain] \
-            [dict get $nmos diff_bottom] [dict get $nmos diff_top]
-        ::draw::gate::island pdiff pdiffc $x [expr {$x + $wp}] \
-            [dict get $pmos drain] [dict get $pmos source] \
-            [dict get $pmos diff_bottom] [dict get $pmos diff_top]
+        ::draw::gate::pair $x $wn $wp $nmos $pmos
         if {$i == 0} {
             set start $x
         }
@@ -250,7 +258,7 @@ proc ::draw::nand2 {cell size} {
     set wn     [::draw::on_grid [expr {2 * $size * [::draw::kit nmos_width_um]}]]
     set wp     [::draw::on_grid [expr {$size * [::draw::kit pmos_width_um]}]]
     set long   [expr {max($wn, $wp)}]
-    if {$long > min([::draw::kit finger_max_um], [::draw::kit width_max_um])} {
+    if {$long > [::draw::gate::longest]} {
         error "draw: nand2 of size $size needs islands, which this cell does not draw"
     }
 
@@ -264,12 +272,7 @@ proc ::draw::nand2 {cell size} {
     set b_right [expr {$b_left + $long}]
     set b_spine [expr {$b_right + $spine_gap / 2.0}]
     foreach left [list $a_left $b_left] {
-        ::draw::gate::island ndiff ndiffc $left [expr {$left + $wn}] \
-            [dict get $nmos source] [dict get $nmos drain] \
-            [dict get $nmos diff_bottom] [dict get $nmos diff_top]
-        ::draw::gate::island pdiff pdiffc $left [expr {$left + $wp}] \
-            [dict get $pmos drain] [dict get $pmos source] \
-            [dict get $pmos diff_bottom] [dict get $pmos diff_top]
+        ::draw::gate::pair $left $wn $wp $nmos $pmos
     }
     set width [::draw::on_grid [expr {$b_spine + 0.135 + 0.105}]]
     ::draw::gate::frame $width $height $nmos $pmos [::draw::gate::tap_places $b_right]
