@@ -100,5 +100,12 @@ memory: deps layout
 	    ".lib $(PDK_ROOT)/$(PDK_$(KIT))/libs.tech/combined/sky130.lib.spice tt" \
 	    ".include $(CURDIR)/build/extracted/inv16.spice" \
 	    ".include $(CURDIR)/benches/$(KIT)/inv16_step.sp" > $(MEMORY_DIR)/run.sp
-	cd $(MEMORY_DIR) && /usr/bin/time -f "peak_kb = %M\nwall_s = %e" \
-	    ngspice -b run.sp 2>&1 | grep -E "^(fall_ps|rise_ps|peak_kb|wall_s) = "
+	@cd $(MEMORY_DIR) && /usr/bin/time -o time.txt -f "peak_kb = %M\nwall_s = %e" \
+	    ngspice -b run.sp >run.log 2>&1 \
+	    || { tail -5 $(MEMORY_DIR)/run.log; echo "memory: ngspice failed"; exit 1; }
+	@for name in fall_ps rise_ps; do \
+	    grep -Eq "^$$name = [0-9.e+-]+$$" $(MEMORY_DIR)/run.log \
+	        || { echo "memory: no $$name in $(MEMORY_DIR)/run.log"; exit 1; }; \
+	done
+	@grep -hE "^(fall_ps|rise_ps) = " $(MEMORY_DIR)/run.log
+	@cat $(MEMORY_DIR)/time.txt
