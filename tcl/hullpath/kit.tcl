@@ -30,6 +30,27 @@ namespace eval ::hullpath::kit {
         pulldown_length_um       number
         pullup_width_um          number
         pullup_length_um         number
+        model_lib                path
+        corners                  list
+        corner_typical           word
+        corner_slow              word
+        corner_fast              word
+        ngspice_behavior         word
+        run_memory_mb            number
+        vdd_low                  number
+        vdd_high                 number
+        temp_nominal             signed
+        temp_cold                signed
+        temp_hot                 signed
+        predecode_layer          word
+        predecode_width_um       number
+        predecode_space_um       number
+        predecode_r_ohm_per_um   number
+        predecode_c_ff_per_um    number
+        wordline_layer           word
+        wordline_width_um        number
+        wordline_r_ohm_per_um    number
+        wordline_c_ff_per_um     number
     }
 }
 
@@ -63,9 +84,9 @@ proc ::hullpath::kit::parse {path} {
         if {[dict exists $kit $key]} {
             error "hullpath: $path line $number sets $key a second time"
         }
-        if {[dict get $keys $key] eq "number"
-                && (![string is double -strict $value] || $value <= 0)} {
-            error "hullpath: $path line $number gives $key '$value', not a positive number"
+        check_value $path $number $key [dict get $keys $key] $value
+        if {[dict get $keys $key] eq "list"} {
+            set value [split $value ,]
         }
         dict set kit $key $value
     }
@@ -75,7 +96,39 @@ proc ::hullpath::kit::parse {path} {
             error "hullpath: $path lacks key $key"
         }
     }
+    foreach key {corner_typical corner_slow corner_fast} {
+        if {[dict get $kit $key] ni [dict get $kit corners]} {
+            error "hullpath: $path names $key '[dict get $kit $key]', which is not among its corners"
+        }
+    }
     return $kit
+}
+
+proc ::hullpath::kit::check_value {path number key kind value} {
+    set where "$path line $number gives $key '$value'"
+    switch -- $kind {
+        number {
+            if {![string is double -strict $value] || $value <= 0} {
+                error "hullpath: $where, not a positive number"
+            }
+        }
+        signed {
+            if {![string is double -strict $value]} {
+                error "hullpath: $where, not a number"
+            }
+        }
+        path {
+            if {![regexp {^[A-Za-z0-9_][A-Za-z0-9_./-]*$} $value]
+                    || [string match */../* /$value/]} {
+                error "hullpath: $where, not a relative path inside the PDK"
+            }
+        }
+        list {
+            if {![regexp {^[a-z0-9_]+(,[a-z0-9_]+)*$} $value]} {
+                error "hullpath: $where, not a comma list of names"
+            }
+        }
+    }
 }
 
 # ---------------------------------------------------------------- lookup

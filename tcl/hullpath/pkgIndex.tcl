@@ -1,0 +1,9 @@
+# ============================================================================
+# pkgIndex.tcl  package index of the hullpath modules
+# ============================================================================
+
+foreach module {kit mag shapes logic netlist spice energy report sweep} {
+    package ifneeded hullpath::$module 0.1 \
+        [list source [file join $dir $module.tcl]]
+}
+unset module
