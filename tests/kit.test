@@ -78,3 +78,28 @@ test kit-other-name {a kit file that names another kit fails} -body {
 test kit-missing-file {an unreadable kit file fails} -body {
     ::hullpath::kit::parse [file join $cases absent.kit]
 } -returnCodes error -match glob -result {hullpath: cannot read kit file *absent.kit}
+
+# ---------------------------------------------------------------- models and conditions
+
+test kit-sky130-conditions {the kit gives its corners, supplies, temperatures and wires} -body {
+    set kit [::hullpath::kit::load sky130]
+    list [dict get $kit corners] [dict get $kit corner_slow] [dict get $kit vdd_low] \
+        [dict get $kit vdd_high] [dict get $kit temp_cold] [dict get $kit predecode_layer] \
+        [dict get $kit wordline_layer]
+} -result {{tt ss ff} ss 1.6 1.95 -40 metal2 metal1}
+
+test kit-garbled-temp {a temperature with a unit glued on fails} -body {
+    case garbled_temp
+} -returnCodes error -match glob -result {*gives temp_cold '-40C', not a number}
+
+test kit-outside-path {a model file that climbs out of the PDK fails} -body {
+    case outside_path
+} -returnCodes error -match glob -result {*gives model_lib '../nokit/*', not a relative path inside the PDK}
+
+test kit-garbled-corners {a corner list that is not a comma list fails} -body {
+    case garbled_corners
+} -returnCodes error -match glob -result {*gives corners 'tt;ss;ff', not a comma list of names}
+
+test kit-corner-missing {a slow corner that is not among the corners fails} -body {
+    case corner_missing
+} -returnCodes error -match glob -result {*names corner_slow 'sf', which is not among its corners}

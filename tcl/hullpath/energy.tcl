@@ -19,7 +19,20 @@ proc ::hullpath::energy::figure {figures name where} {
     return $value
 }
 
-proc ::hullpath::energy::meter_name {meter} {
+# A meter stands for count gates of one switching class.
+proc ::hullpath::energy::meter_name {meter where} {
+    foreach key {source count class} {
+        if {![dict exists $meter $key]} {
+            error "hullpath: $where has a meter that lacks its $key"
+        }
+    }
+    set count [dict get $meter count]
+    if {![regexp {^[1-9][0-9]*$} $count]} {
+        error "hullpath: $where meter [dict get $meter source] counts '$count' gates, not a positive whole number"
+    }
+    if {[dict get $meter class] ni {rise fall hold_toggle hold_quiet}} {
+        error "hullpath: $where meter [dict get $meter source] has unknown class '[dict get $meter class]'"
+    }
     string tolower [dict get $meter source]
 }
 
@@ -35,7 +48,7 @@ proc ::hullpath::energy::access {meters figures vdd where} {
     set total   0.0
     set holding 0.0
     foreach meter $meters {
-        set charge [figure $figures q_[meter_name $meter] $where]
+        set charge [figure $figures q_[meter_name $meter $where] $where]
         set joules [expr {-$charge * $vdd * [dict get $meter count]}]
         set total  [expr {$total + $joules}]
         if {[string match hold_* [dict get $meter class]]} {
@@ -57,7 +70,7 @@ proc ::hullpath::energy::leakage {meters figures where} {
     foreach state {ones zeros} {
         set amps 0.0
         foreach meter $meters {
-            set current [figure $figures ${state}_[meter_name $meter] $where]
+            set current [figure $figures ${state}_[meter_name $meter $where] $where]
             set amps [expr {$amps - $current * [dict get $meter count]}]
         }
         dict set result ${state}_ua [expr {$amps * 1e6}]

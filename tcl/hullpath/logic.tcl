@@ -91,9 +91,10 @@ proc ::hullpath::logic::with_chain {prefix stage_prefix level_prefix input x las
 # bits each feed a 3-to-8 predecoder. The last group may be short, and
 # its unused inputs are tied low.
 proc ::hullpath::logic::decoder {r n k} {
-    if {![string is integer -strict $r] || $r < 3 || $r > 9} {
-        error "hullpath: $r row bits are outside the decoder's range of 3 to 9"
+    if {![regexp {^[0-9]+$} $r] || $r < 3 || $r > 9} {
+        error "hullpath: '$r' row bits are outside the decoder's range of 3 to 9"
     }
+    set r [scan $r %d]
     set n [chain_value $n]
     set k [chain_value $k]
     set group_count [expr {($r + 2) / 3}]
@@ -211,7 +212,10 @@ proc ::hullpath::logic::evaluate {gates pins} {
         if {[dict exists $values $output]} {
             error "hullpath: net $output is driven twice, again by [dict get $gate name]"
         }
-        dict set values $output [apply [dict get $gate type] $inputs]
+        if {[catch {apply [dict get $gate type] $inputs} value]} {
+            error "$value, in gate [dict get $gate name]"
+        }
+        dict set values $output $value
     }
     return $values
 }

@@ -35,17 +35,17 @@ proc ::hullpath::netlist::spice_net {net} {
     }
 }
 
-# One kit transistor line. Only kit instances ever carry m=.
-proc ::hullpath::netlist::device {kit name kind drain gate source body width length multiple} {
+# One kit transistor line of the given number of equal islands. Only kit
+# instances ever carry m=.
+proc ::hullpath::netlist::device {kit name kind drain gate source body width length count multiple} {
     set model [dict get $kit [expr {$kind eq "n" ? "nmos_model" : "pmos_model"}]]
-    lassign [islands $kit $width] count island
-    set m [expr {$count * $multiple}]
-    format "X%s %s %s %s %s %s W=%s L=%s m=%d" $name $drain $gate $source $body \
-        $model [format %.3f $island] [format %.3f $length] $m
+    format "X%s %s %s %s %s %s W=%.3f L=%.3f m=%d" $name $drain $gate $source $body \
+        $model [on_grid [expr {$width / $count}]] $length [expr {$count * $multiple}]
 }
 
 # Kit transistors of one gate. Inputs are SPICE nets in pin order, the
-# first pin at the bottom of the nmos stack.
+# first pin at the bottom of the nmos stack. Both kinds take the island
+# count of the wider device, as the drawn gates do.
 proc ::hullpath::netlist::gate_devices {kit name type size inputs output supply role multiple} {
     set wn [expr {$size * [dict get $kit nmos_width_um]}]
     set wp [expr {$size * [dict get $kit pmos_width_um]}]
@@ -55,20 +55,22 @@ proc ::hullpath::netlist::gate_devices {kit name type size inputs output supply 
     switch -- $type {
         inv {
             set input [lindex $inputs 0]
-            lappend lines [device $kit ${name}_n n $output $input 0 0 $wn $ln $multiple]
-            lappend lines [device $kit ${name}_p p $output $input $supply $supply $wp $lp $multiple]
+            set count [lindex [islands $kit [expr {max($wn, $wp)}]] 0]
+            lappend lines [device $kit ${name}_n n $output $input 0 0 $wn $ln $count $multiple]
+            lappend lines [device $kit ${name}_p p $output $input $supply $supply $wp $lp $count $multiple]
         }
         nand {
-            set count [llength $inputs]
+            set stack [llength $inputs]
+            set count [lindex [islands $kit [expr {max($stack * $wn, $wp)}]] 0]
             set below 0
             set pin   0
             foreach input $inputs {
                 incr pin
-                set above [expr {$pin == $count ? $output : "${name}_s$pin"}]
+                set above [expr {$pin == $stack ? $output : "${name}_s$pin"}]
                 lappend lines [device $kit ${name}_n$pin n $above $input $below 0 \
-                    [expr {$count * $wn}] $ln $multiple]
+                    [expr {$stack * $wn}] $ln $count $multiple]
                 lappend lines [device $kit ${name}_p$pin p $output $input $supply $supply \
-                    $wp $lp $multiple]
+                    $wp $lp $count $multiple]
                 set below $above
             }
         }
@@ -264,78 +266,58 @@ proc ::hullpath::netlist::path {kit shape decoder} {
         dict set metered $name $key
     }
 
-    # readers present on each net
-    set present [dict create]
-    dict for {name inputs} $included {
-        set pin 0
-        foreach net $inputs {
-            dict lappend present $net [list [dict get $keys $name] $pin $name]
-            incr pin
+    # side loads
+    # Every real reader of a net inside the netlist that is not in it yet
+    # hangs on that net, with its output open. Its other inputs take the
+    # real net where that is inside, else a rail at the net's held value.
+    set side {}
+    set side_inputs [dict create]
+    foreach net [lsort [dict keys $inside]] {
+        if {![dict exists $fanout $net]} {
+            continue
+        }
+        foreach reader [dict get $fanout $net] {
+            set name [lindex $reader 0]
+            if {[dict exists $included $name] || [dict exists $side_inputs $name]} {
+                continue
+            }
+            set inputs {}
+            foreach other [dict get $by_name $name inputs] {
+                if {![dict exists $inside $other] && [dict exists $driver $other]} {
+                    if {[dict get $first $other] == [dict get $final $other]} {
+                        set other tie[dict get $final $other]
+                    } else {
+                        set other [dict get $by_name \
+                            [dict get $represent [dict get $keys [dict get $driver $other]]] output]
+                    }
+                }
+                lappend inputs $other
+            }
+            lappend side $name
+            dict set side_inputs $name $inputs
         }
     }
 
-    # side loads
-    # The real readers that the netlist lacks, by key and pin, with their
-    # other inputs taken from the representatives.
-    set side      [dict create]
+    # loads against the real readers
+    set readers [dict create]
+    dict for {name inputs} [dict merge $included $side_inputs] {
+        foreach net $inputs {
+            dict incr readers $net
+        }
+    }
     set overloads {}
     foreach net [lsort [dict keys $inside]] {
-        set needed [dict create]
-        set example [dict create]
-        if {[dict exists $fanout $net]} {
-            foreach reader [dict get $fanout $net] {
-                lassign $reader name pin
-                set slot [list [dict get $keys $name] $pin]
-                dict incr needed $slot
-                if {![dict exists $example $slot]} {
-                    dict set example $slot $name
-                }
-            }
-        }
-        set have [dict create]
-        if {[dict exists $present $net]} {
-            foreach entry [dict get $present $net] {
-                dict incr have [lrange $entry 0 1]
-            }
-        }
-        dict for {slot number} $have {
-            set wanted [expr {[dict exists $needed $slot] ? [dict get $needed $slot] : 0}]
-            if {$number > $wanted} {
-                lappend overloads [list $net $slot [expr {$number - $wanted}]]
-            }
-        }
-        dict for {slot number} $needed {
-            set got   [expr {[dict exists $have $slot] ? [dict get $have $slot] : 0}]
-            set extra [expr {$number - $got}]
-            if {$extra <= 0} {
-                continue
-            }
-            lassign $slot key pin
-            set reader [dict get $example $slot]
-            set inputs {}
-            set index  0
-            foreach other [dict get $by_name $reader inputs] {
-                if {$index == $pin} {
-                    lappend inputs $net
-                } elseif {[dict exists $inside $other] || ![dict exists $driver $other]} {
-                    lappend inputs $other
-                } else {
-                    lappend inputs [dict get $by_name \
-                        [dict get $represent [dict get $keys [dict get $driver $other]]] output]
-                }
-                incr index
-            }
-            set gate [dict get $by_name $reader]
-            set signature [list [dict get $gate type] [dict get $gate size] \
-                [dict get $gate drives] $inputs $net]
-            dict incr side $signature $extra
+        set real    [expr {[dict exists $fanout $net] ? [llength [dict get $fanout $net]] : 0}]
+        set present [expr {[dict exists $readers $net] ? [dict get $readers $net] : 0}]
+        if {$present != $real} {
+            lappend overloads [list $net $present $real]
         }
     }
 
     # wire ends
     # Word line 0 sits at the far end of its predecode wires, so that the
-    # path carries the whole wire. Other readers fill the near end first.
-    set ends [dict create]
+    # path carries the whole wire. Side loads fill the near end first, up
+    # to half of the wire's readers.
     set wires [dict create]
     foreach line [dict get $decoder lines] {
         if {[dict get $line used] && [dict exists $inside [dict get $line net]]} {
@@ -346,6 +328,28 @@ proc ::hullpath::netlist::path {kit shape decoder} {
         if {[dict exists $inside $net]} {
             dict set wires $net wordline
         }
+    }
+    set near_left [dict create]
+    dict for {net layer} $wires {
+        set total [expr {[dict exists $readers $net] ? [dict get $readers $net] : 0}]
+        dict set near_left $net [expr {$total / 2}]
+    }
+    set merged [dict create]
+    foreach name $side {
+        set nets {}
+        foreach net [dict get $side_inputs $name] {
+            set node [spice_net $net]
+            if {[dict exists $wires $net]} {
+                if {[dict get $near_left $net] > 0} {
+                    dict incr near_left $net -1
+                } else {
+                    set node ${node}_far
+                }
+            }
+            lappend nets $node
+        }
+        set gate [dict get $by_name $name]
+        dict incr merged [list [dict get $gate type] [dict get $gate size] [dict get $gate drives] $nets]
     }
 
     set body {}
@@ -371,10 +375,11 @@ proc ::hullpath::netlist::path {kit shape decoder} {
         }
         set nets {}
         foreach net $inputs {
+            set node [spice_net $net]
             if {[dict exists $wires $net]} {
-                set net ${net}_far
+                set node ${node}_far
             }
-            lappend nets [spice_net $net]
+            lappend nets $node
         }
         lappend body {*}[gate_devices $kit [spice_net $name] [dict get $gate type] \
             [dict get $gate size] $nets [spice_net [dict get $gate output]] $supply \
@@ -383,40 +388,11 @@ proc ::hullpath::netlist::path {kit shape decoder} {
 
     lappend body "* side loads"
     set number 0
-    set readers [dict create]
-    dict for {net entries} $present {
-        dict set readers $net [llength $entries]
-    }
-    dict for {signature multiple} $side {
-        lassign $signature type size drives inputs net
-        set total $multiple
-        if {[dict exists $readers $net]} {
-            incr total [dict get $readers $net]
-        }
-        if {[dict exists $wires $net]} {
-            set near [expr {min($multiple, $total / 2)}]
-            set parts [list $near "" [expr {$multiple - $near}] _far]
-        } else {
-            set parts [list $multiple ""]
-        }
-        foreach {part suffix} $parts {
-            if {$part == 0} {
-                continue
-            }
-            incr number
-            set nets {}
-            foreach input $inputs {
-                if {$input eq $net} {
-                    lappend nets [spice_net $input]$suffix
-                } elseif {[dict exists $wires $input]} {
-                    lappend nets [spice_net $input]_far
-                } else {
-                    lappend nets [spice_net $input]
-                }
-            }
-            lappend body {*}[gate_devices $kit load$number $type $size $nets load${number}_y \
-                vdd_aux $drives $part]
-        }
+    dict for {signature multiple} $merged {
+        lassign $signature type size drives nets
+        incr number
+        lappend body {*}[gate_devices $kit load$number $type $size $nets load${number}_y \
+            vdd_aux $drives $multiple]
     }
 
     lappend body "* wires and word-line loads"
@@ -427,7 +403,7 @@ proc ::hullpath::netlist::path {kit shape decoder} {
             set cells [dict get $shape cells_per_line]
             foreach end [list $name ${name}_far] {
                 lappend body [device $kit ${end}_access n 0 $end 0 0 \
-                    [dict get $kit access_width_um] [dict get $kit access_length_um] $cells]
+                    [dict get $kit access_width_um] [dict get $kit access_length_um] 1 $cells]
             }
         }
     }

@@ -223,13 +223,19 @@ proc ::hullpath::sweep::run {options} {
     set jobs  {}
     set paths [dict create]
     set rows  [dict create]
+    # The largest paths start first, so that no long run is left alone at
+    # the end of the sweep.
+    set sized {}
     foreach candidate [candidates $shapes] {
         set label [label $candidate]
         lassign [candidate_jobs $kit $candidate $corners [file join $out runs]] path row more
         dict set paths $label $path
         dict set rows  $label $row
-        lappend jobs {*}$more
+        foreach job $more {
+            lappend sized [list [dict get $path devices] $job]
+        }
     }
+    set jobs [lmap entry [lsort -integer -decreasing -stable -index 0 $sized] {lindex $entry 1}]
 
     # runs
     set jobs_option [dict get $options jobs]
