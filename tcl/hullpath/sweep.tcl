@@ -235,7 +235,7 @@ proc ::hullpath::sweep::run {options} {
             lappend sized [list [dict get $path devices] $job]
         }
     }
-    set jobs [lmap entry [lsort -integer -decreasing -stable -index 0 $sized] {lindex $entry 1}]
+    set jobs [lmap entry [lsort -integer -decreasing -index 0 $sized] {lindex $entry 1}]
 
     # runs
     set jobs_option [dict get $options jobs]
