@@ -16,12 +16,13 @@ ngspice decks of the decode path with lumped wires and no extracted wiring.
 None of them was run again for this record. Nothing was simulated for R1, and
 its severity is the project's own grading.
 
-The project is at its first step. The SKY130 kit file, its reader, the leaf
-cells inv1, inv4, inv16 and nand2, and the bitcell with its well tap exist.
-The SKY130 sign-off configuration lists the four gates and the bitcell tile
-for DRC, LVS and extraction. No covering test of a finding exists yet. Where
-the first step already carries part of a fix, the last column says so. Every
-part that is not built stands in the project's pending list.
+The SKY130 kit file, its reader, the leaf cells inv1, inv4, inv16 and nand2,
+and the bitcell with its well tap exist. The SKY130 sign-off configuration
+lists the four gates and the bitcell tile for DRC, LVS and extraction. The
+sizing tool's ``hullpath shapes`` and ``hullpath sweep`` exist with their
+tests, which cover findings L5 and O5 in full and parts of L4, B2 and O3.
+Where a part of a fix is built, the last column says so. Every part that is
+not built stands in the project's pending list.
 
 2. Findings
 ===========
@@ -95,8 +96,11 @@ The findings on limits, errors and mode changes are listed below.
        A second simulation of 256 real cells against the lumped load on one
        line.
      - The kit file names the combined model set, whose widest bin ends at
-       1010 um at every length, and sets ``width_max_um`` to 1000 um. Lumping
-       and splitting come with the sizing tool, the runs with the acceptance.
+       1010 um at every length, and sets ``width_max_um`` to 1000 um. The
+       path netlist lumps the access gates at both ends of the word-line pi
+       as kit instances with ``m=``, and the netlist tests check the pi
+       against a hand calculation at 32 and 256 cells. The runs come with the
+       acceptance.
    * - L5
      - A 5 ns energy window cut slow transitions. Candidate (6,3) with n = 1
        and k = 0 crossed VDD/2 3.1 ns after the step and rose over 6.3 ns,
@@ -109,7 +113,9 @@ The findings on limits, errors and mode changes are listed below.
        Delay and energy models).
      - A test with a deliberately slow candidate that must be reported too
        slow and not as an error.
-     - Not built. Comes with the sizing tool's ngspice runner.
+     - Covered. The path test ``path-too-slow`` runs a candidate whose word
+       line cannot settle and requires the row to read too slow, and the
+       sweep tests require a failed run to give an error row.
 
 2.2 Budgets
 -----------
@@ -148,8 +154,10 @@ The findings on run time, memory and leakage budgets are listed below.
        and 10 Budgets).
      - The device count and peak memory of one access run, measured and
        reported when the bench lands.
-     - The leaf cells are drawn this way, and inv16 is 8 devices. The worker
-       count comes with the sizing tool, the measured run with the benches.
+     - The leaf cells are drawn this way, and inv16 is 8 devices. The
+       sweep's worker count is capped by the kit's memory figure per run,
+       800 MB after a measured peak of 748 MB for the largest path netlist.
+       The measured access run comes with the benches.
    * - B3
      - CI on SKY130 alone came to about 69 minutes at 2 minutes a run. It held
        54 sign-off runs, 36 fault runs, 48 acceptance runs and RC extraction of
@@ -246,8 +254,10 @@ The findings on ordinary operation are listed below.
        (architecture, sections 3.5 Path netlist, 3.6 Wire model and
        4 Verification of the model).
      - The ``m=`` test. The acceptance in CI and its report.
-     - The kit file holds ``width_max_um`` as for L4. The ``m=`` test and the
-       split come with the sizing tool's path netlists, the runs with the
+     - The path test ``path-m64`` finds ``m=64`` on a kit instance equal to
+       64 instances within 0.5%. The path netlist splits a device into
+       islands no wider than the finger limit or the widest bin, which a
+       netlist test checks with a narrowed bin. The runs come with the
        acceptance.
    * - O4
      - The strap_open fault could not fail. With continuous poly under the
@@ -275,7 +285,8 @@ The findings on ordinary operation are listed below.
        2-to-4 predecoders give 4, 2 and 1, and the r = 6 decoder gives 6, 2,
        2, 2, 2, 1 and 1 (architecture, section 3.7 Delay and energy models).
      - Both enumeration tests.
-     - Not built. Comes with the sizing tool's class enumerator.
+     - Covered. The logic tests check 4, 2 and 1 on the source method's
+       decoder and 6, 2, 2, 2, 2, 1 and 1 on the r = 6 decoder.
 
 2.4 Second review
 -----------------
@@ -331,7 +342,7 @@ The parts named in the last column are listed below with their state.
      - ``hullpath shapes`` and ``hullpath sweep`` with shapes, decode logic,
        class enumerator, path netlists with ``m=`` merging and device
        splitting, the ngspice runner with its 50 ns cap, energy and leakage
-     - Not built
+     - Built
    * - Pick
      - ``hullpath pick`` with its screens, the design file of shape (6,0),
        ``hullpath predict`` and the pick report

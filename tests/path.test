@@ -157,4 +157,31 @@ test path-candidate {one candidate of the drawn shape runs through to its row} -
         [expr {[dict get $row leakage_ua] > 0 && [dict get $row leakage_ua] < 10}]
 } -result {ok 1 1 1 1}
 
+# ---------------------------------------------------------------- command
+
+set path_sweep [file join $path_runs sweep]
+set path_tool  [file join $path_root bin hullpath]
+
+test path-sweep-command {a whole sweep of the smallest memory writes both tables} -body {
+    set output [exec [info nameofexecutable] $path_tool sweep --bits 256 --word 32 \
+        --kit sky130 --corners tt --out $path_sweep 2>@1]
+    lassign [::hullpath::report::read_csv [file join $path_sweep candidates.csv]] columns rows
+    list [llength $rows] [lsort -unique [lmap row $rows {dict get $row status}]] \
+        [file exists [file join $path_sweep candidates.json]] \
+        [llength [glob -nocomplain -directory $path_sweep *.partial]] \
+        [regexp {sweep: 4 candidates, 0 errors, 8 runs} $output]
+} -result {4 ok 1 0 1}
+
+test path-sweep-keeps-table {a sweep that cannot run leaves the last good table} -body {
+    set table [file join $path_sweep candidates.csv]
+    set before [file mtime $table]/[file size $table]
+    set saved $::env(PATH)
+    set ::env(PATH) /nonexistent
+    set code [catch {exec [info nameofexecutable] $path_tool sweep --bits 256 --word 32 \
+        --kit sky130 --corners tt --out $path_sweep} message]
+    set ::env(PATH) $saved
+    set after [file mtime $table]/[file size $table]
+    list $code $message [expr {$after eq $before}]
+} -result {1 {hullpath: ngspice is not on PATH} 1}
+
 cleanupTests

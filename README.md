@@ -13,6 +13,15 @@ Two commands do all the set-up on a fresh machine. Both first run `make deps`, w
 
 The parts can also be run alone with `make deps`, `make layout KIT=sky130` and `make signoff KIT=sky130`. `make memory KIT=sky130` runs one transient of the extracted inv16 and prints its peak memory. Built files go to `build/` and are never committed.
 
+The sizing tool is `bin/hullpath`, run from the project's root with `PDK_ROOT` set. Its commands are listed below.
+
+| command | does |
+|---|---|
+| `bin/hullpath shapes --bits 16384 --word 32 --kit sky130` | lists the legal array shapes (r, c) of the memory with their wire lengths |
+| `bin/hullpath sweep --bits 16384 --word 32 --kit sky130` | simulates the worst-case path of every candidate (r, c, n, k) at tt, ss and ff and writes the candidate table |
+
+The sweep takes `--corners`, `--jobs` and `--out` as well. It runs each ngspice deck in its own folder under `build/runs/KIT-BITS-WORD/runs/` and writes `candidates.csv` and `candidates.json` beside them. A table is written under a temporary name and renamed when complete, so a sweep that stops leaves the last good table. Each row gives the delay, word-line rise, energy per access and its non-switching part at each corner, the leakage at the fast corner, 125 C and the high supply, and a status of `ok`, `too_slow` or `error` with its reason. The sweep exits non-zero when any row is an error.
+
 ## 2. Tools
 
 The project needs the tools in the table below. Only the first group is installed by `make deps`.
@@ -34,7 +43,8 @@ The folders follow the flow, with a subfolder per kit wherever cells, layout or 
 
 | folder | holds |
 |---|---|
-| `tcl/hullpath/` | the Tcl package |
+| `bin/` | `hullpath`, the sizing tool's command |
+| `tcl/hullpath/` | the Tcl package, one file per concern |
 | `kits/` | one kit file per kit: devices, channel length per role, bitcell pitch |
 | `cells/KIT/` | SPICE schematics of the leaf cells, written apart from the layout |
 | `layout/KIT/` | Magic Tcl, one script per leaf cell |
