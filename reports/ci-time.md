@@ -2,33 +2,37 @@
 
 ## 1. Run
 
-The times below come from one run of `bash .ci/run` on a fresh clone of commit 74d4df3, with a copy of the shared folder beside it, an empty HOME and `env -i` leaving only PATH and PDK_ROOT. The machine has 8 cores and 23 GiB, and `signoff run` was given `-j 8`. The whole run took 31 s of wall time.
+The times below come from two runs of `bash .ci/run` on fresh clones of commit 175d4da, each with a copy of the shared folder beside it, an empty HOME and `env -i` leaving only PATH and PDK_ROOT. The machine has 8 cores and 23 GiB. The first run used all 8 cores and took 63 s of wall time. The second ran under `taskset -c 0,1`, so that `nproc`, the sweep's worker count and `signoff run -j` all saw 2 cores, and took 89 s.
 
 ## 2. Parts of `.ci/run`
 
 Each part of the CI script took the wall time below, as the script printed it.
 
-| part | command | time |
-|---|---|---|
-| deps | `make deps` | 0 s |
-| clean | `make clean` | 0 s |
-| layout | `make layout KIT=sky130`, seven cells drawn and checked in Magic | 9 s |
-| test | `make test`, 33 tests | 2 s |
-| memory | `make memory KIT=sky130` | 7 s |
-| signoff | `make signoff KIT=sky130` | 13 s |
+| part | command | 8 cores | 2 cores |
+|---|---|---|---|
+| deps | `make deps` | 0 s | 0 s |
+| clean | `make clean` | 0 s | 0 s |
+| layout | `make layout KIT=sky130`, seven cells drawn and checked in Magic | 7 s | 5 s |
+| test | `make test`, 334 tests | 37 s | 62 s |
+| memory | `make memory KIT=sky130` | 8 s | 7 s |
+| signoff | `make signoff KIT=sky130` | 11 s | 15 s |
 
-## 3. Checks of `signoff run`
+## 3. Simulation runs of the tests
 
-Sign-off printed the time of each check in the table below. The spec check simulates nothing yet, because no bench exists, and lock, lef, rebuilt and goals take no measurable time.
+The tests start 17 ngspice runs on the SKY130 models, all in `tests/path.test`. Nine of them are the second simulations and candidate runs that the suite starts together, and eight are a whole sweep of the smallest memory, 256 bits of 32-bit words, at tt. The rest of the suite simulates nothing, and the structure tests of every path netlist from r = 3 to 9 take about 5 s.
+
+## 4. Checks of `signoff run`
+
+Sign-off printed the time of each check in the 2-core run as listed below. The spec check simulates nothing yet, because no bench exists, and lock, lef, rebuilt and goals take no measurable time.
 
 | check | items | time |
 |---|---|---|
-| drc | 5 cells | 5 s |
-| lvs | 5 cells | 1 s |
-| pex | 5 cells | 1 s |
-| faults | poly_diff_space | 7 s |
+| drc | 5 cells | 6 s |
+| lvs | 10 items | 3 s |
+| pex | 5 cells | 3 s |
+| faults | poly_diff_space | 8 s |
 | spec | 8 rows, none simulated | 0 s |
 
-## 4. One ngspice run
+## 5. One ngspice run
 
-`make memory KIT=sky130` extracts inv16 with `signoff extract` and runs a 4 ns transient of it at a 2 ps step, driving the gates of 64 access transistors, with the SKY130 combined models at tt and `ngbehavior=hsa`. The netlist holds 9 kit device instances. GNU time measured a peak resident memory of 79,068 kB and 4.9 s of wall time for that run. This is the first measured cost per run and is far below the 2 GB budget of an access-bench run, which sets `-j` once benches exist.
+`make memory KIT=sky130` extracts inv16 with `signoff extract` and runs a 4 ns transient of it at a 2 ps step, driving the gates of 64 access transistors, with the SKY130 combined models at tt and `ngbehavior=hsa`. At commit 74d4df3 that run of 9 kit device instances peaked at 79,068 kB of resident memory and took 4.9 s. It was not measured again here. The sizing tool's largest path netlist, 882 kit devices, peaked at 748 MB, as the sweep report gives.
