@@ -211,14 +211,14 @@ test netlist-loads-r9 {every node of r = 9 with NAND3 drivers carries its real r
     netlist_loads_match 9 0 2
 } -result {}
 
-test netlist-no-overload {no candidate of r = 3 to 9 loads a net beyond its readers} -body {
+test netlist-no-misload {every candidate of r = 3 to 9 loads each net with its real readers} -body {
     set result {}
     foreach r {3 4 5 6 7 8 9} {
         foreach n [expr {$r == 3 ? {0} : {0 1 1.5 2}}] {
             foreach k {0 1 1.5 2} {
                 set path [netlist_path $r 0 $n $k]
-                if {[llength [dict get $path overloads]] || [dict get $path devices] >= 2000} {
-                    lappend result [list $r $n $k [dict get $path devices] [dict get $path overloads]]
+                if {[llength [dict get $path misloaded]] || [dict get $path devices] >= 2000} {
+                    lappend result [list $r $n $k [dict get $path devices] [dict get $path misloaded]]
                 }
             }
         }

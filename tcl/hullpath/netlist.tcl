@@ -305,12 +305,12 @@ proc ::hullpath::netlist::path {kit shape decoder} {
             dict incr readers $net
         }
     }
-    set overloads {}
+    set misloaded {}
     foreach net [lsort [dict keys $inside]] {
         set real    [expr {[dict exists $fanout $net] ? [llength [dict get $fanout $net]] : 0}]
         set present [expr {[dict exists $readers $net] ? [dict get $readers $net] : 0}]
         if {$present != $real} {
-            lappend overloads [list $net $present $real]
+            lappend misloaded [list $net $present $real]
         }
     }
 
@@ -424,7 +424,7 @@ proc ::hullpath::netlist::path {kit shape decoder} {
             incr devices
         }
     }
-    dict create body $body meters $meters settle $settle overloads $overloads \
+    dict create body $body meters $meters settle $settle misloaded $misloaded \
         devices $devices pins [lmap pin $pins {spice_net $pin}] wordline wl0_far \
         keys [dict size $represent] gates [llength $gates]
 }

@@ -115,9 +115,9 @@ proc ::hullpath::sweep::candidate_jobs {kit candidate corners folder} {
     set decoder [::hullpath::logic::decoder [dict get $candidate r] \
         [dict get $candidate n] [dict get $candidate k]]
     set path    [::hullpath::netlist::path $kit $candidate $decoder]
-    if {[llength [dict get $path overloads]]} {
-        error "hullpath: the path netlist of $label loads a net beyond its real readers:\
-            [lindex [dict get $path overloads] 0]"
+    if {[llength [dict get $path misloaded]]} {
+        lassign [lindex [dict get $path misloaded] 0] net present real
+        error "hullpath: the path netlist of $label hangs $present readers on $net, which has $real"
     }
     set row [dict create r [dict get $candidate r] c [dict get $candidate c] \
         n [dict get $candidate n] k [dict get $candidate k] structure [structure $decoder] \
