@@ -62,21 +62,21 @@ proc netlist_close {a b tolerance} {
 # ---------------------------------------------------------------- islands
 
 test netlist-islands-inv16 {a 16x pmos is four islands of 3.36 um} -body {
-    ::hullpath::netlist::islands $netlist_kit 13.44
+    ::hullpath::kit::islands $netlist_kit 13.44
 } -result {4 3.36}
 
 test netlist-islands-inv64 {a 64x pmos is fourteen islands of 3.84 um} -body {
-    ::hullpath::netlist::islands $netlist_kit 53.76
+    ::hullpath::kit::islands $netlist_kit 53.76
 } -result {14 3.84}
 
 test netlist-islands-limit {a finger at the limit is one island, just past it two} -body {
-    list [::hullpath::netlist::islands $netlist_kit 4.0] \
-        [::hullpath::netlist::islands $netlist_kit 4.01]
+    list [::hullpath::kit::islands $netlist_kit 4.0] \
+        [::hullpath::kit::islands $netlist_kit 4.01]
 } -result {{1 4.0} {2 2.005}}
 
 test netlist-islands-widest-bin {a device above the widest bin is split below it} -body {
     set kit [dict replace $netlist_kit width_max_um 2.0]
-    ::hullpath::netlist::islands $kit 13.44
+    ::hullpath::kit::islands $kit 13.44
 } -result {7 1.92}
 
 test netlist-islands-drawn {the netlist's islands are the drawn inverters' islands} -body {
@@ -84,7 +84,7 @@ test netlist-islands-drawn {the netlist's islands are the drawn inverters' islan
     set result {}
     foreach {cell size} {inv1 1 inv4 4 inv16 16} {
         set width [expr {$size * [dict get $netlist_kit pmos_width_um]}]
-        lassign [::hullpath::netlist::islands $netlist_kit $width] count
+        lassign [::hullpath::kit::islands $netlist_kit $width] count
         lappend result [expr {$count == [llength [::hullpath::mag::rects [file join $built $cell.mag] pmos]]}]
     }
     set result

@@ -146,17 +146,6 @@ proc ::draw::gate::sources {x height nmos pmos {nmos_end ""}} {
     ::draw::rect mcon [expr {$tap_x + 0.06}] $high [expr {$x - 0.06}] [expr {$high + $contact}]
 }
 
-# The longest island: a poly run between contacts, and no wider than the
-# widest model bin.
-proc ::draw::gate::longest {} {
-    expr {min([::draw::kit finger_max_um], [::draw::kit width_max_um])}
-}
-
-proc ::draw::gate::islands {total} {
-    set count [expr {int(ceil($total / [longest] - 1e-9))}]
-    list $count [::draw::on_grid [expr {$total / $count}]]
-}
-
 # An nmos island of width wn under a pmos island of width wp, from x.
 proc ::draw::gate::pair {x wn wp nmos pmos} {
     island ndiff ndiffc $x [expr {$x + $wn}] \
@@ -181,7 +170,7 @@ proc ::draw::inverter {cell size role} {
     set lp     [::hullpath::kit::pmos_length $::draw::kit $role]
     set nmos   [::draw::gate::nmos_band $ln]
     set pmos   [::draw::gate::pmos_band $height $lp]
-    lassign [::draw::gate::islands [expr {$size * [::draw::kit pmos_width_um]}]] count wp
+    lassign [::hullpath::kit::islands $::draw::kit [expr {$size * [::draw::kit pmos_width_um]}]] count wp
     set wn [::draw::on_grid [expr {$size * [::draw::kit nmos_width_um] / $count}]]
 
     ::draw::begin $cell
@@ -258,7 +247,7 @@ proc ::draw::nand2 {cell size} {
     set wn     [::draw::on_grid [expr {2 * $size * [::draw::kit nmos_width_um]}]]
     set wp     [::draw::on_grid [expr {$size * [::draw::kit pmos_width_um]}]]
     set long   [expr {max($wn, $wp)}]
-    if {$long > [::draw::gate::longest]} {
+    if {$long > [::hullpath::kit::longest_island $::draw::kit]} {
         error "draw: nand2 of size $size needs islands, which this cell does not draw"
     }
 

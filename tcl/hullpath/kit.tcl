@@ -159,6 +159,30 @@ proc ::hullpath::kit::load {name {from ""}} {
     return $kit
 }
 
+# ---------------------------------------------------------------- islands
+
+namespace eval ::hullpath::kit {
+    variable grid_um 0.005   ;# Magic's drawing grid
+}
+
+proc ::hullpath::kit::on_grid {um} {
+    variable grid_um
+    expr {round($um / $grid_um) * $grid_um}
+}
+
+# The longest island: a poly run between contacts, and no wider than the
+# widest model bin.
+proc ::hullpath::kit::longest_island {kit} {
+    expr {min([dict get $kit finger_max_um], [dict get $kit width_max_um])}
+}
+
+# A wide device is drawn as equal islands, each no longer than the
+# longest island: their count and width on the grid.
+proc ::hullpath::kit::islands {kit width} {
+    set count [expr {max(1, int(ceil($width / [longest_island $kit] - 1e-9)))}]
+    list $count [on_grid [expr {$width / $count}]]
+}
+
 # Channel length of a pmos by its role in the decoder.
 proc ::hullpath::kit::pmos_length {kit role} {
     switch -- $role {

@@ -8,24 +8,9 @@ package require hullpath::logic
 
 namespace eval ::hullpath::netlist {
     variable driver_size    4        ;# address driver, times minimum
-    variable grid_um        0.005    ;# Magic's drawing grid
 }
 
 # ---------------------------------------------------------------- devices
-
-proc ::hullpath::netlist::on_grid {um} {
-    variable grid_um
-    expr {round($um / $grid_um) * $grid_um}
-}
-
-# The layout breaks a wide device into equal islands no longer than a
-# poly run between contacts and no wider than the widest model bin. The
-# netlist keeps one kit instance per transistor with m= for the islands.
-proc ::hullpath::netlist::islands {kit width} {
-    set longest [expr {min([dict get $kit finger_max_um], [dict get $kit width_max_um])}]
-    set count   [expr {max(1, int(ceil($width / $longest - 1e-9)))}]
-    list $count [on_grid [expr {$width / $count}]]
-}
 
 proc ::hullpath::netlist::spice_net {net} {
     switch -- $net {
@@ -40,7 +25,7 @@ proc ::hullpath::netlist::spice_net {net} {
 proc ::hullpath::netlist::device {kit name kind drain gate source body width length count multiple} {
     set model [dict get $kit [expr {$kind eq "n" ? "nmos_model" : "pmos_model"}]]
     format "X%s %s %s %s %s %s W=%.3f L=%.3f m=%d" $name $drain $gate $source $body \
-        $model [on_grid [expr {$width / $count}]] $length [expr {$count * $multiple}]
+        $model [::hullpath::kit::on_grid [expr {$width / $count}]] $length [expr {$count * $multiple}]
 }
 
 # Kit transistors of one gate. Inputs are SPICE nets in pin order, the
@@ -55,13 +40,13 @@ proc ::hullpath::netlist::gate_devices {kit name type size inputs output supply 
     switch -- $type {
         inv {
             set input [lindex $inputs 0]
-            set count [lindex [islands $kit [expr {max($wn, $wp)}]] 0]
+            set count [lindex [::hullpath::kit::islands $kit [expr {max($wn, $wp)}]] 0]
             lappend lines [device $kit ${name}_n n $output $input 0 0 $wn $ln $count $multiple]
             lappend lines [device $kit ${name}_p p $output $input $supply $supply $wp $lp $count $multiple]
         }
         nand {
             set stack [llength $inputs]
-            set count [lindex [islands $kit [expr {max($stack * $wn, $wp)}]] 0]
+            set count [lindex [::hullpath::kit::islands $kit [expr {max($stack * $wn, $wp)}]] 0]
             set below 0
             set pin   0
             foreach input $inputs {
