@@ -14,7 +14,7 @@ SUBCELLS_bitcell_tile = bitcell welltap
 # ---------------------------------------------------------------- tools
 
 # Debian packages the flow runs, and tools that come with the machine.
-PACKAGES = tcl8.6 tcllib make rsync time
+PACKAGES = tcl8.6 tcllib make rsync time gnuplot-nox
 TOOLS    = magic netgen ngspice klayout signoff
 
 # Parallel sign-off runs: one per core, at most ten, so that ten runs of

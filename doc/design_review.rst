@@ -19,8 +19,10 @@ its severity is the project's own grading.
 The SKY130 kit file, its reader, the leaf cells inv1, inv4, inv16 and nand2,
 and the bitcell with its well tap exist. The SKY130 sign-off configuration
 lists the four gates and the bitcell tile for DRC, LVS and extraction. The
-sizing tool's ``hullpath shapes`` and ``hullpath sweep`` exist with their
-tests, which cover findings L5 and O5 in full and parts of L4, B2 and O3.
+sizing tool's ``hullpath shapes``, ``hullpath sweep``, ``hullpath pick`` and
+``hullpath predict`` exist with their tests, which cover findings L5 and O5
+in full and parts of L1, L2, L3, L4, B2, B4, O1, O2 and O3. The design file of
+shape (6,0) on SKY130 is committed.
 Where a part of a fix is built, the last column says so. Every part that is
 not built stands in the project's pending list.
 
@@ -54,7 +56,9 @@ The findings on limits, errors and mode changes are listed below.
        and pick).
      - A tool test in which the pick rejects a candidate that passes only at
        nominal. The delay and rise rows.
-     - Not built. The test comes with the pick, the rows with the benches.
+     - The pick and its test are built. In the test, (6,0) with n = 0 and
+       k = 1.5 meets the delay row less the margin at ss, 1.8 V and 27 C and
+       misses it at ss, 1.6 V and -40 C. The rows come with the benches.
    * - L2
      - The design file was not tied to the drawn shape. The plan swept only
        16,384 bits, whose r = 6 shape (6,3) has 256 cells on a word line,
@@ -67,7 +71,11 @@ The findings on limits, errors and mode changes are listed below.
        Shapes and 3.8 Corners, hull and pick).
      - The delay_error row. A test that the design file's shape equals the
        drawn array's.
-     - Not built. The test comes with the pick, the row with the benches.
+     - The kit file names the drawn array, 64 rows of 32 cells, and
+       ``hullpath predict`` refuses a design of any other shape, with tests
+       for (5,1) and (7,0). The committed design is (6,0) of 2,048 bits. The
+       row comes with the benches, and the test against the drawn bounding
+       box with rowdec6.
    * - L3
      - Leakage was never screened, and SG13G2 kept its minimum lengths. With a
        0.15/0.3 um inverter and k = 2, each of the 63 idle lines holds
@@ -80,8 +88,10 @@ The findings on limits, errors and mode changes are listed below.
        energy models and 3.8 Corners, hull and pick).
      - The leakage row on both kits. A tool test that compares the tool's
        leakage with a static run of the full decoder.
-     - Not built. The test comes with the sizing tool's energy and leakage,
-       the rows with the benches and the SG13G2 part.
+     - The tool computes leakage for every candidate, and the pick rejects a
+       candidate over the leakage limit less the margin, with a test. The
+       comparison with a static run of the full decoder is not built. The
+       rows come with the benches and the SG13G2 part.
    * - L4
      - The full bench at c = 3 could not run. Shape (6,3) with real access
        gates on all 64 lines is about 33,800 kit devices, more than the
@@ -185,7 +195,9 @@ The findings on run time, memory and leakage budgets are listed below.
      - The delay and leakage rows.
      - The kit file holds 0.25 um for the word-line stage pmos, 0.18 um for
        other pmos and 0.15 um for nmos, and the leaf cells take their pmos
-       length by role. The rows come with the benches.
+       length by role. The pick report of SKY130 lists the screens of six
+       length settings, and these lengths were kept from them. The rows come
+       with the benches.
    * - B5
      - SG13G2 leakage rules out k = 2 and caps the pmos width. At L = 0.13 um
        a 0.3/0.6 um inverter leaks 11.4 uA. With k = 2 about 4,480 minimum
@@ -194,7 +206,8 @@ The findings on run time, memory and leakage budgets are listed below.
      - As L3, with the largest pmos width and the lengths set in the SG13G2
        kit file from one leakage run.
      - The SG13G2 leakage row. The pick's leakage screen.
-     - Not built. Comes with the SG13G2 part and the pick.
+     - The pick's leakage screen is built. The rest comes with the SG13G2
+       part.
 
 2.3 Ordinary operation
 ----------------------
@@ -226,7 +239,9 @@ The findings on ordinary operation are listed below.
        Corners, hull and pick).
      - The pick report, which lists every length tried with its screened
        delay and leakage. The delay and leakage rows.
-     - Not built. The report comes with the pick, the rows with the benches.
+     - The pick report of SKY130 is built. With the kit's lengths four
+       candidates of (6,0) pass every screen, and the pick is n = 1, k = 1.5.
+       The rows come with the benches.
    * - O2
      - The tool sized a 256-cell line while the layout has 32 cells. For
        (1.5,1.5) at L = 0.18 um the 256-cell line gave 1.44 ns and an 862 ps
@@ -236,7 +251,8 @@ The findings on ordinary operation are listed below.
      - As L2. The design file also records the shape and the cells per word
        line, and ``hullpath predict`` reads them.
      - As L2.
-     - As L2.
+     - As L2. The design file records the shape and 32 cells per word line,
+       and ``hullpath predict`` simulates with them.
    * - O3
      - The full bench was too slow, and the merge rule could not be built. A
        full decoder of 1,598 devices took 3.4 minutes for a 4 ns transient at
@@ -341,12 +357,13 @@ The parts named in the last column are listed below with their state.
    * - Sizing tool
      - ``hullpath shapes`` and ``hullpath sweep`` with shapes, decode logic,
        class enumerator, path netlists with ``m=`` merging and device
-       splitting, the ngspice runner with its 50 ns cap, energy and leakage
+       splitting, the ngspice runner with its 50 ns cap, energy, leakage, the
+       hull and its plot
      - Built
    * - Pick
      - ``hullpath pick`` with its screens, the design file of shape (6,0),
        ``hullpath predict`` and the pick report
-     - Not built
+     - Built for SKY130
    * - Acceptance
      - ``hullpath verify`` and its reports
      - Not built

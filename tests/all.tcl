@@ -36,7 +36,13 @@ proc read_misses {path} {
     return $misses
 }
 
-set misses [read_misses [file join $here misses]]
+# The counts live in their own namespace, since every suite runs at the
+# global level and may use any global name.
+namespace eval ::tests {
+    variable passed {}
+    variable failed {}
+}
+set ::tests::misses [read_misses [file join $here misses]]
 
 # ---------------------------------------------------------------- recording
 
@@ -46,14 +52,12 @@ proc ::tcltest::test {name args} {
     set before $::tcltest::numTests(Failed)
     uplevel 1 [list ::tcltest::test_counted $name {*}$args]
     if {$::tcltest::numTests(Failed) > $before} {
-        lappend ::failed $name
+        lappend ::tests::failed $name
     } else {
-        lappend ::passed $name
+        lappend ::tests::passed $name
     }
 }
 
-set passed {}
-set failed {}
 file mkdir [file join $root build tests]
 ::tcltest::configure -verbose {error} -testdir $here -tmpdir [file join $root build tests]
 
@@ -66,7 +70,7 @@ if {[llength $argv]} {
 foreach suite $suites {
     if {[catch {uplevel #0 [list source $suite]} message]} {
         puts "tests: [file tail $suite] stopped: $message"
-        lappend failed [file tail $suite]
+        lappend ::tests::failed [file tail $suite]
     }
 }
 
@@ -74,18 +78,18 @@ foreach suite $suites {
 
 set real    {}
 set listed  {}
-foreach name $failed {
-    if {[dict exists $misses $name]} {
+foreach name $::tests::failed {
+    if {[dict exists $::tests::misses $name]} {
         lappend listed $name
     } else {
         lappend real $name
     }
 }
 foreach name $listed {
-    puts "listed miss: $name ([dict get $misses $name])"
+    puts "listed miss: $name ([dict get $::tests::misses $name])"
 }
-foreach name [dict keys $misses] {
-    if {$name in $passed} {
+foreach name [dict keys $::tests::misses] {
+    if {$name in $::tests::passed} {
         puts "listed miss now passes: $name"
     }
 }
@@ -95,5 +99,5 @@ foreach name $real {
 if {[llength $listed]} {
     puts "[llength $listed] listed misses failed as listed"
 }
-puts "[llength $passed] passed, [llength $real] failed"
+puts "[llength $::tests::passed] passed, [llength $real] failed"
 exit [expr {[llength $real] > 0}]

@@ -224,6 +224,95 @@ test command-sweep-bad-count {a sweep that returns no count fails} -body {
         --out [file join $command_folder count]]
 } -match glob -result {1 {sweep *} 1 {hullpath: the sweep returned 'x', not a count of error rows}}
 
+# ---------------------------------------------------------------- pick call
+
+set command_fake_pick [file join $root tests cases command fake_pick.tcl]
+set command_design    [file join $root tests cases design]
+
+# bin/hullpath with a pick and predict that print their inputs.
+proc command_picked {args} {
+    command_child $::command_fake_pick $::command_program {*}$args
+}
+
+test command-pick-defaults {the pick reads the locked limits and writes the design of the drawn shape} -body {
+    lassign [command_picked pick --bits 2048 --word 32 --shape 6,0 --kit sky130] status out err
+    lassign $out word options kit
+    list $status $word $kit [dict get $options r] [dict get $options c] \
+        [dict get $options limits] [dict get $options design] [dict get $options command] \
+        [expr {[dict get $options out] eq [file normalize build/runs/pick-sky130-2048-32-r6_c0]}] $err
+} -result {0 pick sky130 6 0 signoff/rowdec6_sky130.limits.toml designs/rowdec6_sky130.tcl {bin/hullpath pick --bits 2048 --word 32 --shape 6,0 --kit sky130} 1 {}}
+
+test command-pick-given {limits and design go into the command line, jobs and out do not} -body {
+    set folder [file join $command_folder pick]
+    lassign [command_picked pick --bits 2048 --word 32 --shape 6,0 --kit sky130 \
+        --limits x.toml --design y.tcl --jobs 3 --out $folder] status out err
+    set options [lindex $out 1]
+    list $status [dict get $options limits] [dict get $options design] [dict get $options jobs] \
+        [expr {[dict get $options out] eq $folder}] [dict get $options command] $err
+} -result {0 x.toml y.tcl 3 1 {bin/hullpath pick --bits 2048 --word 32 --shape 6,0 --kit sky130 --limits x.toml --design y.tcl} {}}
+
+test command-pick-other-shape {a shape that is not the drawn array needs its own design file} -body {
+    command_failure [command_picked pick --bits 16384 --word 32 --shape 6,3 --kit sky130]
+} -result {1 {} 1 {hullpath: shape (6,3) of 16384 bits is not the drawn array of 64 rows of 32 cells, so its design needs --design}}
+
+test command-pick-other-shape-given {a shape that is not the drawn array is screened into its own design file} -body {
+    lassign [command_picked pick --bits 16384 --word 32 --shape 6,3 --kit sky130 \
+        --design d.tcl] status out
+    list $status [dict get [lindex $out 1] design]
+} -result {0 d.tcl}
+
+test command-pick-no-shape {the pick needs a shape} -body {
+    command_failure [command_picked pick --bits 2048 --word 32 --kit sky130]
+} -result {1 {} 1 {hullpath: pick needs --shape}}
+
+test command-pick-garbled-shape {a shape that is not R,C fails} -body {
+    list [command_failure [command_picked pick --bits 2048 --word 32 --shape 6x0 --kit sky130]] \
+        [command_failure [command_picked pick --bits 2048 --word 32 --shape 6,0,1 --kit sky130]]
+} -result {{1 {} 1 {hullpath: --shape '6x0' is not R,C}} {1 {} 1 {hullpath: --shape '6,0,1' is not R,C}}}
+
+test command-pick-illegal-shape {a shape the memory cannot have fails} -body {
+    command_failure [command_picked pick --bits 2048 --word 32 --shape 7,0 --kit sky130]
+} -match glob -result {1 {} 1 {hullpath: shape r=7 c=0 is not legal for 2048 bits of 32-bit words*}}
+
+test command-pick-nokit {an unknown kit fails} -body {
+    command_failure [command_picked pick --bits 2048 --word 32 --shape 6,0 --kit nokit]
+} -match glob -result {1 {} 1 {hullpath: unknown kit 'nokit'*}}
+
+# ---------------------------------------------------------------- predict call
+
+test command-predict {predict prints the delay of the design at the conditions given} -body {
+    command_picked predict --kit sky130 --design [file join $command_design good.tcl] \
+        --process ss --vdd 1.6 --temp -40
+} -result {0 {predict 1 1.5 ss 1.6 -40 good_ss_1.6_-40
+delay_ns = 0.9877
+rise_ps = 136.2
+energy_pj = 0.9944} {}}
+
+test command-predict-other-shape {a design whose shape is not the drawn array is refused} -body {
+    command_failure [command_picked predict --kit sky130 \
+        --design [file join $command_design shape_5_1.tcl] --process ss --vdd 1.6 --temp -40]
+} -match glob -result {1 {} 1 {hullpath: *shape_5_1.tcl is shape (5,1) with 32 rows of 64 cells, but the drawn array has 64 rows of 32}}
+
+test command-predict-other-kit {a design of another kit is refused} -body {
+    command_failure [command_picked predict --kit sky130 \
+        --design [file join $command_design other_kit.tcl] --process ss --vdd 1.6 --temp -40]
+} -match glob -result {1 {} 1 {hullpath: *other_kit.tcl is a design of kit nokit, not sky130}}
+
+test command-predict-numbers {a supply or temperature that is not a decimal number fails} -body {
+    set good [file join $command_design good.tcl]
+    lmap pair {{vdd NaN} {vdd Inf} {vdd 0x1} {vdd -1.6} {temp 27C} {temp {}}} {
+        lassign $pair option value
+        set given [dict create vdd 1.6 temp 27]
+        dict set given $option $value
+        lindex [command_picked predict --kit sky130 --design $good --process tt \
+            --vdd [dict get $given vdd] --temp [dict get $given temp]] 2
+    }
+} -result {{hullpath: --vdd 'NaN' is not a decimal number} {hullpath: --vdd 'Inf' is not a decimal number} {hullpath: --vdd '0x1' is not a decimal number} {hullpath: --vdd '-1.6' is not a positive supply} {hullpath: --temp '27C' is not a decimal number} {hullpath: --temp '' is not a decimal number}}
+
+test command-predict-needs {predict needs its conditions} -body {
+    command_failure [command_picked predict --kit sky130 --design x.tcl --process tt --vdd 1.6]
+} -result {1 {} 1 {hullpath: predict needs --temp}}
+
 # ---------------------------------------------------------------- usage
 
 test command-help {help prints the usage and succeeds} -body {
@@ -238,7 +327,7 @@ test command-bare {no subcommand prints the usage and fails} -body {
 
 test command-unknown-subcommand {an unknown subcommand fails on one line} -body {
     command_failure [command_run frobnicate]
-} -result {1 {} 1 {hullpath: unknown subcommand 'frobnicate' (shapes, sweep, help)}}
+} -result {1 {} 1 {hullpath: unknown subcommand 'frobnicate' (shapes, sweep, pick, predict, help)}}
 
 test command-unknown-option {an unknown option fails on one line} -body {
     command_failure [command_run shapes --bits 16384 --word 32 --jobs 4]

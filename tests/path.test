@@ -162,15 +162,24 @@ test path-candidate {one candidate of the drawn shape runs through to its row} -
 set path_sweep [file join $path_runs sweep]
 set path_tool  [file join $path_root bin hullpath]
 
-test path-sweep-command {a whole sweep of the smallest memory writes both tables} -body {
+test path-sweep-command {a whole sweep of the smallest memory writes both tables and the hull plot} -body {
     set output [exec [info nameofexecutable] $path_tool sweep --bits 256 --word 32 \
-        --kit sky130 --corners tt --out $path_sweep 2>@1]
+        --kit sky130 --corners tt,ss --out $path_sweep 2>@1]
     lassign [::hullpath::report::read_csv [file join $path_sweep candidates.csv]] columns rows
+    set png [file join $path_sweep hull.png]
+    set head ""
+    if {[file exists $png]} {
+        set channel [open $png rb]
+        set head [read $channel 8]
+        close $channel
+    }
     list [llength $rows] [lsort -unique [lmap row $rows {dict get $row status}]] \
         [file exists [file join $path_sweep candidates.json]] \
         [llength [glob -nocomplain -directory $path_sweep *.partial]] \
-        [regexp {sweep: 4 candidates, 0 errors, 8 runs} $output]
-} -result {4 ok 1 0 1}
+        [regexp {sweep: 4 candidates, 0 errors, 12 runs} $output] \
+        [expr {"yes" in [lmap row $rows {dict get $row hull}]}] \
+        [file exists $png] [expr {$head eq "\x89PNG\r\n\x1a\n"}]
+} -result {4 ok 1 0 1 1 1 1}
 
 test path-sweep-keeps-table {a sweep that cannot run leaves the last good table} -body {
     set table [file join $path_sweep candidates.csv]

@@ -40,7 +40,7 @@ test sweep-label {a candidate's label names r, c, n and k} -body {
 
 test sweep-columns {the table has four figures per corner} -body {
     ::hullpath::sweep::columns {tt ss}
-} -result {r c n k structure cells_per_line devices keys delay_ns_tt rise_ps_tt energy_pj_tt nonswitching_pj_tt delay_ns_ss rise_ps_ss energy_pj_ss nonswitching_pj_ss leakage_ua status note}
+} -result {r c n k structure cells_per_line devices keys delay_ns_tt rise_ps_tt energy_pj_tt nonswitching_pj_tt delay_ns_ss rise_ps_ss energy_pj_ss nonswitching_pj_ss leakage_ua hull status note}
 
 # ---------------------------------------------------------------- access runs
 
@@ -134,6 +134,50 @@ test sweep-row-missing {a candidate without its runs is an error} -body {
     set row [::hullpath::sweep::candidate_row $sweep_kit $sweep_path $sweep_row {} r6_c0_n1_k1 tt]
     list [dict get $row status] [dict get $row note]
 } -result {error {hullpath: no run of r6_c0_n1_k1 at tt; hullpath: no leakage run of r6_c0_n1_k1}}
+
+# ---------------------------------------------------------------- hull
+
+proc sweep_hull_row {r n status energy delay} {
+    dict create r $r c 0 n $n k 1 energy_pj_tt $energy delay_ns_ss $delay status $status
+}
+
+# The error row is lower than every ok row in both figures and the too
+# slow row has no delay, so either would show if it were counted.
+set sweep_hull_table [list \
+    [sweep_hull_row 7 1   ok       0.90 1.20] \
+    [sweep_hull_row 6 1   ok       0.70 1.50] \
+    [sweep_hull_row 6 2   ok       0.95 1.60] \
+    [sweep_hull_row 7 2   too_slow 0.10 ""] \
+    [sweep_hull_row 8 1.5 error    0.10 0.10]]
+
+proc sweep_hull_column {table corners} {
+    set hull [::hullpath::sweep::mark_hull $::sweep_kit $corners $table]
+    list [lmap row [dict get $hull table] {dict get $row hull}] [dict get $hull missing]
+}
+
+test sweep-hull-column {ok rows are yes or no, other rows are empty} -body {
+    sweep_hull_column $sweep_hull_table {tt ss}
+} -result {{yes yes no {} {}} {}}
+
+test sweep-hull-reversed {the column is the same with the rows reversed} -body {
+    sweep_hull_column [lreverse $sweep_hull_table] {ss tt}
+} -result {{{} {} no yes yes} {}}
+
+test sweep-hull-no-slow {without the slow corner every row is empty} -body {
+    sweep_hull_column $sweep_hull_table {tt ff}
+} -result {{{} {} {} {} {}} ss}
+
+test sweep-hull-no-corners {without both corners both are named} -body {
+    lindex [sweep_hull_column $sweep_hull_table ff] 1
+} -result {tt ss}
+
+test sweep-hull-none-ok {with no ok row the hull is empty} -body {
+    dict get [::hullpath::sweep::mark_hull $sweep_kit {tt ss} [lrange $sweep_hull_table 3 4]] hull
+} -result {}
+
+test sweep-hull-garbled {an ok row with a garbled delay fails} -body {
+    ::hullpath::sweep::mark_hull $sweep_kit {tt ss} [list [sweep_hull_row 6 1 ok 0.70 fast]]
+} -returnCodes error -match glob -result {hullpath: candidate (r 6, c 0, n 1, k 1) gives delay_ns_ss 'fast'*}
 
 # ---------------------------------------------------------------- options
 

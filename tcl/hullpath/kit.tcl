@@ -51,22 +51,25 @@ namespace eval ::hullpath::kit {
         wordline_width_um        number
         wordline_r_ohm_per_um    number
         wordline_c_ff_per_um     number
+        array_rows               number
+        array_cells_per_line     number
+        pick_margin_pct          number
     }
 }
 
 # ---------------------------------------------------------------- reading
 
-# A kit file holds only lines of the form 'dict set kit KEY VALUE', each
-# with an optional ';#' label. It is parsed, never evaluated.
-proc ::hullpath::kit::parse {path} {
-    variable keys
+# A settings file holds only lines of the form 'dict set NAME KEY VALUE',
+# each with an optional ';#' label. It is parsed, never evaluated. Keys
+# maps each key to its kind, and every key must be set once.
+proc ::hullpath::kit::settings {path name keys what} {
     if {[catch {open $path r} channel]} {
-        error "hullpath: cannot read kit file $path"
+        error "hullpath: cannot read $what $path"
     }
     set text [read $channel]
     close $channel
 
-    set kit    [dict create]
+    set result [dict create]
     set number 0
     foreach line [split $text \n] {
         incr number
@@ -74,28 +77,34 @@ proc ::hullpath::kit::parse {path} {
         if {$bare eq "" || [string index $bare 0] eq "#"} {
             continue
         }
-        if {![regexp {^dict\s+set\s+kit\s+([a-z0-9_]+)\s+(\S+)\s*(;#.*)?$} \
+        if {![regexp "^dict\\s+set\\s+$name\\s+(\[a-z0-9_\]+)\\s+(\\S+)\\s*(;#.*)?\$" \
                 $bare -> key value]} {
-            error "hullpath: $path line $number is not 'dict set kit KEY VALUE': $bare"
+            error "hullpath: $path line $number is not 'dict set $name KEY VALUE': $bare"
         }
         if {![dict exists $keys $key]} {
             error "hullpath: $path line $number has unknown key $key"
         }
-        if {[dict exists $kit $key]} {
+        if {[dict exists $result $key]} {
             error "hullpath: $path line $number sets $key a second time"
         }
         check_value $path $number $key [dict get $keys $key] $value
         if {[dict get $keys $key] eq "list"} {
             set value [split $value ,]
         }
-        dict set kit $key $value
+        dict set result $key $value
     }
 
     foreach key [dict keys $keys] {
-        if {![dict exists $kit $key]} {
+        if {![dict exists $result $key]} {
             error "hullpath: $path lacks key $key"
         }
     }
+    return $result
+}
+
+proc ::hullpath::kit::parse {path} {
+    variable keys
+    set kit [settings $path kit $keys "kit file"]
     foreach key {corner_typical corner_slow corner_fast} {
         if {[dict get $kit $key] ni [dict get $kit corners]} {
             error "hullpath: $path names $key '[dict get $kit $key]', which is not among its corners"
@@ -115,6 +124,11 @@ proc ::hullpath::kit::check_value {path number key kind value} {
         signed {
             if {![string is double -strict $value]} {
                 error "hullpath: $where, not a number"
+            }
+        }
+        count {
+            if {![regexp {^(0|[1-9][0-9]*)$} $value]} {
+                error "hullpath: $where, not a whole number"
             }
         }
         path {

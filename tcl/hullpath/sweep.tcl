@@ -10,6 +10,8 @@ package require hullpath::netlist
 package require hullpath::spice
 package require hullpath::energy
 package require hullpath::report
+package require hullpath::hull
+package require hullpath::plot
 
 namespace eval ::hullpath::sweep {
     variable chain_values {0 1 1.5 2}
@@ -51,7 +53,7 @@ proc ::hullpath::sweep::columns {corners} {
         lappend columns delay_ns_$corner rise_ps_$corner energy_pj_$corner \
             nonswitching_pj_$corner
     }
-    lappend columns leakage_ua status note
+    lappend columns leakage_ua hull status note
 }
 
 # ---------------------------------------------------------------- results
@@ -105,22 +107,66 @@ proc ::hullpath::sweep::round {value digits} {
     format %.${digits}g $value
 }
 
+# The figures of one access run, or an empty dict when the run is missing,
+# failed or has not settled. The row's status and notes take the reason.
+proc ::hullpath::sweep::access_outcome {results name path vdd where status_name notes_name} {
+    upvar 1 $status_name status $notes_name notes
+    if {![dict exists $results $name]} {
+        set status error
+        lappend notes "hullpath: no run of $where"
+        return {}
+    }
+    if {[catch {access_figures $path [dict get $results $name] $vdd} figures]} {
+        set status error
+        lappend notes $figures
+        return {}
+    }
+    if {![dict get $figures settled]} {
+        if {$status eq "ok"} {
+            set status too_slow
+        }
+        lappend notes "not settled by $::hullpath::netlist::stop_ns ns at [lindex $where end]"
+        return {}
+    }
+    return $figures
+}
+
 # ---------------------------------------------------------------- candidate
+
+# ngspice, the PDK and the kit's model file, before any deck is written.
+proc ::hullpath::sweep::check_setup {kit} {
+    ::hullpath::spice::check_ngspice
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "hullpath: PDK_ROOT is not set"
+    }
+    set models [file join $::env(PDK_ROOT) [dict get $kit pdk] [dict get $kit model_lib]]
+    if {![file readable $models]} {
+        error "hullpath: kit [dict get $kit name] names model file $models, which cannot be read"
+    }
+}
+
+# The path netlist of one candidate, with the decoder structure it used.
+proc ::hullpath::sweep::candidate_path {kit candidate} {
+    set decoder [::hullpath::logic::decoder [dict get $candidate r] \
+        [dict get $candidate n] [dict get $candidate k]]
+    set path    [::hullpath::netlist::path $kit $candidate $decoder]
+    if {[llength [dict get $path misloaded]]} {
+        lassign [lindex [dict get $path misloaded] 0] net present real
+        error "hullpath: the path netlist of [label $candidate] hangs $present readers on\
+            $net, which has $real"
+    }
+    dict set path structure [structure $decoder]
+    return $path
+}
 
 # The path netlist of one candidate, the first columns of its row, and
 # its runs: one access run per corner at the nominal supply and
 # temperature, and one leakage run at the fast corner, hot, high supply.
 proc ::hullpath::sweep::candidate_jobs {kit candidate corners folder} {
     set label   [label $candidate]
-    set decoder [::hullpath::logic::decoder [dict get $candidate r] \
-        [dict get $candidate n] [dict get $candidate k]]
-    set path    [::hullpath::netlist::path $kit $candidate $decoder]
-    if {[llength [dict get $path misloaded]]} {
-        lassign [lindex [dict get $path misloaded] 0] net present real
-        error "hullpath: the path netlist of $label hangs $present readers on $net, which has $real"
-    }
+    set path    [candidate_path $kit $candidate]
     set row [dict create r [dict get $candidate r] c [dict get $candidate c] \
-        n [dict get $candidate n] k [dict get $candidate k] structure [structure $decoder] \
+        n [dict get $candidate n] k [dict get $candidate k] structure [dict get $path structure] \
         cells_per_line [dict get $candidate cells_per_line] \
         devices [dict get $path devices] keys [dict get $path keys]]
 
@@ -150,21 +196,9 @@ proc ::hullpath::sweep::candidate_row {kit path row results label corners} {
         foreach name {delay_ns rise_ps energy_pj nonswitching_pj} {
             dict set row ${name}_$corner ""
         }
-        if {![dict exists $results $label/$corner]} {
-            set status error
-            lappend notes "hullpath: no run of $label at $corner"
-            continue
-        }
-        if {[catch {access_figures $path [dict get $results $label/$corner] $vdd} figures]} {
-            set status error
-            lappend notes $figures
-            continue
-        }
-        if {![dict get $figures settled]} {
-            if {$status eq "ok"} {
-                set status too_slow
-            }
-            lappend notes "not settled by $::hullpath::netlist::stop_ns ns at $corner"
+        set figures [access_outcome $results $label/$corner $path $vdd "$label at $corner" \
+            status notes]
+        if {![dict size $figures]} {
             continue
         }
         dict set row delay_ns_$corner        [round [dict get $figures delay_ns] 5]
@@ -187,6 +221,62 @@ proc ::hullpath::sweep::candidate_row {kit path row results label corners} {
     return $row
 }
 
+# ---------------------------------------------------------------- hull
+
+# The hull is taken over the ok rows of all shapes at once. A sweep that
+# lacks the typical or the slow corner has no hull, and its hull column
+# is empty in every row.
+proc ::hullpath::sweep::mark_hull {kit corners table} {
+    set x_key   energy_pj_[dict get $kit corner_typical]
+    set y_key   delay_ns_[dict get $kit corner_slow]
+    set missing {}
+    foreach corner [list [dict get $kit corner_typical] [dict get $kit corner_slow]] {
+        if {$corner ni $corners && $corner ni $missing} {
+            lappend missing $corner
+        }
+    }
+
+    set ok      [lmap row $table {
+        if {[dict get $row status] ne "ok"} continue
+        set row
+    }]
+    set members {}
+    if {![llength $missing]} {
+        set members [::hullpath::hull::front $ok $x_key $y_key]
+    }
+    set on_hull [dict create]
+    foreach row $members {
+        dict set on_hull [label $row] 1
+    }
+
+    set marked [lmap row $table {
+        if {[llength $missing] || [dict get $row status] ne "ok"} {
+            dict set row hull ""
+        } elseif {[dict exists $on_hull [label $row]]} {
+            dict set row hull yes
+        } else {
+            dict set row hull no
+        }
+    }]
+    dict create table $marked ok $ok hull $members missing $missing \
+        x_key $x_key y_key $y_key
+}
+
+# ---------------------------------------------------------------- runs
+
+# Runs the jobs of {devices job} pairs, the largest paths first, so that
+# no long run is left alone at the end. Returns the results, the worker
+# count and the run count.
+proc ::hullpath::sweep::run_largest_first {kit sized jobs_option what candidates} {
+    set jobs [lmap entry [lsort -integer -decreasing -index 0 $sized] {lindex $entry 1}]
+    set workers [::hullpath::spice::workers $kit \
+        {*}[expr {$jobs_option eq "" ? {} : [list $jobs_option]}]]
+    puts "$what: [llength $jobs] runs of $candidates candidates on $workers workers"
+    set results [::hullpath::spice::run_jobs $jobs -workers $workers \
+        -progress ::hullpath::sweep::progress]
+    list $results $workers [llength $jobs]
+}
+
 # ---------------------------------------------------------------- sweep
 
 # Runs the sweep that the options describe and writes its tables. Returns
@@ -203,14 +293,7 @@ proc ::hullpath::sweep::run {options} {
                 ([join [dict get $kit corners] {, }])"
         }
     }
-    ::hullpath::spice::check_ngspice
-    if {![info exists ::env(PDK_ROOT)]} {
-        error "hullpath: PDK_ROOT is not set"
-    }
-    set models [file join $::env(PDK_ROOT) [dict get $kit pdk] [dict get $kit model_lib]]
-    if {![file readable $models]} {
-        error "hullpath: kit [dict get $kit name] names model file $models, which cannot be read"
-    }
+    check_setup $kit
     set started [clock milliseconds]
     set shapes  [::hullpath::shapes::list $bits $word]
     set vdd          [dict get $kit vdd_nominal]
@@ -220,11 +303,8 @@ proc ::hullpath::sweep::run {options} {
     set leak_temp    [dict get $kit temp_hot]
 
     # path netlists and decks
-    set jobs  {}
     set paths [dict create]
     set rows  [dict create]
-    # The largest paths start first, so that no long run is left alone at
-    # the end of the sweep.
     set sized {}
     foreach candidate [candidates $shapes] {
         set label [label $candidate]
@@ -235,14 +315,10 @@ proc ::hullpath::sweep::run {options} {
             lappend sized [list [dict get $path devices] $job]
         }
     }
-    set jobs [lmap entry [lsort -integer -decreasing -index 0 $sized] {lindex $entry 1}]
 
     # runs
-    set jobs_option [dict get $options jobs]
-    set workers [::hullpath::spice::workers $kit {*}[expr {$jobs_option eq "" ? {} : [list $jobs_option]}]]
-    puts "sweep: [llength $jobs] runs of [dict size $rows] candidates on $workers workers"
-    set results [::hullpath::spice::run_jobs $jobs -workers $workers \
-        -progress ::hullpath::sweep::progress]
+    lassign [run_largest_first $kit $sized [dict get $options jobs] sweep [dict size $rows]] \
+        results workers runs
 
     # table
     set errors 0
@@ -254,6 +330,8 @@ proc ::hullpath::sweep::run {options} {
         }
         lappend table $row
     }
+    set hull  [mark_hull $kit $corners $table]
+    set table [dict get $hull table]
 
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
     set largest 0
@@ -262,13 +340,36 @@ proc ::hullpath::sweep::run {options} {
     }
     set meta [dict create kit [dict get $kit name] bits $bits word $word \
         corners [join $corners ,] vdd $vdd temp $temp leak_corner $leak_process \
-        leak_vdd $leak_vdd leak_temp $leak_temp runs [llength $jobs] workers $workers \
+        leak_vdd $leak_vdd leak_temp $leak_temp runs $runs workers $workers \
         wall_s [format %.1f $seconds] largest_devices $largest errors $errors]
     set columns [columns $corners]
     ::hullpath::report::write_csv  [file join $out candidates.csv] $columns $table
     ::hullpath::report::write_json [file join $out candidates.json] $meta $columns $table
     puts [format "sweep: %d candidates, %d errors, %d runs in %.1f s, largest path %d devices, tables in %s" \
-        [llength $table] $errors [llength $jobs] $seconds $largest $out]
+        [llength $table] $errors $runs $seconds $largest $out]
+
+    # hull plot
+    # A plot left by an earlier sweep would not match the new tables, so
+    # it is removed when this sweep has no hull.
+    set missing [dict get $hull missing]
+    if {[llength $missing] || ![llength [dict get $hull hull]]} {
+        file delete -force {*}[lmap name {hull.png hull.dat hull.gp} {file join $out $name}]
+    }
+    if {[llength $missing] == 1} {
+        puts "sweep: no hull, since corner $missing was not run"
+    } elseif {[llength $missing]} {
+        puts "sweep: no hull, since corners [join $missing { and }] were not run"
+    } elseif {![llength [dict get $hull hull]]} {
+        puts "sweep: no hull, since no candidate is ok"
+    } else {
+        set title [format "%s, %d bits of %d-bit words, energy at %s and delay at %s" \
+            [dict get $kit name] $bits $word [dict get $kit corner_typical] \
+            [dict get $kit corner_slow]]
+        set png [::hullpath::plot::hull $out [dict get $hull ok] [dict get $hull x_key] \
+            [dict get $hull y_key] [dict get $hull hull] $title]
+        puts [format "sweep: %d of %d ok candidates on the hull, plot in %s" \
+            [llength [dict get $hull hull]] [llength [dict get $hull ok]] $png]
+    }
     return $errors
 }
 

@@ -1,0 +1,18 @@
+# ============================================================================
+# empty_corners.toml  limits file with a row checked at no corner
+# ============================================================================
+
+kind = "analog"
+kit  = "sky130"
+
+[[corner]]
+name    = "tt"
+process = "tt"
+vdd     = 1.8
+temp    = 27
+
+[[spec]]
+name    = "energy"
+figure  = "access.energy_pj"
+max     = 3.0
+corners = []

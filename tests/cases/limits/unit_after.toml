@@ -1,0 +1,17 @@
+# ============================================================================
+# unit_after.toml  limits file with a unit written after a number
+# ============================================================================
+
+kind = "analog"
+kit  = "sky130"
+
+[[corner]]
+name    = "tt"
+process = "tt"
+vdd     = 1.8
+temp    = 27
+
+[[spec]]
+name   = "delay"
+figure = "access.delay_ns"
+max    = 1.5 ns

@@ -18,17 +18,22 @@ The sizing tool is `bin/hullpath`, run from the project's root with `PDK_ROOT` s
 | command | does |
 |---|---|
 | `bin/hullpath shapes --bits 16384 --word 32 --kit sky130` | lists the legal array shapes (r, c) of the memory with their wire lengths |
-| `bin/hullpath sweep --bits 16384 --word 32 --kit sky130` | simulates the worst-case path of every candidate (r, c, n, k) at tt, ss and ff and writes the candidate table |
+| `bin/hullpath sweep --bits 16384 --word 32 --kit sky130` | simulates the worst-case path of every candidate (r, c, n, k) at tt, ss and ff and writes the candidate table and the hull plot |
+| `bin/hullpath pick --bits 2048 --word 32 --shape 6,0 --kit sky130` | screens every candidate of one shape at the specification's worst conditions and writes the design file of the pick |
+| `bin/hullpath predict --kit sky130 --design designs/rowdec6_sky130.tcl --process ss --vdd 1.6 --temp -40` | simulates the path of a design at one process, supply and temperature and prints `delay_ns`, `rise_ps` and `energy_pj` |
 
-The sweep takes `--corners`, `--jobs` and `--out` as well. It runs each ngspice deck in its own folder under `build/runs/KIT-BITS-WORD/runs/` and writes `candidates.csv` and `candidates.json` beside them. A table is written under a temporary name and renamed when complete, so a sweep that stops leaves the last good table. Each row gives the delay, word-line rise, energy per access and its non-switching part at each corner, the leakage at the fast corner, 125 C and the high supply, and a status of `ok`, `too_slow` or `error` with its reason. The sweep exits non-zero when any row is an error.
+The sweep takes `--corners`, `--jobs` and `--out` as well. It runs each ngspice deck in its own folder under `build/runs/KIT-BITS-WORD/runs/` and writes `candidates.csv` and `candidates.json` beside them. A table is written under a temporary name and renamed when complete, so a sweep that stops leaves the last good table. Each row gives the delay, word-line rise, energy per access and its non-switching part at each corner, the leakage at the fast corner, 125 C and the high supply, whether the candidate lies on the hull, and a status of `ok`, `too_slow` or `error` with its reason. The hull is the set of candidates that no other candidate beats in both energy at tt and delay at ss, and `hull.png` plots every candidate in those two figures with the hull joined. The sweep exits non-zero when any row is an error.
+
+The pick screens delay and rise at ss at the low supply and at both temperature ends, energy at tt at the high supply and at both ends, and leakage at ff, 125 C and the high supply. Each figure must stay under its limit in the locked limits file less the margin `pick_margin_pct` of the kit file. The pick is the passing candidate of least energy, with delay breaking a tie, and the pick fails and names the closest candidate when none passes. It writes `screens.csv` and `screens.json` under `build/runs/pick-KIT-BITS-WORD-rR_cC/` and the design file `designs/rowdecR_KIT.tcl`, whose first lines name the command that made it. The design files of the drawn array are committed. Predict refuses a design whose shape is not the drawn array of the kit file or whose devices differ from the kit's, so that its figures and the extracted benches carry the same load.
 
 ## 2. Tools
 
-The project needs the tools in the table below. Only the first group is installed by `make deps`.
+The project needs the tools in the table below. `make deps` installs Tcl with tcllib and gnuplot, and the other tools come with the machine.
 
 | tool | use |
 |---|---|
 | tclsh 8.6 with tcllib | the tool and its tests |
+| gnuplot | the hull plot of the sweep |
 | `signoff` | the project's sign-off, which checks DRC, LVS, extraction, the lock and the specification table |
 | Magic, netgen, ngspice 45, KLayout | drawing, extraction, LVS and simulation, run by the layout scripts and by `signoff` |
 | SKY130 and SG13G2 under `$PDK_ROOT` | the process kits, `sky130A` and `ihp-sg13g2` |
@@ -45,7 +50,8 @@ The folders follow the flow, with a subfolder per kit wherever cells, layout or 
 |---|---|
 | `bin/` | `hullpath`, the sizing tool's command |
 | `tcl/hullpath/` | the Tcl package, one file per concern |
-| `kits/` | one kit file per kit: devices, channel length per role, bitcell pitch |
+| `kits/` | one kit file per kit: devices, channel length per role, bitcell pitch, drawn array, pick margin |
+| `designs/` | design files of the drawn arrays, each made by `hullpath pick` |
 | `cells/KIT/` | SPICE schematics of the leaf cells, written apart from the layout |
 | `layout/KIT/` | Magic Tcl, one script per leaf cell |
 | `benches/KIT/` | ngspice decks run on extracted cells |
