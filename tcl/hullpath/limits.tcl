@@ -264,6 +264,25 @@ proc ::hullpath::limits::take_string {where rest_name} {
     error "hullpath: $where: unterminated string"
 }
 
+# After an element: 1 when a comma follows and takes it, 0 when the
+# closing bracket follows and leaves it.
+proc ::hullpath::limits::separator {where rest_name close what} {
+    upvar 1 $rest_name rest
+    skip rest
+    set next [string index $rest 0]
+    if {$next eq ","} {
+        set rest [string range $rest 1 end]
+        return 1
+    }
+    if {$next eq $close} {
+        return 0
+    }
+    if {$next eq "" || $next eq "#"} {
+        error "hullpath: $where: unterminated $what"
+    }
+    error "hullpath: $where: expected ',' or '$close' in an $what, found '$next'"
+}
+
 proc ::hullpath::limits::take_array {where rest_name} {
     upvar 1 $rest_name rest
     set rest   [string range $rest 1 end]
@@ -281,16 +300,8 @@ proc ::hullpath::limits::take_array {where rest_name} {
         lappend kinds  $kind
         lappend values $value
 
-        skip rest
-        set next [string index $rest 0]
-        if {$next eq ","} {
-            set rest [string range $rest 1 end]
-        } elseif {$next eq "\]"} {
+        if {![separator $where rest "\]" array]} {
             break
-        } elseif {$next eq "" || $next eq "#"} {
-            error "hullpath: $where: unterminated array"
-        } else {
-            error "hullpath: $where: expected ',' or '\]' in an array, found '$next'"
         }
     }
     set rest [string range $rest 1 end]
@@ -323,16 +334,8 @@ proc ::hullpath::limits::take_table {where rest_name} {
         dict set kinds  $key $kind
         dict set values $key $value
 
-        skip rest
-        set next [string index $rest 0]
-        if {$next eq ","} {
-            set rest [string range $rest 1 end]
-        } elseif {$next eq "\}"} {
+        if {![separator $where rest "\}" "inline table"]} {
             break
-        } elseif {$next eq "" || $next eq "#"} {
-            error "hullpath: $where: unterminated inline table"
-        } else {
-            error "hullpath: $where: expected ',' or '\}' in an inline table, found '$next'"
         }
     }
     set rest [string range $rest 1 end]
