@@ -4,6 +4,7 @@
 
 package require Tcl 8.6
 package require hullpath::hull
+package require hullpath::spice
 
 namespace eval ::hullpath::plot {
     variable png_signature "\x89PNG\r\n\x1a\n"
@@ -22,14 +23,7 @@ namespace eval ::hullpath::plot {
 # ---------------------------------------------------------------- gnuplot
 
 proc ::hullpath::plot::check_gnuplot {} {
-    # auto_execok keeps its answers, so a PATH changed since the last
-    # look-up would not be seen without clearing the entry first.
-    unset -nocomplain ::auto_execs(gnuplot)
-    set found [auto_execok gnuplot]
-    if {$found eq ""} {
-        error "hullpath: gnuplot is not on PATH"
-    }
-    return [lindex $found 0]
+    ::hullpath::spice::program gnuplot
 }
 
 # A gnuplot string in single quotes, where only a doubled quote is special.

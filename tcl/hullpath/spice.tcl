@@ -31,15 +31,20 @@ namespace eval ::hullpath::spice {
 
 # ---------------------------------------------------------------- machine
 
-proc ::hullpath::spice::check_ngspice {} {
-    # auto_execok keeps its answers, so a PATH changed since the last
-    # look-up would not be seen without clearing the entry first.
-    unset -nocomplain ::auto_execs(ngspice)
-    set found [auto_execok ngspice]
+# The path of a program on PATH. auto_execok keeps its answers, so a PATH
+# changed since the last look-up would not be seen without clearing the
+# entry first.
+proc ::hullpath::spice::program {name} {
+    unset -nocomplain ::auto_execs($name)
+    set found [auto_execok $name]
     if {$found eq ""} {
-        error "hullpath: ngspice is not on PATH"
+        error "hullpath: $name is not on PATH"
     }
     return [lindex $found 0]
+}
+
+proc ::hullpath::spice::check_ngspice {} {
+    program ngspice
 }
 
 proc ::hullpath::spice::cores {} {
