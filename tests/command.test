@@ -300,14 +300,14 @@ test command-predict-other-kit {a design of another kit is refused} -body {
 
 test command-predict-numbers {a supply or temperature that is not a decimal number fails} -body {
     set good [file join $command_design good.tcl]
-    lmap pair {{vdd NaN} {vdd Inf} {vdd 0x1} {vdd -1.6} {temp 27C} {temp {}}} {
+    lmap pair {{vdd NaN} {vdd Inf} {vdd 0x1} {vdd 1e999} {vdd 01.6} {vdd -1.6} {temp 27C} {temp 017} {temp {}}} {
         lassign $pair option value
         set given [dict create vdd 1.6 temp 27]
         dict set given $option $value
         lindex [command_picked predict --kit sky130 --design $good --process tt \
             --vdd [dict get $given vdd] --temp [dict get $given temp]] 2
     }
-} -result {{hullpath: --vdd 'NaN' is not a decimal number} {hullpath: --vdd 'Inf' is not a decimal number} {hullpath: --vdd '0x1' is not a decimal number} {hullpath: --vdd '-1.6' is not a positive supply} {hullpath: --temp '27C' is not a decimal number} {hullpath: --temp '' is not a decimal number}}
+} -result {{hullpath: --vdd 'NaN' is not a decimal number} {hullpath: --vdd 'Inf' is not a decimal number} {hullpath: --vdd '0x1' is not a decimal number} {hullpath: --vdd '1e999' is not a decimal number} {hullpath: --vdd '01.6' is not a decimal number} {hullpath: --vdd '-1.6' is not a positive supply} {hullpath: --temp '27C' is not a decimal number} {hullpath: --temp '017' is not a decimal number} {hullpath: --temp '' is not a decimal number}}
 
 test command-predict-needs {predict needs its conditions} -body {
     command_failure [command_picked predict --kit sky130 --design x.tcl --process tt --vdd 1.6]

@@ -8,10 +8,18 @@ namespace import -force ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl hullpath kit.tcl]
 set cases [file join $root tests cases kit]
+if {![info exists ::env(PDK_ROOT)]} {
+    set ::env(PDK_ROOT) /opt/pdk
+}
 
 proc case {name} {
     ::hullpath::kit::parse [file join $::cases $name.kit]
 }
+
+# An error of the reader is one line.
+customMatch line {apply {{expected actual} {
+    expr {[string first \n $actual] < 0 && [string match $expected $actual]}
+}}}
 
 # ---------------------------------------------------------------- good kit
 
@@ -103,3 +111,117 @@ test kit-garbled-corners {a corner list that is not a comma list fails} -body {
 test kit-corner-missing {a slow corner that is not among the corners fails} -body {
     case corner_missing
 } -returnCodes error -match glob -result {*names corner_slow 'sf', which is not among its corners}
+
+# ---------------------------------------------------------------- finite numbers
+
+test kit-nan-width {a NaN width fails} -body {
+    case nan_width
+} -returnCodes error -match line -result {hullpath: */nan_width.kit line 16 gives nmos_width_um 'NaN', not a finite decimal number}
+
+test kit-inf-bitcell {an infinite bitcell width fails} -body {
+    case inf_bitcell
+} -returnCodes error -match line -result {hullpath: */inf_bitcell.kit line 25 gives bitcell_width_um 'Inf', not a finite decimal number}
+
+test kit-inf-width-max {an infinite widest bin fails} -body {
+    case inf_width_max
+} -returnCodes error -match line -result {hullpath: */inf_width_max.kit line 15 gives width_max_um 'Inf', not a finite decimal number}
+
+test kit-minus-inf-temp {a cold temperature of minus infinity fails} -body {
+    case minus_inf_temp
+} -returnCodes error -match line -result {hullpath: */minus_inf_temp.kit line 47 gives temp_cold '-Inf', not a finite decimal number}
+
+test kit-overflow-value {a widest bin beyond the double range fails} -body {
+    case overflow_value
+} -returnCodes error -match line -result {hullpath: */overflow_value.kit line 15 gives width_max_um '1e999', not a finite decimal number}
+
+test kit-past-double {a widest bin just past the largest double fails} -body {
+    case past_double
+} -returnCodes error -match line -result {hullpath: */past_double.kit line 15 gives width_max_um '1.8e308', not a finite decimal number}
+
+test kit-largest-value {the largest double is read as a widest bin} -body {
+    dict get [case largest_value] width_max_um
+} -result 1.7976931348623157e308
+
+test kit-octal-value {a row count with a leading zero fails} -body {
+    case octal_value
+} -returnCodes error -match line -result {hullpath: */octal_value.kit line 65 gives array_rows '064', not a finite decimal number}
+
+# ---------------------------------------------------------------- names
+
+test kit-hyphen-model {a model name with a leading hyphen fails} -body {
+    case hyphen_model
+} -returnCodes error -match line -result {hullpath: */hyphen_model.kit line 12 gives nmos_model '-sky130_fd_pr__nfet_01v8', not a model name *}
+
+test kit-hex-pdk {a PDK folder named as a hex number fails} -body {
+    case hex_pdk
+} -returnCodes error -match line -result {hullpath: */hex_pdk.kit line 6 gives pdk '0x1F', not a PDK folder name *}
+
+test kit-empty-name {a kit name of an empty list fails} -body {
+    case empty_name
+} -returnCodes error -match line -result {hullpath: */empty_name.kit line 5 gives name '{}', not a kit name *}
+
+test kit-bad-corner {a corner list holding a hex number fails naming it} -body {
+    case bad_corner
+} -returnCodes error -match line -result {hullpath: */bad_corner.kit line 36 gives corners 'tt,ss,0x1F', whose corner '0x1F' is not a corner name *}
+
+test kit-twice-corner {a corner named twice fails} -body {
+    case twice_corner
+} -returnCodes error -match line -result {hullpath: */twice_corner.kit line 36 gives corners 'tt,ss,ff,ss', which names corner 'ss' twice}
+
+test kit-upper-corner {a slow corner in capitals fails} -body {
+    case upper_corner
+} -returnCodes error -match line -result {hullpath: */upper_corner.kit line 38 gives corner_slow 'SS', not a corner name *}
+
+test kit-bad-behavior {an ngspice behavior with a leading hyphen fails} -body {
+    case bad_behavior
+} -returnCodes error -match line -result {hullpath: */bad_behavior.kit line 40 gives ngspice_behavior '-hsa', not an ngspice behavior *}
+
+test kit-sg13g2-words {the names of the SG13G2 PDK are read} -body {
+    set kit [case sg13g2_words]
+    list [dict get $kit pdk] [dict get $kit nmos_model] [dict get $kit pmos_model] \
+        [dict get $kit corners] [dict get $kit corner_slow] [dict get $kit wordline_layer]
+} -result {ihp-sg13g2 sg13_lv_nmos sg13_lv_pmos {mos_tt mos_ss mos_ff} mos_ss metal7}
+
+# ---------------------------------------------------------------- layers
+
+test kit-bad-layer {a predecode layer above the top metal of SKY130 fails} -body {
+    case bad_layer
+} -returnCodes error -match line -result {hullpath: */bad_layer.kit line 56 gives predecode_layer 'metal6', not a routing metal of sky130A in Magic (metal1, metal2, metal3, metal4, metal5)}
+
+test kit-top-layer {a predecode layer on the top metal of SKY130 is read} -body {
+    dict get [case top_layer] predecode_layer
+} -result metal5
+
+test kit-top-metal-name {a layer in the GDS spelling of SG13G2 fails} -body {
+    case top_metal_name
+} -returnCodes error -match line -result {hullpath: */top_metal_name.kit line 61 gives wordline_layer 'TopMetal2', not a routing metal of ihp-sg13g2 in Magic (metal1, *, metal7)}
+
+# ---------------------------------------------------------------- PDK folder
+
+test kit-hyphen-pdk {a PDK folder with a hyphen that is installed is read} -body {
+    dict get [case hyphen_pdk] pdk
+} -result ihp-sg13g2
+
+test kit-nokit-pdk {a PDK folder that is not installed fails} -body {
+    case nokit_pdk
+} -returnCodes error -match line -result "hullpath: */nokit_pdk.kit line 6 gives pdk 'nokit', which is not a folder under PDK_ROOT $::env(PDK_ROOT)"
+
+test kit-pdk-root-unset {a kit read without PDK_ROOT fails} -setup {
+    set pdk_root $::env(PDK_ROOT)
+    unset ::env(PDK_ROOT)
+} -body {
+    ::hullpath::kit::load sky130
+} -cleanup {
+    set ::env(PDK_ROOT) $pdk_root
+} -returnCodes error -match line -result {hullpath: */kits/sky130.kit line 7 gives pdk 'sky130A', but PDK_ROOT is not set}
+
+test kit-pdk-without-metals {an installed PDK folder whose metals are not known fails} -setup {
+    set pdk_root $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) [makeDirectory kit_pdk_root]
+    makeDirectory nokit $::env(PDK_ROOT)
+} -body {
+    case nokit_pdk
+} -cleanup {
+    removeDirectory kit_pdk_root
+    set ::env(PDK_ROOT) $pdk_root
+} -returnCodes error -match line -result {hullpath: */nokit_pdk.kit line 56 gives predecode_layer 'metal2', but the routing metals of pdk nokit are not known}

@@ -9,11 +9,11 @@ namespace eval ::hullpath::kit {
 
     # key         kind
     variable keys {
-        name                     word
-        pdk                      word
+        name                     kit
+        pdk                      folder
         vdd_nominal              number
-        nmos_model               word
-        pmos_model               word
+        nmos_model               model
+        pmos_model               model
         width_min_um             number
         width_max_um             number
         nmos_width_um            number
@@ -31,23 +31,23 @@ namespace eval ::hullpath::kit {
         pullup_width_um          number
         pullup_length_um         number
         model_lib                path
-        corners                  list
-        corner_typical           word
-        corner_slow              word
-        corner_fast              word
-        ngspice_behavior         word
+        corners                  corners
+        corner_typical           corner
+        corner_slow              corner
+        corner_fast              corner
+        ngspice_behavior         behavior
         run_memory_mb            number
         vdd_low                  number
         vdd_high                 number
         temp_nominal             signed
         temp_cold                signed
         temp_hot                 signed
-        predecode_layer          word
+        predecode_layer          layer
         predecode_width_um       number
         predecode_space_um       number
         predecode_r_ohm_per_um   number
         predecode_c_ff_per_um    number
-        wordline_layer           word
+        wordline_layer           layer
         wordline_width_um        number
         wordline_r_ohm_per_um    number
         wordline_c_ff_per_um     number
@@ -55,14 +55,44 @@ namespace eval ::hullpath::kit {
         array_cells_per_line     number
         pick_margin_pct          number
     }
+
+    # kind      pattern                                     form
+    variable forms {
+        kit       {^[a-z][a-z0-9_]*$}                         {a kit name (a-z, 0-9 and _, first a letter)}
+        folder    {^[A-Za-z][A-Za-z0-9_]*(-[A-Za-z0-9_]+)*$}  {a PDK folder name (letters, digits, _ and single -, first a letter)}
+        model     {^[A-Za-z][A-Za-z0-9_]*$}                   {a model name (letters, digits and _, first a letter)}
+        corner    {^[a-z][a-z0-9_]*$}                         {a corner name (a-z, 0-9 and _, first a letter)}
+        behavior  {^[a-z][a-z0-9]*$}                          {an ngspice behavior (a-z and 0-9, first a letter)}
+    }
+
+    # Magic's names for the routing metals of each PDK. SG13G2's TopMetal1
+    # and TopMetal2 are metal6 and metal7 in its Magic technology, which
+    # knows neither the capitalised nor the TopMetal spelling.
+    # pdk         metals
+    variable metals {
+        sky130A     {metal1 metal2 metal3 metal4 metal5}
+        ihp-sg13g2  {metal1 metal2 metal3 metal4 metal5 metal6 metal7}
+    }
+
+    # A number as written in a deck. Tcl's own test also takes NaN, Inf,
+    # hex, binary and values beyond the double range, and expr reads a
+    # whole number with a leading zero as octal, so these are refused.
+    variable decimal {^-?((0|[1-9][0-9]*)(\.[0-9]*)?|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    variable largest 1.7976931348623157e308   ;# largest finite double
 }
 
 # ---------------------------------------------------------------- reading
 
 # A settings file holds only lines of the form 'dict set NAME KEY VALUE',
 # each with an optional ';#' label. It is parsed, never evaluated. Keys
-# maps each key to its kind, and every key must be set once.
-proc ::hullpath::kit::settings {path name keys what} {
+# maps each key to its kind, and every key must be set once. The line of
+# each key goes to the variable lines_name, when one is named.
+proc ::hullpath::kit::settings {path name keys what {lines_name ""}} {
+    if {$lines_name ne ""} {
+        upvar 1 $lines_name lines
+    }
+    set lines [dict create]
+
     if {[catch {open $path r} channel]} {
         error "hullpath: cannot read $what $path"
     }
@@ -88,10 +118,11 @@ proc ::hullpath::kit::settings {path name keys what} {
             error "hullpath: $path line $number sets $key a second time"
         }
         check_value $path $number $key [dict get $keys $key] $value
-        if {[dict get $keys $key] eq "list"} {
+        if {[dict get $keys $key] eq "corners"} {
             set value [split $value ,]
         }
         dict set result $key $value
+        dict set lines $key $number
     }
 
     foreach key [dict keys $keys] {
@@ -104,26 +135,61 @@ proc ::hullpath::kit::settings {path name keys what} {
 
 proc ::hullpath::kit::parse {path} {
     variable keys
-    set kit [settings $path kit $keys "kit file"]
+    variable metals
+    set kit [settings $path kit $keys "kit file" lines]
+
+    # corners of the three roles
     foreach key {corner_typical corner_slow corner_fast} {
         if {[dict get $kit $key] ni [dict get $kit corners]} {
             error "hullpath: $path names $key '[dict get $kit $key]', which is not among its corners"
         }
     }
+
+    # layers of the PDK
+    set pdk [dict get $kit pdk]
+    foreach key {predecode_layer wordline_layer} {
+        set where "$path line [dict get $lines $key] gives $key '[dict get $kit $key]'"
+        if {![dict exists $metals $pdk]} {
+            error "hullpath: $where, but the routing metals of pdk $pdk are not known"
+        }
+        if {[dict get $kit $key] ni [dict get $metals $pdk]} {
+            error "hullpath: $where, not a routing metal of $pdk in Magic\
+                ([join [dict get $metals $pdk] {, }])"
+        }
+    }
     return $kit
+}
+
+# A decimal number within the range of a double.
+proc ::hullpath::kit::finite {value} {
+    variable decimal
+    variable largest
+    if {![regexp $decimal $value] || [catch {expr {abs(double($value))}} magnitude]} {
+        return 0
+    }
+    expr {$magnitude <= $largest}
 }
 
 proc ::hullpath::kit::check_value {path number key kind value} {
     set where "$path line $number gives $key '$value'"
     switch -- $kind {
         number {
-            if {![string is double -strict $value] || $value <= 0} {
+            if {![string is double -strict $value]} {
+                error "hullpath: $where, not a positive number"
+            }
+            if {![finite $value]} {
+                error "hullpath: $where, not a finite decimal number"
+            }
+            if {$value <= 0} {
                 error "hullpath: $where, not a positive number"
             }
         }
         signed {
             if {![string is double -strict $value]} {
                 error "hullpath: $where, not a number"
+            }
+            if {![finite $value]} {
+                error "hullpath: $where, not a finite decimal number"
             }
         }
         count {
@@ -137,12 +203,53 @@ proc ::hullpath::kit::check_value {path number key kind value} {
                 error "hullpath: $where, not a relative path inside the PDK"
             }
         }
-        list {
-            if {![regexp {^[a-z0-9_]+(,[a-z0-9_]+)*$} $value]} {
+        kit - model - corner - behavior {
+            check_name $where $kind $value
+        }
+        folder {
+            check_name $where $kind $value
+            if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+                error "hullpath: $where, but PDK_ROOT is not set"
+            }
+            if {![file isdirectory [file join $::env(PDK_ROOT) $value]]} {
+                error "hullpath: $where, which is not a folder under PDK_ROOT $::env(PDK_ROOT)"
+            }
+        }
+        corners {
+            if {![regexp {^[A-Za-z0-9_]+(,[A-Za-z0-9_]+)*$} $value]} {
                 error "hullpath: $where, not a comma list of names"
+            }
+            lassign [name_form corner] pattern form
+            set seen {}
+            foreach corner [split $value ,] {
+                if {![regexp $pattern $corner]} {
+                    error "hullpath: $where, whose corner '$corner' is not $form"
+                }
+                if {$corner in $seen} {
+                    error "hullpath: $where, which names corner '$corner' twice"
+                }
+                lappend seen $corner
             }
         }
     }
+}
+
+proc ::hullpath::kit::check_name {where kind value} {
+    lassign [name_form $kind] pattern form
+    if {![regexp $pattern $value]} {
+        error "hullpath: $where, not $form"
+    }
+}
+
+# Pattern and form of a kind of name.
+proc ::hullpath::kit::name_form {kind} {
+    variable forms
+    foreach {name pattern form} $forms {
+        if {$name eq $kind} {
+            return [list $pattern $form]
+        }
+    }
+    error "hullpath: unknown kind of name '$kind'"
 }
 
 # ---------------------------------------------------------------- lookup
