@@ -4,12 +4,17 @@
 
 KIT      ?= sky130
 PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 
 # ---------------------------------------------------------------- kits
 
 PDK_sky130     = sky130A
-CELLS_sky130   = inv1 inv4 inv16 nand2 bitcell welltap bitcell_tile
+GATES_sky130   = inv1 inv4 inv16 inv64 nand2
+CELLS_sky130   = $(GATES_sky130) bitcell welltap bitcell_tile \
+                 $(addsuffix _stack,$(GATES_sky130)) split_tile
+TYPED_sky130   = inv64
 SUBCELLS_bitcell_tile = bitcell welltap
+SUBCELLS_split_tile   = inv16 welltap bitcell
 
 # ---------------------------------------------------------------- tools
 
@@ -26,8 +31,10 @@ MAGIC = magic -dnull -noconsole \
         -rcfile $(PDK_ROOT)/$(PDK_$(KIT))/libs.tech/magic/$(PDK_$(KIT)).magicrc
 
 MAG_DIR    = build/$(KIT)/mag
+NET_DIR    = build/$(KIT)/cells
 LOG_DIR    = build/$(KIT)/log
 CELL_MAGS  = $(foreach cell,$(CELLS_$(KIT)),$(MAG_DIR)/$(cell).mag)
+CELL_NETS  = $(foreach cell,$(TYPED_$(KIT)),$(NET_DIR)/$(cell).spice)
 DRAW_DEPS  = $(wildcard layout/$(KIT)/*.tcl) layout/build.tcl \
              kits/$(KIT).kit tcl/hullpath/kit.tcl
 
@@ -59,7 +66,7 @@ deps:
 
 # ---------------------------------------------------------------- layout
 
-layout: deps $(CELL_MAGS)
+layout: deps $(CELL_MAGS) $(CELL_NETS)
 
 # The target is removed first, so a failed script leaves no stale cell.
 $(MAG_DIR)/%.mag: layout/$(KIT)/%.tcl $(DRAW_DEPS)
@@ -70,7 +77,15 @@ $(MAG_DIR)/%.mag: layout/$(KIT)/%.tcl $(DRAW_DEPS)
 	@grep -h "^draw:" $(LOG_DIR)/$*.log
 	@test -f $@ || { echo "layout: $* wrote no $@"; exit 1; }
 
+# Schematics typed out by a script; sign-off compares each with its
+# committed copy in cells/.
+$(NET_DIR)/inv64.spice: cells/$(KIT)/inverter.tcl kits/$(KIT).kit tcl/hullpath/kit.tcl
+	@mkdir -p $(NET_DIR)
+	@tclsh cells/$(KIT)/inverter.tcl inv64 64 wordline $@
+
 $(MAG_DIR)/bitcell_tile.mag: $(foreach cell,$(SUBCELLS_bitcell_tile),$(MAG_DIR)/$(cell).mag)
+$(MAG_DIR)/split_tile.mag: $(foreach cell,$(SUBCELLS_split_tile),$(MAG_DIR)/$(cell).mag)
+$(foreach gate,$(GATES_$(KIT)),$(eval $(MAG_DIR)/$(gate)_stack.mag: $(MAG_DIR)/$(gate).mag))
 
 # ---------------------------------------------------------------- tests
 

@@ -73,6 +73,80 @@ test layout-inv16-islands {inv16 is four islands within the finger limit} -body 
     list [llength [::hullpath::mag::rects [file join $built inv16.mag] pmos]] $widths
 } -result {4 3.360}
 
+test layout-inv64-islands {inv64 is fourteen word-line islands} -body {
+    lassign [channels [file join $built inv64.mag] pmos] lengths widths
+    list [llength [::hullpath::mag::rects [file join $built inv64.mag] pmos]] $lengths $widths
+} -result [list 14 [format %.3f [dict get $kit pmos_length_wordline_um]] 3.840]
+
+# ---------------------------------------------------------------- taps and rails
+
+# Largest distance in x from an end of a diffusion rect to the nearest
+# tap rect of the other kind, as the latch-up rules measure it.
+proc farthest {path diff tap} {
+    set taps [::hullpath::mag::rects $path $tap]
+    if {![llength $taps]} {
+        error "no $tap in $path"
+    }
+    set worst 0.0
+    foreach box [::hullpath::mag::rects $path $diff] {
+        lassign $box x1 - x2
+        foreach x [list $x1 $x2] {
+            set near Inf
+            foreach tap_box $taps {
+                lassign $tap_box t1 - t2
+                set gap [expr {$x < $t1 ? $t1 - $x : ($x > $t2 ? $x - $t2 : 0.0)}]
+                set near [expr {min($near, $gap)}]
+            }
+            set worst [expr {max($worst, $near)}]
+        }
+    }
+    return $worst
+}
+
+test layout-taps-reach {every gate keeps its diffusion within 15 um of a tap} -body {
+    set far {}
+    foreach cell {inv1 inv4 inv16 inv64 nand2} {
+        set path [file join $built $cell.mag]
+        foreach {diff tap} {ndiff psubdiff pdiff nsubdiff} {
+            if {[farthest $path $diff $tap] >= 15.0} {
+                lappend far $cell $diff
+            }
+        }
+    }
+    return $far
+} -result {}
+
+test layout-taps-inv64 {inv64 needs tap columns inside the cell} -body {
+    llength [::hullpath::mag::rects [file join $built inv64.mag] psubdiff]
+} -match regexp -result {^([4-9]|[1-9][0-9]+)$}
+
+test layout-taps-measure {the reach measure sees a tap on either side} -body {
+    set path [file join [temporaryDirectory] reach.mag]
+    set channel [open $path w]
+    puts $channel "magic\ntech sky130A\nmagscale 1 2\n<< ndiff >>\nrect 3000 0 3100 10\nrect 0 0 100 10\n<< psubdiff >>\nrect 1000 0 1100 10\n<< end >>"
+    close $channel
+    format %.2f [farthest $path ndiff psubdiff]
+} -cleanup {
+    file delete $path
+} -result 10.00
+
+# The rail contacts keep half the mcon spacing from the cell's top and
+# bottom edges, so that a cell and its mirror abut at either rail.
+test layout-rail-contacts {every gate's mcon clears its top and bottom edges} -body {
+    set near {}
+    set height [dict get $kit bitcell_height_um]
+    foreach cell {inv1 inv4 inv16 inv64 nand2} {
+        foreach box [::hullpath::mag::rects [file join $built $cell.mag] viali] {
+            lassign $box - y1 - y2
+            if {$y1 < 0.095 - 1e-6 || $y2 > $height - 0.095 + 1e-6} {
+                lappend near $cell
+                break
+            }
+        }
+    }
+    return $near
+} -result {}
+
 # ---------------------------------------------------------------- redraw
 
 test layout-redraw-lengths {a changed length per role redraws inv1} -body {

@@ -383,20 +383,13 @@ proc ::draw::welltap {cell} {
 
 # ---------------------------------------------------------------- tile
 
-# One instance at x, y in um, turned as Magic's getcell names it. The cell
-# comes from the build folder and must have the size that the kit gives.
+# One instance that must have the size the kit gives.
 proc ::draw::array::place {cell name x y turn width height} {
-    set x [::draw::grid $x]
-    set y [::draw::grid $y]
-    magic::box values $x $y $x $y
-    if {[catch {magic::getcell $cell {*}$turn}] || [magic::box values] eq "$x $y $x $y"} {
-        error "draw: cannot place $cell; draw it first"
-    }
-    lassign [magic::box values] x1 y1 x2 y2
-    if {$x2 - $x1 != [::draw::grid $width] || $y2 - $y1 != [::draw::grid $height]} {
+    lassign [::draw::place $cell $name $x $y $turn] x1 y1 x2 y2
+    if {[::draw::grid [expr {$x2 - $x1}]] != [::draw::grid $width]
+            || [::draw::grid [expr {$y2 - $y1}]] != [::draw::grid $height]} {
         error "draw: $cell is not $width by $height um; draw it again from the kit"
     }
-    magic::identify $name
 }
 
 # Two rows of two bitcells as an array tiles them, each row led by a well

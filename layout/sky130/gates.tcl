@@ -21,7 +21,10 @@ namespace eval ::draw::gate {
     variable tap_x        0.20   ;# tap column left edge
     variable tap_size     0.41   ;# tap length along the row
     variable first_spine  0.81   ;# centre of the leftmost spine
-    variable rail         0.24   ;# half rail inside the cell
+    variable rail         0.24   ;# half rail inside the cell, as labelled
+    variable rail_inset   0.095  ;# rail mcon from the cell edge
+    variable rail_metal   0.295  ;# metal1 rail around its mcon
+    variable tap_reach    14.0   ;# island end to the tap column on its left
     variable nmos_bottom  0.20   ;# lowest nmos diffusion edge
     variable pmos_top     0.22   ;# top pmos diffusion edge below cell top
     variable bus_bottom   1.20   ;# input bus in metal1
@@ -95,13 +98,13 @@ proc ::draw::gate::spine {x bottom top} {
 # Rails and the well for a cell of the given width, with a ptap and an
 # ntap at each x of taps.
 proc ::draw::gate::frame {width height nmos pmos taps} {
-    variable rail
+    variable rail_metal
     variable tap_size
     variable contact
 
     ::draw::rect nwell 0 [expr {$height / 2.0}] $width $height
-    ::draw::rect metal1 0 0 $width $rail
-    ::draw::rect metal1 0 [expr {$height - $rail}] $width $height
+    ::draw::rect metal1 0 0 $width $rail_metal
+    ::draw::rect metal1 0 [expr {$height - $rail_metal}] $width $height
 
     set lift [expr {($tap_size - $contact) / 2.0}]
     foreach x $taps {
@@ -115,34 +118,55 @@ proc ::draw::gate::frame {width height nmos pmos taps} {
     }
 }
 
-# Taps at the left end, and at the right end too where the far diffusion
-# would lie beyond the latch-up distance (LU.3, 15 um) of the left ones.
-proc ::draw::gate::tap_places {end} {
+# Tap columns for islands of the given lengths, laid left to right from
+# the first spine. A column goes before every island whose far end would
+# lie tap_reach or more beyond the last column, which keeps every diffusion
+# within the latch-up distance (LU.2 and LU.3, 15 um) of a ptap and an
+# ntap. Returns the column x of each tap and the left x of each island.
+proc ::draw::gate::columns {lengths} {
     variable tap_x
-    variable tap_size
-    if {$end - $tap_x < 14.0} {
-        return [list $tap_x]
+    variable first_spine
+    variable spine_gap
+    variable tap_reach
+
+    set taps    [list $tap_x]
+    set islands {}
+    set x [expr {$first_spine + $spine_gap / 2.0}]
+    foreach length $lengths {
+        if {[llength $islands] && $x + $length - [lindex $taps end] >= $tap_reach} {
+            set end [expr {$x - $spine_gap}]
+            set tap [expr {$end + 0.27}]
+            lappend taps $tap
+            set x [expr {$tap + $first_spine - $tap_x + $spine_gap / 2.0}]
+        }
+        if {$x + $length - [lindex $taps end] >= $tap_reach} {
+            error "draw: an island of $length um lies beyond the latch-up distance of its tap"
+        }
+        lappend islands $x
+        set x [expr {$x + $length + $spine_gap}]
     }
-    list $tap_x [expr {$end + 0.27}]
+    list $taps $islands
 }
 
 # Source rows of both bands tied to their rails, from the tap column to x.
+# The locali runs to the cell edge and the mcon keeps half its spacing
+# from it, as in the bitcell, so that a cell abuts its mirror at a rail.
 proc ::draw::gate::sources {x height nmos pmos {nmos_end ""}} {
-    variable rail
+    variable rail_inset
     variable tap_x
     variable contact
     if {$nmos_end eq ""} {
         set nmos_end $x
     }
-    set low  [expr {($rail - $contact) / 2.0}]
-    set high [expr {$height - $rail + $low}]
+    set low  $rail_inset
+    set high [expr {$height - $rail_inset - $contact}]
 
     set top [expr {[dict get $nmos source] + $contact}]
-    ::draw::rect li   $tap_x $low $nmos_end $top
+    ::draw::rect li   $tap_x 0 $nmos_end $top
     ::draw::rect mcon [expr {$tap_x + 0.06}] $low [expr {$nmos_end - 0.06}] [expr {$low + $contact}]
 
     set bottom [dict get $pmos source]
-    ::draw::rect li   $tap_x $bottom $x [expr {$high + $contact}]
+    ::draw::rect li   $tap_x $bottom $x $height
     ::draw::rect mcon [expr {$tap_x + 0.06}] $high [expr {$x - 0.06}] [expr {$high + $contact}]
 }
 
@@ -161,9 +185,8 @@ proc ::draw::gate::pair {x wn wp nmos pmos} {
 # An inverter of the given multiple of the kit's minimum inverter. role
 # selects the pmos length: wordline for the stage that drives a word line.
 proc ::draw::inverter {cell size role} {
-    namespace upvar ::draw::gate spine_gap spine_gap first_spine first_spine \
-        endcap endcap bus_bottom bus_bottom bus_top bus_top contact contact \
-        tap_size tap_size
+    namespace upvar ::draw::gate spine_gap spine_gap endcap endcap \
+        bus_bottom bus_bottom bus_top bus_top contact contact
 
     set height [::draw::kit bitcell_height_um]
     set ln     [::draw::kit nmos_length_um]
@@ -175,32 +198,36 @@ proc ::draw::inverter {cell size role} {
 
     ::draw::begin $cell
 
-    # islands and spines
+    # islands, spines and tap columns
+    lassign [::draw::gate::columns [lrepeat $count $wp]] taps lefts
     set spines {}
-    set x [expr {$first_spine - $spine_gap / 2.0}]
-    for {set i 0} {$i < $count} {incr i} {
-        set centre [expr {$x + $spine_gap / 2.0}]
-        lappend spines $centre
-        set x [expr {$centre + $spine_gap / 2.0}]
+    foreach x $lefts {
+        lappend spines [expr {$x - $spine_gap / 2.0}]
         ::draw::gate::pair $x $wn $wp $nmos $pmos
-        if {$i == 0} {
-            set start $x
-        }
-        set x [expr {$x + $wp}]
     }
-    set end   $x
-    set taps  [::draw::gate::tap_places $end]
-    set right [expr {max($end + $endcap + 0.105, [lindex $taps end] + $tap_size + 0.2)}]
-    set width [::draw::on_grid $right]
+    set start [lindex $lefts 0]
+    set end   [expr {[lindex $lefts end] + $wp}]
+    set width [::draw::on_grid [expr {$end + $endcap + 0.105}]]
 
     ::draw::gate::frame $width $height $nmos $pmos $taps
 
-    # gates and spines
-    set left [expr {[lindex $spines 0] - 0.085}]
-    ::draw::rect poly $left [dict get $nmos gate] [expr {$end + $endcap}] \
-        [expr {[dict get $nmos gate] + $ln}]
-    ::draw::rect poly $left [dict get $pmos gate] [expr {$end + $endcap}] \
-        [expr {[dict get $pmos gate] + $lp}]
+    # gates, broken at each tap column, and spines
+    set segments {}
+    foreach x $lefts spine $spines {
+        set column 0
+        foreach tap [lrange $taps 1 end] {
+            if {$tap < $x} {
+                incr column
+            }
+        }
+        dict lappend segments $column $spine [expr {$x + $wp}]
+    }
+    dict for {column bounds} $segments {
+        set left  [expr {[lindex $bounds 0] - 0.085}]
+        set right [expr {[lindex $bounds end] + $endcap}]
+        ::draw::rect poly $left [dict get $nmos gate] $right [expr {[dict get $nmos gate] + $ln}]
+        ::draw::rect poly $left [dict get $pmos gate] $right [expr {[dict get $pmos gate] + $lp}]
+    }
     foreach centre $spines {
         ::draw::gate::spine $centre [dict get $nmos gate] [expr {[dict get $pmos gate] + $lp}]
     }
@@ -214,15 +241,14 @@ proc ::draw::inverter {cell size role} {
     ::draw::rect metal1 $strap [expr {[dict get $nmos drain] - 0.03}] \
         [expr {$end - 0.04}] [expr {[dict get $pmos drain] + $contact + 0.03}]
 
-    ::draw::gate::sources [expr {max($end + 0.02, [lindex $taps end] + $tap_size)}] \
-        $height $nmos $pmos
+    ::draw::gate::sources [expr {$end + 0.02}] $height $nmos $pmos
 
     # ports
     set a [lindex $spines 0]
     ::draw::pin A   metal1 [expr {$a - 0.1}] $bus_bottom [expr {$a + 0.1}] $bus_top 1
     ::draw::pin Y   metal1 $strap [expr {$bus_bottom}] [expr {$end - 0.04}] $bus_top 2
-    ::draw::pin VDD metal1 0 [expr {$height - 0.24}] $width $height 3 power
-    ::draw::pin VSS metal1 0 0 $width 0.24 4 ground
+    ::draw::pin VDD metal1 0 [expr {$height - $::draw::gate::rail}] $width $height 3 power
+    ::draw::pin VSS metal1 0 0 $width $::draw::gate::rail 4 ground
 
     ::draw::finish $cell
 }
@@ -264,7 +290,11 @@ proc ::draw::nand2 {cell size} {
         ::draw::gate::pair $left $wn $wp $nmos $pmos
     }
     set width [::draw::on_grid [expr {$b_spine + 0.135 + 0.105}]]
-    ::draw::gate::frame $width $height $nmos $pmos [::draw::gate::tap_places $b_right]
+    lassign [::draw::gate::columns [list $long $long]] taps
+    if {[llength $taps] > 1} {
+        error "draw: nand2 of size $size needs a tap column, which this cell does not draw"
+    }
+    ::draw::gate::frame $width $height $nmos $pmos $taps
 
     # gates and spines
     foreach {band gate length} [list nmos [dict get $nmos gate] $ln pmos [dict get $pmos gate] $lp] {
@@ -300,8 +330,8 @@ proc ::draw::nand2 {cell size} {
     ::draw::pin A   metal1 [expr {$a_spine - 0.1}] $bus_bottom [expr {$a_spine + 0.1}] $bus_top 1
     ::draw::pin B   metal1 [expr {$b_spine - 0.1}] $bus_bottom [expr {$b_spine + 0.1}] $bus_top 2
     ::draw::pin Y   metal1 $strap $bus_bottom [expr {$b_right - 0.12}] $bus_top 3
-    ::draw::pin VDD metal1 0 [expr {$height - 0.24}] $width $height 4 power
-    ::draw::pin VSS metal1 0 0 $width 0.24 5 ground
+    ::draw::pin VDD metal1 0 [expr {$height - $::draw::gate::rail}] $width $height 4 power
+    ::draw::pin VSS metal1 0 0 $width $::draw::gate::rail 5 ground
 
     ::draw::finish $cell
 }

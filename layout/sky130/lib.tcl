@@ -65,6 +65,52 @@ proc ::draw::save {cell} {
     magic::save [file join $output $cell]
 }
 
+# ---------------------------------------------------------------- instances
+
+# One instance at x, y in um, turned as Magic's getcell names it ("" for
+# none, v for a mirror in y). The cell comes from the build folder.
+# Returns the instance's box in um.
+proc ::draw::place {cell name x y turn} {
+    set x [grid $x]
+    set y [grid $y]
+    magic::box values $x $y $x $y
+    if {[catch {magic::getcell $cell {*}$turn}] || [magic::box values] eq "$x $y $x $y"} {
+        error "draw: cannot place $cell; draw it first"
+    }
+    magic::identify $name
+    lmap value [magic::box values] {expr {$value / 200.0}}
+}
+
+# Size and port boxes in um of a drawn cell, read from its labels. Must
+# run before the cell that places it is begun, since it loads the cell.
+proc ::draw::ports {cell names} {
+    variable output
+    magic::addpath $output
+    if {[catch {magic::load $cell -silent}] || [magic::cellname list self] ne $cell} {
+        error "draw: cannot open $cell; draw it first"
+    }
+    magic::select top cell
+    lassign [magic::box values] x1 y1 x2 y2
+    set result [dict create size [list [expr {($x2 - $x1) / 200.0}] [expr {($y2 - $y1) / 200.0}]]]
+
+    # findlabel leaves the box alone when the label is missing
+    foreach name $names {
+        magic::box values -1 -1 -1 -1
+        magic::findlabel $name
+        set box [magic::box values]
+        if {$box eq "-1 -1 -1 -1"} {
+            error "draw: $cell has no label $name"
+        }
+        dict set result $name [lmap value $box {expr {$value / 200.0}}]
+    }
+
+    # Magic loads no new cell while the old one is selected.
+    magic::select clear
+    return $result
+}
+
+# ---------------------------------------------------------------- checks
+
 # DRC in the full rule set; the count goes to stdout for the build log.
 proc ::draw::finish {cell} {
     magic::select top cell
