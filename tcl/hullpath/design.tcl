@@ -81,6 +81,13 @@ proc ::hullpath::design::load {path} {
     }
     set shape [::hullpath::shapes::check [dict get $design bits] [dict get $design word] \
         [dict get $design r] [dict get $design c]]
+    set decoder [::hullpath::logic::decoder [dict get $design r] [dict get $design n] \
+        [dict get $design k]]
+    set groups [join [dict get $decoder groups] +]
+    if {[dict get $design structure] ne $groups} {
+        error "hullpath: $path gives structure '[dict get $design structure]', but\
+            [dict get $design r] row bits decode as $groups"
+    }
     foreach key {rows cells_per_line} {
         if {[dict get $design $key] != [dict get $shape $key]} {
             error "hullpath: $path gives $key [dict get $design $key], but shape\

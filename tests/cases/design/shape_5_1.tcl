@@ -12,7 +12,7 @@ dict set design rows                     32
 dict set design cells_per_line           64
 dict set design n                        1
 dict set design k                        1.5
-dict set design structure                3+3
+dict set design structure                3+2
 
 # ---------------------------------------------------------------- devices
 dict set design nmos_width_um            0.42
