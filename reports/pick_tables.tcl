@@ -8,19 +8,8 @@ package require hullpath::report
 
 set usage "usage: tclsh reports/pick_tables.tcl screens SCREENS.csv | lengths FOLDER"
 
-proc cell {value} {
-    if {[string is double -strict $value] && ![string is integer -strict $value]} {
-        return [format [expr {abs($value) >= 100 ? "%.0f" : "%.3g"}] $value]
-    }
-    return $value
-}
-
 proc table {shown rows} {
-    set lines [list "| [join [dict values $shown] { | }] |" "|[string repeat ---| [dict size $shown]]"]
-    foreach row $rows {
-        lappend lines "| [join [lmap column [dict keys $shown] {cell [dict get $row $column]}] { | }] |"
-    }
-    join $lines \n
+    ::hullpath::report::markdown $shown $rows
 }
 
 proc read_table {path} {

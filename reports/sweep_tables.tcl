@@ -33,15 +33,8 @@ set shown {
     status             status
 }
 
-proc cell {value} {
-    if {[string is double -strict $value] && ![string is integer -strict $value]} {
-        return [format [expr {abs($value) >= 100 ? "%.0f" : "%.3g"}] $value]
-    }
-    return $value
+if {[catch {::hullpath::report::markdown $shown $rows} text]} {
+    puts stderr $text
+    exit 1
 }
-
-puts "| [join [dict values $shown] { | }] |"
-puts "|[string repeat ---| [dict size $shown]]"
-foreach row $rows {
-    puts "| [join [lmap column [dict keys $shown] {cell [dict get $row $column]}] { | }] |"
-}
+puts $text

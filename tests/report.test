@@ -263,3 +263,29 @@ test report-read-repeated {a header that repeats a column fails} -body {
 test report-read-unnamed {a header with an unnamed column fails} -body {
     ::hullpath::report::read_csv [report_case unnamed_column]
 } -returnCodes error -match glob -result {hullpath: *unnamed_column.csv line 1 has a column without a name}
+
+# ---------------------------------------------------------------- markdown
+
+test report-markdown-table {a table with headings, figures and words} -body {
+    ::hullpath::report::markdown {n n delay {delay (ns)}} \
+        {{n 1 delay 0.98571} {n 2 delay 123.6} {n x delay fast} {n 3 delay -0.00}}
+} -result {| n | delay (ns) |
+|---|---|
+| 1 | 0.986 |
+| 2 | 124 |
+| x | fast |
+| 3 | 0 |}
+
+test report-markdown-format {a format command gives each cell's text} -body {
+    ::hullpath::report::markdown {v volts} {{v 0.2507}} {format %.3f}
+} -result {| volts |
+|---|
+| 0.251 |}
+
+test report-markdown-missing {a row without a shown column fails} -body {
+    ::hullpath::report::markdown {a a b b} {{a 1}}
+} -returnCodes error -result {hullpath: row 1 of table markdown lacks column b}
+
+test report-markdown-empty {a table without columns fails} -body {
+    ::hullpath::report::markdown {} {}
+} -returnCodes error -result {hullpath: a Markdown table needs at least one column}

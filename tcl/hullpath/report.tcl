@@ -1,5 +1,5 @@
 # ============================================================================
-# report.tcl  sweep tables written as CSV and JSON
+# report.tcl  result tables written as CSV, JSON and Markdown
 # ============================================================================
 
 package require Tcl 8.6
@@ -242,6 +242,37 @@ proc ::hullpath::report::read_csv {path} {
         lappend rows $row
     }
     return [list $columns $rows]
+}
+
+# ---------------------------------------------------------------- markdown
+
+# Three significant figures for a measured value, whole units from 100
+# up. Whole numbers and words stand as they are.
+proc ::hullpath::report::figure {value} {
+    if {[string is double -strict $value] && $value == 0} {
+        return 0
+    }
+    if {[string is double -strict $value] && ![string is integer -strict $value]} {
+        return [format [expr {abs($value) >= 100 ? "%.0f" : "%.3g"}] $value]
+    }
+    return $value
+}
+
+# A Markdown table of the rows. Shown maps each column to its heading, in
+# the order of the table, and format is a command prefix that gives each
+# cell's text from its value.
+proc ::hullpath::report::markdown {shown rows {format ::hullpath::report::figure}} {
+    if {![dict size $shown]} {
+        error "hullpath: a Markdown table needs at least one column"
+    }
+    check_table markdown [dict keys $shown] $rows
+    set lines [list "| [join [dict values $shown] { | }] |" \
+        "|[string repeat ---| [dict size $shown]]"]
+    foreach row $rows {
+        set cells [lmap column [dict keys $shown] {{*}$format [dict get $row $column]}]
+        lappend lines "| [join $cells { | }] |"
+    }
+    join $lines \n
 }
 
 package provide hullpath::report 0.1
