@@ -6,8 +6,9 @@ hullpath design review record
 ========
 
 This is the project's own record of the findings of the design review of the
-architecture, L1 to L5, B1 to B5 and O1 to O5, and of one further case, R1,
-from a second reading of the plan. Each row gives the failing case, its
+architecture, L1 to L5, B1 to B5 and O1 to O5, of one further case, R1,
+from a second reading of the plan, and of findings W1 and W2 of the review
+of the repair work. Each row gives the failing case, its
 severity, the fix made to the plan and the test or run that covers it, with
 the part of the project that holds that test.
 
@@ -16,9 +17,10 @@ ngspice decks of the decode path with lumped wires and no extracted wiring.
 None of them was run again for this record. Nothing was simulated for R1, and
 its severity is the project's own grading.
 
-The SKY130 kit file, its reader, the leaf cells inv1, inv4, inv16 and nand2,
-and the bitcell with its well tap exist. The SKY130 sign-off configuration
-lists the four gates and the bitcell tile for DRC, LVS and extraction. The
+The SKY130 kit file, its reader, the leaf cells inv1, inv4, inv16, inv64 and
+nand2, and the bitcell with its well tap exist. The SKY130 sign-off
+configuration lists the five gates, a tile of each gate over its mirror, the
+bitcell tile and the split-supply tile for DRC, LVS and extraction. The
 sizing tool's ``hullpath shapes``, ``hullpath sweep``, ``hullpath pick`` and
 ``hullpath predict`` exist with their tests, which cover findings L5 and O5
 in full and parts of L1, L2, L3, L4, B2, B4, O1, O2 and O3. The design file of
@@ -335,6 +337,60 @@ The case from the second reading of the plan is listed below.
      - The decode test.
      - Not built. Comes with rowdec6.
 
+2.5 Review of the repair
+------------------------
+
+The findings of the review of the cell repair, calibration and driver work
+that this record covers so far are listed below. Findings W3, W4 and W5 of
+that review concern the acceptance, the calibration and the driver work and
+are not yet recorded here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 17 15
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - State
+   * - W1
+     - Bitcell margins held as goals made sign-off fail. ``signoff`` runs a
+       bench only when a specification row uses it, so a bench read only by
+       a goal is not run, and the goal reports that no figure was measured.
+       Adding sf and fs as corners would instead hold every locked row at
+       them, from 12 to 20 access points.
+     - Major
+     - The margins are the project's own specification rows with a minimum
+       and a written reason, on a command bench of the bitcell tile that
+       runs its own sf and fs, temperature, supply and split-supply points.
+       The rows carry ``corners = ["tt"]`` with a reason, and no corner is
+       added.
+     - The bitcell rows in ``signoff run``.
+     - Covered. ``benches/sky130/bitcell.tcl`` is a command bench of
+       ``bitcell_tile`` that runs its own 16 points. The rows
+       ``read_margin`` and ``write_trip`` hold it with minima of 147 mV and
+       0.211 V and ``corners = ["tt"]``, and no corner was added. The bitcell
+       report gives the points, the minima's reason and the figures.
+   * - W2
+     - Abutting the driver to the row at the same rails shorted VDD to VDDA.
+       The gate, well-tap and bitcell cells all draw full-width metal1 rails
+       at the same heights and an nwell band from y = 1.36 to 2.72 um, so a
+       plain abutment joins the decoder supply to the array's in metal and
+       through the well.
+     - Major
+     - The driver shares VSS with the row. Its VDD rail and nwell stop at
+       least the nwell spacing before the row, and the row's own taps tie
+       its well to VDDA (architecture, section 5.1 Leaf cells). An abutment
+       tile shows the split.
+     - LVS of the abutment tile, and of ``rowdec6_array`` with a VDDA pin.
+     - The tile ``split_tile`` holds two mirrored rows of inv16 beside a
+       well tap and a bitcell. The rows share VSS, and the gate's VDD rail
+       and nwell stop 1.27 um before the tap, whose nwell and rail carry
+       VDDA. Sign-off's DRC and LVS pass it against a schematic with VDD and
+       VDDA apart. ``rowdec6_array`` is not built.
+
 3. Parts
 ========
 
@@ -348,11 +404,12 @@ The parts named in the last column are listed below with their state.
      - Contents
      - State
    * - Kit and leaf cells
-     - SKY130 kit file, kit reader, inv1, inv4, inv16 and nand2 in layout and
-       schematic
+     - SKY130 kit file, kit reader, inv1, inv4, inv16, inv64 and nand2 in
+       layout and schematic, with a tile of each gate over its mirror
      - Built
    * - Bitcell
-     - 6T bitcell, well tap and the signed-off 2 x 2 bitcell tile
+     - 6T bitcell, well tap, the signed-off 2 x 2 bitcell tile, the
+       split-supply tile and the bitcell bench with its margin rows
      - Built
    * - Sizing tool
      - ``hullpath shapes`` and ``hullpath sweep`` with shapes, decode logic,

@@ -9,7 +9,7 @@ Two commands do all the set-up on a fresh machine. Both first run `make deps`, w
 | command | does |
 |---|---|
 | `make` | builds every layout from source and runs sign-off on SKY130 |
-| `make test` | builds every layout and runs the tcltest suites, ending in a line `N passed, N failed` |
+| `make test` | builds every layout and runs the tcltest suites, ending in a line `N passed, N failed, N skipped` |
 
 The parts can also be run alone with `make deps`, `make layout KIT=sky130` and `make signoff KIT=sky130`. `make memory KIT=sky130` runs one transient of the extracted inv16 and prints its peak memory. Built files go to `build/` and are never committed.
 
@@ -40,7 +40,7 @@ The project needs the tools in the table below. `make deps` installs Tcl with tc
 
 ## 3. Sign-off
 
-`signoff run signoff/rowdec6_sky130.toml` judges the SKY130 decoder and its cells against the locked specification in `signoff/rowdec6_sky130.limits.toml`. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists every unmet row and every part of the decoder that is not built yet. The locked limits files are equal copies of the project's lock and are never edited.
+`signoff run signoff/rowdec6_sky130.toml` judges the SKY130 decoder and its cells against the locked specification in `signoff/rowdec6_sky130.limits.toml`. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists every unmet row and every part of the decoder that is not built yet. The locked limits files are equal copies of the project's lock and are never edited. The configuration adds two rows of the project's own, the bitcell's read noise margin and write trip, which `benches/sky130/bitcell.tcl` measures on the extracted bitcell tile at its own sf and fs points and split supplies, as `reports/bitcell-sky130.md` describes.
 
 ## 4. Repository
 
@@ -52,11 +52,11 @@ The folders follow the flow, with a subfolder per kit wherever cells, layout or 
 | `tcl/hullpath/` | the Tcl package, one file per concern |
 | `kits/` | one kit file per kit: devices, channel length per role, bitcell pitch, drawn array, pick margin |
 | `designs/` | design files of the drawn arrays, each made by `hullpath pick` |
-| `cells/KIT/` | SPICE schematics of the leaf cells, written apart from the layout |
-| `layout/KIT/` | Magic Tcl, one script per leaf cell |
-| `benches/KIT/` | ngspice decks run on extracted cells |
+| `cells/KIT/` | SPICE schematics of the leaf cells and tiles, written apart from the layout, and the script that types out the regular ones |
+| `layout/KIT/` | Magic Tcl, one script per leaf cell and per abutment tile |
+| `benches/KIT/` | ngspice decks and command benches run on extracted cells |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
-| `tests/` | tcltest suites, with inputs written here in `tests/cases/` and known misses in `tests/misses` |
+| `tests/` | tcltest suites, with inputs written here in `tests/cases/`, known misses in `tests/misses` and allowed skips in `tests/skips` |
 | `doc/` | the project's record of the design review |
 | `reports/` | short measured reports, each naming its command and commit |
 
