@@ -126,14 +126,13 @@ Both rows hold at tt only, since the testbench runs its own sf and fs points, an
 
 ## 9. Runs
 
-The figures come from the commands below, run from the project's root with `PDK_ROOT=/opt/pdk`. The sizings of section 5 other than the drawn one, and the first drawing of section 6, were run in copies of the project at the commit named, with `pulldown_width_um` and `pullup_length_um` of the kit file and the devices of `cells/sky130/bitcell.spice` set as the tables give. The rows column of section 5 compares each figure with the minima of section 6. The runs themselves printed verdicts against earlier minima of 147 mV and 0.211 V, which came from the first drawing at tt alone.
+The figures come from the commands below, run from the project's root with `PDK_ROOT=/opt/pdk` at commit ba8ace7. The sizings of section 5 other than the drawn one, and the first drawing of section 6, were run in clones of that commit, with `pulldown_width_um` and `pullup_length_um` of the kit file and the devices of `cells/sky130/bitcell.spice` set as the tables give. Each of those runs printed its verdicts against the minima of section 6, as the rows column of section 5 gives them.
 
-| command | commit | gave |
-|---|---|---|
-| `make layout`, then `signoff sim signoff/rowdec6_sky130.toml bitcell` | 74facad | sections 4 and 5, from `points.csv` |
-| `tclsh reports/bitcell_tables.tcl points POINTS.csv` | 74facad | the table of section 4 |
-| `tclsh reports/bitcell_mismatch.tcl 100 build/mismatch` | b49c593 | section 6, in the project and in the copy with the first drawing |
-| `tclsh reports/bitcell_tables.tcl spread build/mismatch/summary.csv` | b49c593 | the tables of section 6 |
-| `tclsh tests/all.tcl margin`, with the run folders kept | 74facad | section 8 |
-
-Section 7 comes from the specification table of sign-off, `make signoff KIT=sky130` as `bash .ci/run` ran it on a fresh clone of commit ae40c27.
+| command | gave |
+|---|---|
+| `bash .ci/run` on a fresh clone, whose `make signoff KIT=sky130` ran the testbench | sections 4 and 7, from `points.csv` and the specification table |
+| `tclsh reports/bitcell_tables.tcl points POINTS.csv` | the table of section 4 |
+| `make layout`, then `signoff sim signoff/rowdec6_sky130.toml bitcell`, in each clone | the other rows of section 5 |
+| `tclsh reports/bitcell_mismatch.tcl 100 build/mismatch`, in the project and in the clone of the first drawing | section 6 |
+| `tclsh reports/bitcell_tables.tcl spread build/mismatch/summary.csv` | the tables of section 6 |
+| `tclsh tests/all.tcl margin`, in a clone without the suite's last line, which removes its run folders | section 8 |
