@@ -102,7 +102,7 @@ foreach {point section temp vdda wordline} $points {
             deck [deck $library ${section}_mm $seed $temp $vdda $wordline $netlist $open]]
     }
 }
-set results [::hullpath::spice::run_jobs $jobs -workers 4]
+set results [::hullpath::spice::run_jobs $jobs -workers [expr {min(4, [::hullpath::spice::cores])}]]
 
 # ---------------------------------------------------------------- spread
 
