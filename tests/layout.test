@@ -147,6 +147,57 @@ test layout-rail-contacts {every gate's mcon clears its top and bottom edges} -b
     return $near
 } -result {}
 
+# ---------------------------------------------------------------- outputs
+
+# Metal1 rects that cross the output label's height to the right of the
+# output strap's left edge without touching the strap. Any such rect stands
+# between the output and the next gate's input at bus level.
+proc blocking {path} {
+    lassign [lindex [::hullpath::mag::labels $path Y] 0] y_left y_bottom y_right y_top
+    set found {}
+    foreach box [::hullpath::mag::rects $path metal1] {
+        lassign $box x1 y1 x2 y2
+        if {$y2 <= $y_bottom || $y1 >= $y_top || $x2 <= $y_left} {
+            continue
+        }
+        if {$x1 < $y_right && $x2 > $y_left} {
+            continue
+        }
+        lappend found [lmap value $box {format %.3f $value}]
+    }
+    return $found
+}
+
+test layout-blocking-found {a pad right of the output strap is found} -body {
+    blocking [file join $root tests cases mag output_blocked.mag]
+} -result {{3.395 1.200 3.685 1.490}}
+
+test layout-blocking-clear {a pad left of the output strap is passed} -body {
+    blocking [file join $root tests cases mag output_clear.mag]
+} -result {}
+
+test layout-blocking-unlabelled {a cell without an output label fails} -body {
+    blocking [file join $root tests cases mag two_rects.mag]
+} -returnCodes error -match glob -result {*has no label Y}
+
+test layout-outputs-clear {every gate's output meets the next gate at bus level} -body {
+    set blocked {}
+    foreach cell {inv1 inv4 inv16 inv64 nand2} {
+        if {[llength [blocking [file join $built $cell.mag]]]} {
+            lappend blocked $cell
+        }
+    }
+    return $blocked
+} -result {}
+
+test layout-nand2-inputs {nand2 has A, then B, then its output, left to right} -body {
+    set path [file join $built nand2.mag]
+    lassign [lindex [::hullpath::mag::labels $path A] 0] - - a_right
+    lassign [lindex [::hullpath::mag::labels $path B] 0] b_left - b_right
+    lassign [lindex [::hullpath::mag::labels $path Y] 0] y_left
+    expr {$a_right < $b_left && $b_right < $y_left}
+} -result 1
+
 # ---------------------------------------------------------------- redraw
 
 test layout-redraw-lengths {a changed length per role redraws inv1} -body {
@@ -158,6 +209,11 @@ test layout-redraw-width {a changed minimum width redraws inv4} -body {
     set mag [draw_with inv4 {pmos_width_um 1.0}]
     lindex [channels $mag pmos] 1
 } -result 4.000
+
+test layout-redraw-nand2 {a wider nand2 redraws clean and keeps its output clear} -body {
+    set mag [draw_with nand2 {nmos_width_um 0.6 pmos_width_um 1.2}]
+    list [lindex [channels $mag nmos] 1] [lindex [channels $mag pmos] 1] [blocking $mag]
+} -result {1.200 1.200 {}}
 
 test layout-redraw-refused {a nand2 too wide for one island stops with a status} -body {
     set code [catch {draw_with nand2 {pmos_width_um 4.2}}]

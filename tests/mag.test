@@ -62,6 +62,26 @@ test mag-rects-garbled {a garbled file fails for rects too} -body {
     ::hullpath::mag::rects [mag_case garbled_rect] metal1
 } -returnCodes error -match glob -result {*'4O0' where an integer belongs}
 
+# ---------------------------------------------------------------- labels
+
+test mag-labels {rlabel and flabel boxes in um, each text in file order} -body {
+    list [rounded [lindex [::hullpath::mag::labels [mag_case labels] A] 0]] \
+        [rounded [lindex [::hullpath::mag::labels [mag_case labels] Y] 0]] \
+        [lmap box [::hullpath::mag::labels [mag_case labels] VSS] {rounded $box}]
+} -result {{0.710 1.200 0.910 1.490} {2.930 1.200 3.210 1.490} {{0.000 0.000 1.900 0.240} {1.900 0.000 3.780 0.240}}}
+
+test mag-labels-absent {a text that no label carries fails} -body {
+    ::hullpath::mag::labels [mag_case labels] B
+} -returnCodes error -match glob -result {*labels.mag has no label B}
+
+test mag-labels-garbled {a letter in a label coordinate fails} -body {
+    ::hullpath::mag::labels [mag_case garbled_label] Y
+} -returnCodes error -match glob -result {*line 10 has 'l82' where an integer belongs}
+
+test mag-labels-short {a label line without its position fails} -body {
+    ::hullpath::mag::labels [mag_case short_label] Y
+} -returnCodes error -match glob -result {*line 10 is a label line of 7 words*}
+
 # ---------------------------------------------------------------- pitch
 
 set kit     [::hullpath::kit::load sky130]

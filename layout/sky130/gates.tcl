@@ -18,6 +18,7 @@ namespace eval ::draw::gate {
     variable enclose      0.06   ;# diff around licon, licon to gate
     variable endcap       0.13   ;# poly past diffusion
     variable spine_gap    0.42   ;# island to island across a spine
+    variable poly_space   0.21   ;# poly to poly
     variable tap_x        0.20   ;# tap column left edge
     variable tap_size     0.41   ;# tap length along the row
     variable first_spine  0.81   ;# centre of the leftmost spine
@@ -257,13 +258,16 @@ proc ::draw::inverter {cell size role} {
 
 # A NAND2 of the given multiple of minimum: each series nmos is twice the
 # inverter's nmos and each pmos equals the inverter's pmos. Input A drives
-# the device pair at the left and B the pair at the right. The series node
-# runs in locali from the top row of the left nmos down through the gap to
-# the bottom row of the right one.
+# the device pair at the left from the leading spine, and B the pair at the
+# right from a spine between the pairs, so that the output strap is the
+# last metal at the right edge, as in the inverters, and a bar at bus level
+# reaches the next gate's input. The series node runs in locali from the
+# top row of the left nmos down through the gap, under B's spine, to the
+# bottom row of the right one.
 proc ::draw::nand2 {cell size} {
     namespace upvar ::draw::gate spine_gap spine_gap first_spine first_spine \
         endcap endcap bus_bottom bus_bottom bus_top bus_top contact contact \
-        tap_size tap_size
+        poly_space poly_space tap_x tap_x tap_reach tap_reach
 
     set height [::draw::kit bitcell_height_um]
     set ln     [::draw::kit nmos_length_um]
@@ -279,28 +283,27 @@ proc ::draw::nand2 {cell size} {
 
     ::draw::begin $cell
 
-    # islands
+    # islands: B's spine keeps the poly space from A's gate ends
     set a_spine $first_spine
     set a_left  [expr {$a_spine + $spine_gap / 2.0}]
     set a_right [expr {$a_left + $long}]
-    set b_left  [expr {$a_right + 0.63}]
+    set b_spine [expr {$a_right + $endcap + $poly_space + 0.085}]
+    set b_left  [expr {$b_spine + $spine_gap / 2.0}]
     set b_right [expr {$b_left + $long}]
-    set b_spine [expr {$b_right + $spine_gap / 2.0}]
+    if {$b_right - $tap_x >= $tap_reach} {
+        error "draw: nand2 of size $size needs a tap column, which this cell does not draw"
+    }
     foreach left [list $a_left $b_left] {
         ::draw::gate::pair $left $wn $wp $nmos $pmos
     }
-    set width [::draw::on_grid [expr {$b_spine + 0.135 + 0.105}]]
-    lassign [::draw::gate::columns [list $long $long]] taps
-    if {[llength $taps] > 1} {
-        error "draw: nand2 of size $size needs a tap column, which this cell does not draw"
-    }
-    ::draw::gate::frame $width $height $nmos $pmos $taps
+    set width [::draw::on_grid [expr {$b_right + $endcap + 0.105}]]
+    ::draw::gate::frame $width $height $nmos $pmos [list $tap_x]
 
     # gates and spines
-    foreach {band gate length} [list nmos [dict get $nmos gate] $ln pmos [dict get $pmos gate] $lp] {
+    foreach {gate length} [list [dict get $nmos gate] $ln [dict get $pmos gate] $lp] {
         ::draw::rect poly [expr {$a_spine - 0.085}] $gate [expr {$a_right + $endcap}] \
             [expr {$gate + $length}]
-        ::draw::rect poly [expr {$b_left - $endcap}] $gate [expr {$b_spine + 0.085}] \
+        ::draw::rect poly [expr {$b_spine - 0.085}] $gate [expr {$b_right + $endcap}] \
             [expr {$gate + $length}]
     }
     foreach centre [list $a_spine $b_spine] {
@@ -319,8 +322,8 @@ proc ::draw::nand2 {cell size} {
     # output
     ::draw::gate::strap [expr {$b_left + 0.06}] [expr {$b_left + $wn - 0.06}] $drain
     ::draw::gate::strap [expr {$a_left + 0.06}] [expr {$b_right - 0.06}] [dict get $pmos drain]
-    set strap [expr {$b_right - 0.40}]
-    ::draw::rect metal1 $strap [expr {$drain - 0.03}] [expr {$b_right - 0.12}] \
+    set strap [expr {$b_right - 0.32}]
+    ::draw::rect metal1 $strap [expr {$drain - 0.03}] [expr {$b_right - 0.04}] \
         [expr {[dict get $pmos drain] + $contact + 0.03}]
 
     # sources: the left nmos alone reaches the ground rail
@@ -329,7 +332,7 @@ proc ::draw::nand2 {cell size} {
     # ports
     ::draw::pin A   metal1 [expr {$a_spine - 0.1}] $bus_bottom [expr {$a_spine + 0.1}] $bus_top 1
     ::draw::pin B   metal1 [expr {$b_spine - 0.1}] $bus_bottom [expr {$b_spine + 0.1}] $bus_top 2
-    ::draw::pin Y   metal1 $strap $bus_bottom [expr {$b_right - 0.12}] $bus_top 3
+    ::draw::pin Y   metal1 $strap $bus_bottom [expr {$b_right - 0.04}] $bus_top 3
     ::draw::pin VDD metal1 0 [expr {$height - $::draw::gate::rail}] $width $height 4 power
     ::draw::pin VSS metal1 0 0 $width $::draw::gate::rail 5 ground
 

@@ -11,9 +11,9 @@ namespace eval ::hullpath::mag {
 
 # ---------------------------------------------------------------- reading
 
-# A .mag file as a dict: layers maps each paint layer to its rects and
-# uses lists the placed boxes of subcells, all {x1 y1 x2 y2} in um.
-# Labels do not count.
+# A .mag file as a dict: layers maps each paint layer to its rects, uses
+# lists the placed boxes of subcells and labels maps each label's text to
+# its boxes, all {x1 y1 x2 y2} in um.
 proc ::hullpath::mag::parse {path} {
     variable lambda_um
     if {[catch {open $path r} channel]} {
@@ -28,6 +28,7 @@ proc ::hullpath::mag::parse {path} {
     set scale  ""
     set layer  ""
     set layers [dict create]
+    set labels [dict create]
     set uses   {}
     set number 0
     set use    ""
@@ -53,6 +54,10 @@ proc ::hullpath::mag::parse {path} {
                     error "hullpath: $where has a rect outside a paint layer"
                 }
                 dict lappend layers $layer [numbers $where [lrange $words 1 end] 4]
+            }
+            rlabel -
+            flabel {
+                dict lappend labels {*}[label $where $words]
             }
             use {
                 set use [lindex $words 1]
@@ -81,7 +86,26 @@ proc ::hullpath::mag::parse {path} {
     dict for {name boxes} $layers {
         dict set scaled $name [lmap box $boxes {scale $box $scale}]
     }
-    dict create layers $scaled uses [lmap box $uses {scale $box $scale}]
+    set texts [dict create]
+    dict for {name boxes} $labels {
+        dict set texts $name [lmap box $boxes {scale $box $scale}]
+    }
+    dict create layers $scaled uses [lmap box $uses {scale $box $scale}] labels $texts
+}
+
+# One label line as its text and box. Magic writes "rlabel layer [s] x1
+# y1 x2 y2 position text" and "flabel layer [s] x1 y1 x2 y2 position font
+# size rotation dx dy text".
+proc ::hullpath::mag::label {where words} {
+    set fields [lrange $words 2 end]
+    if {[lindex $fields 0] eq "s"} {
+        set fields [lrange $fields 1 end]
+    }
+    set count [expr {[lindex $words 0] eq "rlabel" ? 5 : 10}]
+    if {[llength $fields] != $count + 1} {
+        error "hullpath: $where is a label line of [llength $words] words, which this reader does not know"
+    }
+    list [lindex $fields end] [numbers $where $fields 4]
 }
 
 proc ::hullpath::mag::scale {box factor} {
@@ -150,6 +174,15 @@ proc ::hullpath::mag::rects {path layer} {
         return {}
     }
     dict get $layers $layer
+}
+
+# Label boxes {x1 y1 x2 y2} in um of one text, in file order.
+proc ::hullpath::mag::labels {path name} {
+    set labels [dict get [parse $path] labels]
+    if {![dict exists $labels $name]} {
+        error "hullpath: $path has no label $name"
+    }
+    dict get $labels $name
 }
 
 # ---------------------------------------------------------------- checks
