@@ -11,10 +11,11 @@ export PDK_ROOT
 PDK_sky130     = sky130A
 GATES_sky130   = inv1 inv4 inv16 inv64 nand2
 CELLS_sky130   = $(GATES_sky130) bitcell welltap bitcell_tile \
-                 $(addsuffix _stack,$(GATES_sky130)) split_tile
+                 $(addsuffix _stack,$(GATES_sky130)) split_tile nand2_chain
 TYPED_sky130   = inv64
 SUBCELLS_bitcell_tile = bitcell welltap
 SUBCELLS_split_tile   = inv16 welltap bitcell
+SUBCELLS_nand2_chain  = nand2 inv1 inv4 inv16
 
 # ---------------------------------------------------------------- tools
 
@@ -85,6 +86,7 @@ $(NET_DIR)/inv64.spice: cells/$(KIT)/inverter.tcl kits/$(KIT).kit tcl/hullpath/k
 
 $(MAG_DIR)/bitcell_tile.mag: $(foreach cell,$(SUBCELLS_bitcell_tile),$(MAG_DIR)/$(cell).mag)
 $(MAG_DIR)/split_tile.mag: $(foreach cell,$(SUBCELLS_split_tile),$(MAG_DIR)/$(cell).mag)
+$(MAG_DIR)/nand2_chain.mag: $(foreach cell,$(SUBCELLS_nand2_chain),$(MAG_DIR)/$(cell).mag)
 $(foreach gate,$(GATES_$(KIT)),$(eval $(MAG_DIR)/$(gate)_stack.mag: $(MAG_DIR)/$(gate).mag))
 
 # ---------------------------------------------------------------- tests

@@ -144,3 +144,67 @@ proc ::draw::split {cell gate tap core} {
 
     ::draw::finish $cell
 }
+
+# ---------------------------------------------------------------- chain
+
+# Gates abutted in x, each output wired to the next gate's input by a
+# metal1 bar at bus level from the output strap to the input pad, as a
+# driver joins its stages. Row 1 is the mirror of row 0 in y and shares
+# its supply rail. The first gate's inputs and the last gate's output are
+# ports with the row's number. Both ground rails are separate pieces that
+# the level above joins.
+proc ::draw::chain {cell gates inputs} {
+    namespace upvar ::draw::array rail rail
+    set first  [lindex $gates 0]
+    set last   [lindex $gates end]
+    set places {}
+    set x      0.0
+    set height ""
+    foreach gate $gates {
+        set names [expr {$gate eq $first ? [list {*}$inputs Y] : {A Y}}]
+        set ports [::draw::ports $gate $names]
+        lassign [dict get $ports size] width gate_height
+        if {$height ne "" && abs($gate_height - $height) > 1e-6} {
+            error "draw: $gate is not as high as $first"
+        }
+        set height $gate_height
+        lappend places $gate $x $ports
+        set x [expr {$x + $width}]
+    }
+    set right $x
+
+    ::draw::begin $cell
+    magic::addpath $::draw::output
+
+    # rows
+    set index 0
+    foreach row {0 1} turn {"" v} {
+        set y [expr {$row * $height}]
+        set output ""
+        foreach {gate x ports} $places {
+            ::draw::place $gate ${gate}_$row $x $y $turn
+            if {$output ne ""} {
+                lassign $output x1 y1
+                lassign [::draw::tiles::moved [dict get $ports A] $x $y $turn $height] - - x2 y2
+                ::draw::rect metal1 $x1 $y1 $x2 $y2
+            }
+            set output [::draw::tiles::moved [dict get $ports Y] $x $y $turn $height]
+        }
+        lassign [lrange $places 1 2] x ports
+        foreach name $inputs {
+            ::draw::tiles::label $name$row \
+                [::draw::tiles::moved [dict get $ports $name] 0 $y $turn $height] [incr index]
+        }
+        ::draw::tiles::label Y$row $output [incr index]
+    }
+
+    # rails: VDD in the middle, VSS at both ends
+    ::draw::tiles::label VDD [list 0 [expr {$height - $rail}] $right [expr {$height + $rail}]] \
+        [incr index] power
+    set ground [incr index]
+    ::draw::tiles::label VSS [list 0 0 $right $rail] $ground ground
+    ::draw::tiles::label VSS [list 0 [expr {2 * $height - $rail}] $right [expr {2 * $height}]] \
+        $ground ground
+
+    ::draw::finish $cell
+}
