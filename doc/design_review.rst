@@ -7,10 +7,11 @@ hullpath design review record
 
 This is the project's own record of the findings of the design review of the
 architecture, L1 to L5, B1 to B5 and O1 to O5, of one further case, R1,
-from a second reading of the plan, and of findings W1 and W2 of the review
-of the repair work. Each row gives the failing case, its
-severity, the fix made to the plan and the test or run that covers it, with
-the part of the project that holds that test.
+from a second reading of the plan, of findings W1 and W2 of the review of
+the repair work, and of finding T1 of the review of the decoder block work.
+Each row gives the failing case, its severity, the fix made to the plan and
+the test or run that covers it, with the part of the project that holds
+that test.
 
 The figures in the failing cases are the reviewers' own, from small SKY130
 ngspice decks of the decode path with lumped wires and no extracted wiring.
@@ -20,7 +21,8 @@ its severity is the project's own grading.
 The SKY130 kit file, its reader, the leaf cells inv1, inv4, inv16, inv64 and
 nand2, and the bitcell with its well tap exist. The SKY130 sign-off
 configuration lists the five gates, a tile of each gate over its mirror, the
-bitcell tile and the split-supply tile for DRC, LVS and extraction. The
+bitcell tile, the split-supply tile and the chain tile ``nand2_chain`` for
+DRC, LVS and extraction. The
 sizing tool's ``hullpath shapes``, ``hullpath sweep``, ``hullpath pick`` and
 ``hullpath predict`` exist with their tests, which cover findings L5 and O5
 in full and parts of L1, L2, L3, L4, B2, B4, O1, O2 and O3. The design file of
@@ -391,6 +393,45 @@ are not yet recorded here.
        VDDA. Sign-off's DRC and LVS pass it against a schematic with VDD and
        VDDA apart. ``rowdec6_array`` is not built.
 
+2.6 Review of the decoder block work
+------------------------------------
+
+The finding of the review of the decoder block work that this record covers
+so far is listed below. Findings T2 to T5 of that review concern the wire
+corners, the CI budget, the step study and the glitch figure, and are not
+yet recorded here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 17 15
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - State
+   * - T1
+     - The NAND2 repair was ordered after the cells that need it. The NAND2's
+       B pad (x 3.395 to 3.685 um) lay to the right of its output strap
+       (x 2.93 to 3.21 um) in a 3.78 um cell, so the output could not reach
+       the next gate's input in metal1 at input level. The obvious wire
+       joined B to the output and passed DRC.
+     - Major
+     - The NAND2 is redrawn before the word-line driver and the predecoder,
+       with B's spine between its two device pairs and the output at the
+       right edge. The driver grows from a wired chain tile.
+     - LVS of the wired chain tile.
+     - Covered. ``nand2`` now puts B's spine between its pairs and is
+       3.57 um wide. ``nand2_chain`` abuts it to inv1, inv4 and inv16,
+       wired output to input at bus level, over its mirror, and sign-off
+       matches its 32 devices and 8 ports against a schematic that joins
+       each output to the next input and B to its own pin only. The fault
+       ``nand2_input_joined`` draws the bar from B to the output, which
+       Magic's DRC passes, and sign-off's LVS of the tile catches it. The
+       layout tests require every gate's output to be the last metal at bus
+       level.
+
 3. Parts
 ========
 
@@ -405,7 +446,8 @@ The parts named in the last column are listed below with their state.
      - State
    * - Kit and leaf cells
      - SKY130 kit file, kit reader, inv1, inv4, inv16, inv64 and nand2 in
-       layout and schematic, with a tile of each gate over its mirror
+       layout and schematic, with a tile of each gate over its mirror and
+       the chain tile of a NAND2 wired to inv1, inv4 and inv16
      - Built
    * - Bitcell
      - 6T bitcell, well tap, the signed-off 2 x 2 bitcell tile, the
@@ -431,9 +473,11 @@ The parts named in the last column are listed below with their state.
      - access and leak benches with the specification rows
      - Not built
    * - Faults
-     - kchain_1x, strap_open, source_coupled and poly_diff_space
-     - poly_diff_space is built on nand2 and caught by the sign-off DRC. The
-       other three are not built.
+     - kchain_1x, strap_open, source_coupled and poly_diff_space, and the
+       project's own nand2_input_joined
+     - poly_diff_space is built on nand2 and caught by the sign-off DRC, and
+       nand2_input_joined on nand2_chain and caught by its LVS. The other
+       three are not built.
    * - Wire calibration
      - per-length wire values from drawn test wires
      - Not built

@@ -2,7 +2,7 @@
 
 ## 1. Run
 
-The times below come from two runs of `bash .ci/run` on fresh clones of commit ba8ace7, each with a copy of the shared folder beside it, an empty HOME and `env -i` leaving only PATH and PDK_ROOT. The machine has 8 cores and 23 GiB. The first run used all 8 cores, alone on the machine, and its parts took 257 s together. The second ran under `taskset -c 0,1`, so that `nproc`, the worker count of the sweep and the pick, and `signoff run -j` all saw 2 cores, and its parts took 534 s together. Other simulations, pinned to the other six cores, ran beside it.
+The times below come from two runs of `bash .ci/run` on fresh clones of commit 78849a4, each with a copy of the shared folder beside it, an empty HOME and `env -i` leaving only PATH, PDK_ROOT and CI. The machine has 8 cores and 23 GiB. The first run used all 8 cores, alone on the machine, and its parts took 221 s together. The second ran under `taskset -c 0,1`, so that `nproc`, the worker count of the sweep and the pick, and `signoff run -j` all saw 2 cores, and its parts took 396 s together. A layout build and a sign-off of DRC, LVS and extraction at an earlier commit, pinned to the other six cores, ran beside it for its first two minutes.
 
 ## 2. Parts of `.ci/run`
 
@@ -12,10 +12,10 @@ Each part of the CI script took the wall time below, as the script printed it.
 |---|---|---|---|
 | deps | `make deps` | 0 s | 0 s |
 | clean | `make clean` | 0 s | 0 s |
-| layout | `make layout KIT=sky130`, 14 cells drawn and checked in Magic and one schematic typed out | 14 s | 12 s |
-| test | `make test`, 583 tests | 137 s | 386 s |
-| memory | `make memory KIT=sky130` | 6 s | 5 s |
-| signoff | `make signoff KIT=sky130` | 100 s | 131 s |
+| layout | `make layout KIT=sky130`, 15 cells drawn and checked in Magic and one schematic typed out | 13 s | 15 s |
+| test | `make test`, 593 tests | 117 s | 281 s |
+| memory | `make memory KIT=sky130` | 6 s | 4 s |
+| signoff | `make signoff KIT=sky130` | 85 s | 96 s |
 
 ## 3. Simulation runs of the tests
 
@@ -27,12 +27,12 @@ Sign-off printed the time of each check as listed below. The spec check runs the
 
 | check | items | 8 cores | 2 cores |
 |---|---|---|---|
-| drc | 12 cells | 6 s | 11 s |
-| lvs | 24 items | 2 s | 6 s |
-| pex | 12 cells | 2 s | 6 s |
-| faults | poly_diff_space | 6 s | 9 s |
-| spec | 10 rows, the bitcell bench run | 93 s | 121 s |
+| drc | 13 cells | 6 s | 11 s |
+| lvs | 26 items | 2 s | 7 s |
+| pex | 13 cells | 2 s | 7 s |
+| faults | poly_diff_space, nand2_input_joined | 8 s | 11 s |
+| spec | 10 rows, the bitcell bench run | 76 s | 84 s |
 
 ## 5. One ngspice run
 
-`make memory KIT=sky130` extracts inv16 with `signoff extract` and runs a 4 ns transient of it at a 2 ps step, driving the gates of 64 access transistors, with the SKY130 combined models at tt and `ngbehavior=hsa`. In the 8-core run that transient of 9 kit device instances peaked at 78,860 kB of resident memory and took 4.4 s. The sizing tool's largest path netlist, 882 kit devices, peaked at 748 MB, as the sweep report gives.
+`make memory KIT=sky130` extracts inv16 with `signoff extract` and runs a 4 ns transient of it at a 2 ps step, driving the gates of 64 access transistors, with the SKY130 combined models at tt and `ngbehavior=hsa`. In the 8-core run that transient of 9 kit device instances peaked at 78,788 kB of resident memory and took 4.1 s. The sizing tool's largest path netlist, 882 kit devices, peaked at 748 MB, as the sweep report gives.
