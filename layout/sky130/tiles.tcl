@@ -156,7 +156,6 @@ proc ::draw::split {cell gate tap core} {
 proc ::draw::chain {cell gates inputs} {
     namespace upvar ::draw::array rail rail
     set first  [lindex $gates 0]
-    set last   [lindex $gates end]
     set places {}
     set x      0.0
     set height ""
@@ -190,7 +189,7 @@ proc ::draw::chain {cell gates inputs} {
             }
             set output [::draw::tiles::moved [dict get $ports Y] $x $y $turn $height]
         }
-        lassign [lrange $places 1 2] x ports
+        set ports [lindex $places 2]
         foreach name $inputs {
             ::draw::tiles::label $name$row \
                 [::draw::tiles::moved [dict get $ports $name] 0 $y $turn $height] [incr index]

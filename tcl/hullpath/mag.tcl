@@ -82,15 +82,15 @@ proc ::hullpath::mag::parse {path} {
         error "hullpath: $path has no magscale line"
     }
 
-    set scaled [dict create]
-    dict for {name boxes} $layers {
-        dict set scaled $name [lmap box $boxes {scale $box $scale}]
+    dict create layers [scaled $layers $scale] uses [lmap box $uses {scale $box $scale}] \
+        labels [scaled $labels $scale]
+}
+
+# Every box list of a dict scaled by one factor.
+proc ::hullpath::mag::scaled {boxes factor} {
+    dict map {name list} $boxes {
+        lmap box $list {scale $box $factor}
     }
-    set texts [dict create]
-    dict for {name boxes} $labels {
-        dict set texts $name [lmap box $boxes {scale $box $scale}]
-    }
-    dict create layers $scaled uses [lmap box $uses {scale $box $scale}] labels $texts
 }
 
 # One label line as its text and box. Magic writes "rlabel layer [s] x1
