@@ -153,14 +153,14 @@ test layout-rail-contacts {every gate's mcon clears its top and bottom edges} -b
 # output strap's left edge without touching the strap. Any such rect stands
 # between the output and the next gate's input at bus level.
 proc blocking {path} {
-    lassign [lindex [::hullpath::mag::labels $path Y] 0] y_left y_bottom y_right y_top
+    lassign [lindex [::hullpath::mag::labels $path Y] 0] out_left out_bottom out_right out_top
     set found {}
     foreach box [::hullpath::mag::rects $path metal1] {
         lassign $box x1 y1 x2 y2
-        if {$y2 <= $y_bottom || $y1 >= $y_top || $x2 <= $y_left} {
+        if {$y2 <= $out_bottom || $y1 >= $out_top || $x2 <= $out_left} {
             continue
         }
-        if {$x1 < $y_right && $x2 > $y_left} {
+        if {$x1 < $out_right && $x2 > $out_left} {
             continue
         }
         lappend found [lmap value $box {format %.3f $value}]
@@ -194,8 +194,8 @@ test layout-nand2-inputs {nand2 has A, then B, then its output, left to right} -
     set path [file join $built nand2.mag]
     lassign [lindex [::hullpath::mag::labels $path A] 0] - - a_right
     lassign [lindex [::hullpath::mag::labels $path B] 0] b_left - b_right
-    lassign [lindex [::hullpath::mag::labels $path Y] 0] y_left
-    expr {$a_right < $b_left && $b_right < $y_left}
+    lassign [lindex [::hullpath::mag::labels $path Y] 0] out_left
+    expr {$a_right < $b_left && $b_right < $out_left}
 } -result 1
 
 # ---------------------------------------------------------------- redraw
