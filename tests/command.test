@@ -6,6 +6,7 @@ package require tcltest 2.5
 namespace import -force ::tcltest::*
 
 package require hullpath::kit
+package require fileutil
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set command_program [file join $root bin hullpath]
@@ -251,6 +252,27 @@ test command-pick-given {limits and design go into the command line, jobs and ou
         [expr {[dict get $options out] eq $folder}] [dict get $options command] $err
 } -result {0 x.toml y.tcl 3 1 {bin/hullpath pick --bits 2048 --word 32 --shape 6,0 --kit sky130 --limits x.toml --design y.tcl} {}}
 
+test command-pick-project-paths {the design header names its inputs from the project, never by absolute paths} -body {
+    lassign [command_picked pick --bits 2048 --word 32 --shape 6,0 --kit sky130 \
+        --limits [file join $root signoff rowdec6_sky130.limits.toml] \
+        --design [file join $command_folder d.tcl]] status out err
+    set options [lindex $out 1]
+    list $status [dict get $options command] \
+        [expr {[dict get $options design] eq [file join $command_folder d.tcl]}] $err
+} -result [list 0 "bin/hullpath pick --bits 2048 --word 32 --shape 6,0 --kit sky130 --limits signoff/rowdec6_sky130.limits.toml --design [::fileutil::relative $root [file join $command_folder d.tcl]]" 1 {}]
+
+test command-pick-other-folder {a limits file given from another folder is named from the project} -setup {
+    set here [pwd]
+    cd $command_folder
+} -body {
+    lassign [command_picked pick --bits 2048 --word 32 --shape 6,0 --kit sky130 \
+        --limits ../../../signoff/rowdec6_sky130.limits.toml] status out err
+    set options [lindex $out 1]
+    list $status [dict get $options command] [dict get $options design] $err
+} -cleanup {
+    cd $here
+} -result {0 {bin/hullpath pick --bits 2048 --word 32 --shape 6,0 --kit sky130 --limits signoff/rowdec6_sky130.limits.toml} designs/rowdec6_sky130.tcl {}}
+
 test command-pick-other-shape {a shape that is not the drawn array needs its own design file} -body {
     command_failure [command_picked pick --bits 16384 --word 32 --shape 6,3 --kit sky130]
 } -result {1 {} 1 {hullpath: shape (6,3) of 16384 bits is not the drawn array of 64 rows of 32 cells, so its design needs --design}}
@@ -307,7 +329,25 @@ test command-predict-numbers {a supply or temperature that is not a decimal numb
         lindex [command_picked predict --kit sky130 --design $good --process tt \
             --vdd [dict get $given vdd] --temp [dict get $given temp]] 2
     }
-} -result {{hullpath: --vdd 'NaN' is not a decimal number} {hullpath: --vdd 'Inf' is not a decimal number} {hullpath: --vdd '0x1' is not a decimal number} {hullpath: --vdd '1e999' is not a decimal number} {hullpath: --vdd '01.6' is not a decimal number} {hullpath: --vdd '-1.6' is not a positive supply} {hullpath: --temp '27C' is not a decimal number} {hullpath: --temp '017' is not a decimal number} {hullpath: --temp '' is not a decimal number}}
+} -result {{hullpath: --vdd 'NaN' is not a decimal number} {hullpath: --vdd 'Inf' is not a decimal number} {hullpath: --vdd '0x1' is not a decimal number} {hullpath: --vdd '1e999' is not a decimal number} {hullpath: --vdd '01.6' is not a decimal number} {hullpath: --vdd gives supply -1.6 V, outside kit sky130's range of 1.6 to 1.95 V} {hullpath: --temp '27C' is not a decimal number} {hullpath: --temp '017' is not a decimal number} {hullpath: --temp '' is not a decimal number}}
+
+test command-predict-range-ends {predict runs at each end of the kit's supply and temperature range} -body {
+    set good [file join $command_design good.tcl]
+    lmap pair {{1.6 -40} {1.95 125}} {
+        lassign $pair vdd temp
+        lindex [command_picked predict --kit sky130 --design $good --process tt \
+            --vdd $vdd --temp $temp] 0
+    }
+} -result {0 0}
+
+test command-predict-range-outside {a supply or temperature just past each end, or far off, is refused in one line} -body {
+    set good [file join $command_design good.tcl]
+    lmap pair {{1.599 27} {1.951 27} {1.8 -40.1} {1.8 125.1} {5 27} {2.5 200} {1.0 27} {1.8 -300}} {
+        lassign $pair vdd temp
+        lrange [command_failure [command_picked predict --kit sky130 --design $good \
+            --process tt --vdd $vdd --temp $temp]] 0 3
+    }
+} -result {{1 {} 1 {hullpath: --vdd gives supply 1.599 V, outside kit sky130's range of 1.6 to 1.95 V}} {1 {} 1 {hullpath: --vdd gives supply 1.951 V, outside kit sky130's range of 1.6 to 1.95 V}} {1 {} 1 {hullpath: --temp gives temperature -40.1 C, outside kit sky130's range of -40 to 125 C}} {1 {} 1 {hullpath: --temp gives temperature 125.1 C, outside kit sky130's range of -40 to 125 C}} {1 {} 1 {hullpath: --vdd gives supply 5 V, outside kit sky130's range of 1.6 to 1.95 V}} {1 {} 1 {hullpath: --vdd gives supply 2.5 V, outside kit sky130's range of 1.6 to 1.95 V}} {1 {} 1 {hullpath: --vdd gives supply 1.0 V, outside kit sky130's range of 1.6 to 1.95 V}} {1 {} 1 {hullpath: --temp gives temperature -300 C, outside kit sky130's range of -40 to 125 C}}}
 
 test command-predict-needs {predict needs its conditions} -body {
     command_failure [command_picked predict --kit sky130 --design x.tcl --process tt --vdd 1.6]
@@ -319,6 +359,17 @@ test command-help {help prints the usage and succeeds} -body {
     lassign [command_run help] status out err
     list $status [string match "usage: hullpath shapes *" $out] $err
 } -result {0 1 {}}
+
+test command-help-options {-h and --help print the usage and succeed, as help does} -body {
+    lmap option {-h --help} {
+        lassign [command_run $option] status out err
+        list $status [string match "usage: hullpath shapes *" $out] $err
+    }
+} -result {{0 1 {}} {0 1 {}}}
+
+test command-help-extra {--help with an argument fails on one line} -body {
+    command_failure [command_run --help shapes]
+} -result {1 {} 1 {hullpath: --help takes no arguments}}
 
 test command-bare {no subcommand prints the usage and fails} -body {
     lassign [command_run] status out err

@@ -128,7 +128,7 @@ test kit-inf-width-max {an infinite widest bin fails} -body {
 
 test kit-minus-inf-temp {a cold temperature of minus infinity fails} -body {
     case minus_inf_temp
-} -returnCodes error -match line -result {hullpath: */minus_inf_temp.kit line 47 gives temp_cold '-Inf', not a finite decimal number}
+} -returnCodes error -match line -result {hullpath: */minus_inf_temp.kit line 48 gives temp_cold '-Inf', not a finite decimal number}
 
 test kit-overflow-value {a widest bin beyond the double range fails} -body {
     case overflow_value
@@ -144,7 +144,7 @@ test kit-largest-value {the largest double is read as a widest bin} -body {
 
 test kit-octal-value {a row count with a leading zero fails} -body {
     case octal_value
-} -returnCodes error -match line -result {hullpath: */octal_value.kit line 65 gives array_rows '064', not a finite decimal number}
+} -returnCodes error -match line -result {hullpath: */octal_value.kit line 66 gives array_rows '064', not a finite decimal number}
 
 # ---------------------------------------------------------------- names
 
@@ -174,19 +174,19 @@ test kit-upper-corner {a slow corner in capitals fails} -body {
 
 test kit-bad-behavior {an ngspice behavior with a leading hyphen fails} -body {
     case bad_behavior
-} -returnCodes error -match line -result {hullpath: */bad_behavior.kit line 40 gives ngspice_behavior '-hsa', not an ngspice behavior *}
+} -returnCodes error -match line -result {hullpath: */bad_behavior.kit line 41 gives ngspice_behavior '-hsa', not an ngspice behavior *}
 
 test kit-sg13g2-words {the names of the SG13G2 PDK are read} -body {
     set kit [case sg13g2_words]
     list [dict get $kit pdk] [dict get $kit nmos_model] [dict get $kit pmos_model] \
-        [dict get $kit corners] [dict get $kit corner_slow] [dict get $kit wordline_layer]
-} -result {ihp-sg13g2 sg13_lv_nmos sg13_lv_pmos {mos_tt mos_ss mos_ff} mos_ss metal7}
+        [dict get $kit corners] [::hullpath::kit::section $kit ss] [dict get $kit wordline_layer]
+} -result {ihp-sg13g2 sg13_lv_nmos sg13_lv_pmos {tt ss ff} mos_ss metal7}
 
 # ---------------------------------------------------------------- layers
 
 test kit-bad-layer {a predecode layer above the top metal of SKY130 fails} -body {
     case bad_layer
-} -returnCodes error -match line -result {hullpath: */bad_layer.kit line 56 gives predecode_layer 'metal6', not a routing metal of sky130A in Magic (metal1, metal2, metal3, metal4, metal5)}
+} -returnCodes error -match line -result {hullpath: */bad_layer.kit line 57 gives predecode_layer 'metal6', not a routing metal of sky130A in Magic (metal1, metal2, metal3, metal4, metal5)}
 
 test kit-top-layer {a predecode layer on the top metal of SKY130 is read} -body {
     dict get [case top_layer] predecode_layer
@@ -194,7 +194,7 @@ test kit-top-layer {a predecode layer on the top metal of SKY130 is read} -body 
 
 test kit-top-metal-name {a layer in the GDS spelling of SG13G2 fails} -body {
     case top_metal_name
-} -returnCodes error -match line -result {hullpath: */top_metal_name.kit line 61 gives wordline_layer 'TopMetal2', not a routing metal of ihp-sg13g2 in Magic (metal1, *, metal7)}
+} -returnCodes error -match line -result {hullpath: */top_metal_name.kit line 62 gives wordline_layer 'TopMetal2', not a routing metal of ihp-sg13g2 in Magic (metal1, *, metal7)}
 
 # ---------------------------------------------------------------- PDK folder
 
@@ -224,4 +224,149 @@ test kit-pdk-without-metals {an installed PDK folder whose metals are not known 
 } -cleanup {
     removeDirectory kit_pdk_root
     set ::env(PDK_ROOT) $pdk_root
-} -returnCodes error -match line -result {hullpath: */nokit_pdk.kit line 56 gives predecode_layer 'metal2', but the routing metals of pdk nokit are not known}
+} -returnCodes error -match line -result {hullpath: */nokit_pdk.kit line 57 gives predecode_layer 'metal2', but the routing metals of pdk nokit are not known}
+
+# ---------------------------------------------------------------- model sections
+
+test kit-sky130-sections {each SKY130 corner reads its own section} -body {
+    set kit [::hullpath::kit::load sky130]
+    lmap corner [dict get $kit corners] {::hullpath::kit::section $kit $corner}
+} -result {tt ss ff}
+
+test kit-unknown-section {a corner the kit lacks has no section} -body {
+    ::hullpath::kit::section [::hullpath::kit::load sky130] sf
+} -returnCodes error -match line -result {hullpath: corner 'sf' is not one of kit sky130's corners (tt, ss, ff)}
+
+test kit-sections-garbled {sections written with colons fail} -body {
+    case sections_garbled
+} -returnCodes error -match line -result {hullpath: */sections_garbled.kit line 42 gives corner_sections 'tt:tt,ss:ss,ff:ff', not a comma list of CORNER=SECTION}
+
+test kit-sections-missing {a corner without a section fails} -body {
+    case sections_missing
+} -returnCodes error -match line -result {hullpath: */sections_missing.kit line 42 gives corner_sections, which has no section for corner ff}
+
+test kit-sections-extra {a section of a corner the kit lacks fails} -body {
+    case sections_extra
+} -returnCodes error -match line -result {hullpath: */sections_extra.kit line 42 gives corner_sections, which maps 'sf', not one of its corners (tt, ss, ff)}
+
+test kit-sections-twice {a corner mapped twice fails} -body {
+    case sections_twice
+} -returnCodes error -match line -result {hullpath: */sections_twice.kit line 42 gives corner_sections 'tt=tt,ss=ss,ff=ff,ss=ss', which maps corner 'ss' twice}
+
+test kit-sections-hex {a section named as a hex number fails} -body {
+    case sections_hex
+} -returnCodes error -match line -result {hullpath: */sections_hex.kit line 42 gives corner_sections 'tt=tt,ss=0x1F,ff=ff', whose section '0x1F' is not a section name *}
+
+# ---------------------------------------------------------------- model file
+
+# A PDK folder holding only a model file with the given text.
+proc kit_model_root {name text} {
+    set root   [makeDirectory $name]
+    set folder [file join $root sky130A libs.tech combined]
+    file mkdir $folder
+    set channel [open [file join $folder sky130.lib.spice] w]
+    puts -nonewline $channel $text
+    close $channel
+    return $root
+}
+
+test kit-model-file {the SKY130 model file holds every corner} -body {
+    set path [::hullpath::kit::model_file [::hullpath::kit::load sky130]]
+    list [file pathtype $path] [file tail $path]
+} -result {absolute sky130.lib.spice}
+
+test kit-model-file-sg13g2 {sections of another name and in capitals are found} -body {
+    file tail [::hullpath::kit::model_file [case sg13g2_words]]
+} -result cornerMOSlv.lib
+
+test kit-model-relative-root {a relative PDK_ROOT gives an absolute model file} -setup {
+    set pdk_root $::env(PDK_ROOT)
+    set here [pwd]
+    cd [file dirname [file normalize $pdk_root]]
+    set ::env(PDK_ROOT) [file tail [file normalize $pdk_root]]
+} -body {
+    set path [::hullpath::kit::model_file [::hullpath::kit::load sky130]]
+    expr {$path eq [file normalize [file join $here $pdk_root sky130A libs.tech combined sky130.lib.spice]]
+          || $path eq [file join [file normalize $pdk_root] sky130A libs.tech combined sky130.lib.spice]}
+} -cleanup {
+    cd $here
+    set ::env(PDK_ROOT) $pdk_root
+} -result 1
+
+test kit-model-folder {a model file that is a folder fails} -body {
+    ::hullpath::kit::model_file [case model_folder]
+} -returnCodes error -match line -result {hullpath: kit sky130 names model file */libs.tech/combined, which is not a regular file}
+
+test kit-model-hex {a model file named as a hex number fails} -body {
+    ::hullpath::kit::model_file [case model_hex]
+} -returnCodes error -match line -result {hullpath: kit sky130 names model file */sky130A/0x1F, which does not exist}
+
+test kit-model-empty {an empty model file fails naming the first corner} -setup {
+    set pdk_root $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) [kit_model_root kit_empty_root ""]
+} -body {
+    ::hullpath::kit::model_file [::hullpath::kit::load sky130]
+} -cleanup {
+    set ::env(PDK_ROOT) $pdk_root
+    removeDirectory kit_empty_root
+} -returnCodes error -match line -result {hullpath: kit sky130 names model file */sky130.lib.spice, which has no section .lib tt for corner tt}
+
+test kit-model-no-fast {a model file without the fast section fails naming it} -setup {
+    set pdk_root $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) [kit_model_root kit_two_root ".lib tt\n.endl tt\n.LIB SS\n.endl\n* .lib ff\n"]
+} -body {
+    ::hullpath::kit::model_file [::hullpath::kit::load sky130]
+} -cleanup {
+    set ::env(PDK_ROOT) $pdk_root
+    removeDirectory kit_two_root
+} -returnCodes error -match line -result {hullpath: kit sky130 names model file */sky130.lib.spice, which has no section .lib ff for corner ff}
+
+test kit-model-all-sections {a model file with the three sections passes} -setup {
+    set pdk_root $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) [kit_model_root kit_three_root ".lib tt\n.endl\n.lib ss\n.endl\n  .lib ff \n.endl\n"]
+} -body {
+    file tail [::hullpath::kit::model_file [::hullpath::kit::load sky130]]
+} -cleanup {
+    set ::env(PDK_ROOT) $pdk_root
+    removeDirectory kit_three_root
+} -result sky130.lib.spice
+
+test kit-model-root-unset {a model file without PDK_ROOT fails} -setup {
+    set kit [::hullpath::kit::load sky130]
+    set pdk_root $::env(PDK_ROOT)
+    unset ::env(PDK_ROOT)
+} -body {
+    ::hullpath::kit::model_file $kit
+} -cleanup {
+    set ::env(PDK_ROOT) $pdk_root
+} -returnCodes error -result {hullpath: PDK_ROOT is not set}
+
+# ---------------------------------------------------------------- conditions
+
+test kit-condition-ends {both ends of the supply and temperature range pass} -body {
+    set kit [::hullpath::kit::load sky130]
+    list [::hullpath::kit::check_condition $kit vdd 1.6 here] \
+        [::hullpath::kit::check_condition $kit vdd 1.95 here] \
+        [::hullpath::kit::check_condition $kit temp -40 here] \
+        [::hullpath::kit::check_condition $kit temp 125 here]
+} -result {1.6 1.95 -40 125}
+
+test kit-condition-outside {a value just past each end fails naming the range} -body {
+    set kit [::hullpath::kit::load sky130]
+    lmap pair {{vdd 1.599} {vdd 1.951} {temp -40.1} {temp 125.1}} {
+        lassign $pair key value
+        catch {::hullpath::kit::check_condition $kit $key $value "--$key"} message
+        set message
+    }
+} -result {{hullpath: --vdd gives supply 1.599 V, outside kit sky130's range of 1.6 to 1.95 V} {hullpath: --vdd gives supply 1.951 V, outside kit sky130's range of 1.6 to 1.95 V} {hullpath: --temp gives temperature -40.1 C, outside kit sky130's range of -40 to 125 C} {hullpath: --temp gives temperature 125.1 C, outside kit sky130's range of -40 to 125 C}}
+
+test kit-condition-garbled {a supply that is not a finite number fails} -body {
+    set kit [::hullpath::kit::load sky130]
+    lmap value {NaN Inf 1.8V {}} {
+        catch {::hullpath::kit::check_condition $kit vdd $value here}
+    }
+} -result {1 1 1 1}
+
+test kit-condition-unknown {an unknown condition fails} -body {
+    ::hullpath::kit::check_condition [::hullpath::kit::load sky130] pressure 1 here
+} -returnCodes error -result {hullpath: unknown condition 'pressure' (vdd, temp)}

@@ -52,13 +52,28 @@ test pick-maxima-locked {the limits come from the locked file} -body {
     ::hullpath::pick::maxima $pick_kit [::hullpath::limits::read $pick_locked]
 } -result {delay 1.5 rise 400 energy 3.0 leakage 10}
 
-test pick-maxima-low-supply {a delay row below the kit's low supply fails} -body {
+test pick-maxima-low-supply {a delay row below the kit's low supply fails naming the range} -body {
     pick_limits low_supply
-} -returnCodes error -match glob -result {hullpath: the delay screen runs at 1.6 V, but the delay row of *low_supply.toml has its low supply at 1.5 V}
+} -returnCodes error -match glob -result {hullpath: *low_supply.toml row delay gives supply 1.5 V, outside kit sky130's range of 1.6 to 1.95 V}
 
-test pick-maxima-wide-temperature {a rise row colder than the screens fails} -body {
+test pick-maxima-wide-temperature {a rise row colder than the kit fails naming the range} -body {
     pick_limits wide_temperature
-} -returnCodes error -match glob -result {hullpath: the rise screens run at -40, 125 C, but the rise row of *wide_temperature.toml spans -55 to 125 C}
+} -returnCodes error -match glob -result {hullpath: *wide_temperature.toml row rise gives temperature -55 C, outside kit sky130's range of -40 to 125 C}
+
+test pick-maxima-range-ends {a row just past each end of the kit's range fails} -body {
+    lmap name {supply_below supply_above temperature_below temperature_above} {
+        catch {pick_limits $name} message
+        regsub {^hullpath: \S+/} $message {}
+    }
+} -result {{supply_below.toml row delay gives supply 1.599 V, outside kit sky130's range of 1.6 to 1.95 V} {supply_above.toml row energy gives supply 1.951 V, outside kit sky130's range of 1.6 to 1.95 V} {temperature_below.toml row rise gives temperature -40.1 C, outside kit sky130's range of -40 to 125 C} {temperature_above.toml row leakage gives temperature 125.1 C, outside kit sky130's range of -40 to 125 C}}
+
+test pick-maxima-raised-supply {a delay row whose low supply lies above the screen's fails} -body {
+    pick_limits raised_supply
+} -returnCodes error -match glob -result {hullpath: the delay screen runs at 1.6 V, but the delay row of *raised_supply.toml has its low supply at 1.7 V}
+
+test pick-maxima-narrow-temperature {a rise row warmer than the cold screen fails} -body {
+    pick_limits narrow_temperature
+} -returnCodes error -match glob -result {hullpath: the rise screens run at -40, 125 C, but the rise row of *narrow_temperature.toml spans -20 to 125 C}
 
 test pick-maxima-leakage-corner {a leakage row at another process fails} -body {
     pick_limits leakage_corner

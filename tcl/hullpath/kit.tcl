@@ -35,6 +35,7 @@ namespace eval ::hullpath::kit {
         corner_typical           corner
         corner_slow              corner
         corner_fast              corner
+        corner_sections          sections
         ngspice_behavior         behavior
         run_memory_mb            number
         vdd_low                  number
@@ -118,8 +119,9 @@ proc ::hullpath::kit::settings {path name keys what {lines_name ""}} {
             error "hullpath: $path line $number sets $key a second time"
         }
         check_value $path $number $key [dict get $keys $key] $value
-        if {[dict get $keys $key] eq "corners"} {
-            set value [split $value ,]
+        switch -- [dict get $keys $key] {
+            corners  { set value [split $value ,] }
+            sections { set value [split $value ,=] }
         }
         dict set result $key $value
         dict set lines $key $number
@@ -142,6 +144,20 @@ proc ::hullpath::kit::parse {path} {
     foreach key {corner_typical corner_slow corner_fast} {
         if {[dict get $kit $key] ni [dict get $kit corners]} {
             error "hullpath: $path names $key '[dict get $kit $key]', which is not among its corners"
+        }
+    }
+
+    # a model section for each corner
+    set where "$path line [dict get $lines corner_sections] gives corner_sections"
+    foreach corner [dict get $kit corners] {
+        if {![dict exists $kit corner_sections $corner]} {
+            error "hullpath: $where, which has no section for corner $corner"
+        }
+    }
+    foreach corner [dict keys [dict get $kit corner_sections]] {
+        if {$corner ni [dict get $kit corners]} {
+            error "hullpath: $where, which maps '$corner', not one of its corners\
+                ([join [dict get $kit corners] {, }])"
         }
     }
 
@@ -215,6 +231,27 @@ proc ::hullpath::kit::check_value {path number key kind value} {
                 error "hullpath: $where, which is not a folder under PDK_ROOT $::env(PDK_ROOT)"
             }
         }
+        sections {
+            if {![regexp {^[A-Za-z0-9_]+=[A-Za-z0-9_]+(,[A-Za-z0-9_]+=[A-Za-z0-9_]+)*$} $value]} {
+                error "hullpath: $where, not a comma list of CORNER=SECTION"
+            }
+            lassign [name_form corner] pattern form
+            set seen {}
+            foreach pair [split $value ,] {
+                lassign [split $pair =] corner section
+                if {![regexp $pattern $corner]} {
+                    error "hullpath: $where, whose corner '$corner' is not $form"
+                }
+                if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $section]} {
+                    error "hullpath: $where, whose section '$section' is not a section name\
+                        (letters, digits and _, first a letter)"
+                }
+                if {$corner in $seen} {
+                    error "hullpath: $where, which maps corner '$corner' twice"
+                }
+                lappend seen $corner
+            }
+        }
         corners {
             if {![regexp {^[A-Za-z0-9_]+(,[A-Za-z0-9_]+)*$} $value]} {
                 error "hullpath: $where, not a comma list of names"
@@ -278,6 +315,83 @@ proc ::hullpath::kit::load {name {from ""}} {
         error "hullpath: $path names kit '[dict get $kit name]', not '$name'"
     }
     return $kit
+}
+
+# ---------------------------------------------------------------- models
+
+# The section of the model file that holds one corner.
+proc ::hullpath::kit::section {kit corner} {
+    if {![dict exists $kit corner_sections $corner]} {
+        error "hullpath: corner '$corner' is not one of kit [dict get $kit name]'s corners\
+            ([join [dict get $kit corners] {, }])"
+    }
+    dict get $kit corner_sections $corner
+}
+
+# The model file as an absolute path. Each deck runs inside its own run
+# folder, so a PDK_ROOT given relative to the caller's folder is made
+# absolute here.
+proc ::hullpath::kit::model_path {kit} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "hullpath: PDK_ROOT is not set"
+    }
+    file normalize [file join $::env(PDK_ROOT) [dict get $kit pdk] [dict get $kit model_lib]]
+}
+
+# The model file, once it is known to be a readable regular file that
+# holds a .lib section for every corner of the kit.
+proc ::hullpath::kit::model_file {kit} {
+    set path [model_path $kit]
+    set what "kit [dict get $kit name] names model file $path"
+    if {![file exists $path]} {
+        error "hullpath: $what, which does not exist"
+    }
+    if {![file isfile $path]} {
+        error "hullpath: $what, which is not a regular file"
+    }
+    if {[catch {open $path r} channel]} {
+        error "hullpath: $what, which cannot be read"
+    }
+    set failed [catch {read $channel} text]
+    close $channel
+    if {$failed} {
+        error "hullpath: $what, which cannot be read"
+    }
+
+    # ngspice matches section names without regard to case
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.lib\s+([A-Za-z0-9_]+)\s*$} $line -> name]} {
+            lappend found [string tolower $name]
+        }
+    }
+    foreach corner [dict get $kit corners] {
+        set name [section $kit $corner]
+        if {[string tolower $name] ni $found} {
+            error "hullpath: $what, which has no section .lib $name for corner $corner"
+        }
+    }
+    return $path
+}
+
+# ---------------------------------------------------------------- conditions
+
+# A supply or temperature at which the kit's models are simulated. The
+# range is the kit's own, from its low to its high supply and from its
+# cold to its hot temperature.
+proc ::hullpath::kit::check_condition {kit key value where} {
+    switch -- $key {
+        vdd  { lassign [list vdd_low vdd_high V supply] low high unit name }
+        temp { lassign [list temp_cold temp_hot C temperature] low high unit name }
+        default { error "hullpath: unknown condition '$key' (vdd, temp)" }
+    }
+    set low  [dict get $kit $low]
+    set high [dict get $kit $high]
+    if {![finite $value] || !($value >= $low && $value <= $high)} {
+        error "hullpath: $where gives $name $value $unit, outside kit [dict get $kit name]'s\
+            range of $low to $high $unit"
+    }
+    return $value
 }
 
 # ---------------------------------------------------------------- islands

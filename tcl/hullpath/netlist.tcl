@@ -428,9 +428,8 @@ namespace eval ::hullpath::netlist {
 }
 
 proc ::hullpath::netlist::header {kit title process vdd temp} {
-    set lib [file join $::env(PDK_ROOT) [dict get $kit pdk] [dict get $kit model_lib]]
     list "* $title" \
-        ".lib $lib $process" \
+        ".lib [::hullpath::kit::model_path $kit] [::hullpath::kit::section $kit $process]" \
         ".temp $temp" \
         ".param supply = $vdd" \
         "" \

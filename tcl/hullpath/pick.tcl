@@ -46,8 +46,9 @@ proc ::hullpath::pick::conditions {kit} {
     return $result
 }
 
-# The limit of each screened row, once the screens are known to run at the
-# row's own worst points: its lowest or highest supply, both ends of its
+# The limit of each screened row, once its supplies and temperatures are
+# known to lie in the kit's range and the screens to run at the row's own
+# worst points: its lowest or highest supply, both ends of its
 # temperatures, and one of its process corners.
 proc ::hullpath::pick::maxima {kit limits} {
     variable rows
@@ -59,6 +60,11 @@ proc ::hullpath::pick::maxima {kit limits} {
         set supplies  [::hullpath::limits::points $limits $row vdd]
         set temps     [::hullpath::limits::points $limits $row temp]
         set processes [::hullpath::limits::processes $limits $row]
+        foreach key {vdd temp} values [list $supplies $temps] {
+            foreach value $values {
+                ::hullpath::kit::check_condition $kit $key $value "$path row $row"
+            }
+        }
         set supply [expr {$end eq "low" ? [::tcl::mathfunc::min {*}$supplies]
                                         : [::tcl::mathfunc::max {*}$supplies]}]
         set screened {}
