@@ -20,7 +20,7 @@ SUBCELLS_nand2_chain  = nand2 inv1 inv4 inv16
 # ---------------------------------------------------------------- tools
 
 # Debian packages the flow runs, and tools that come with the machine.
-PACKAGES = tcl8.6 tcllib make rsync time gnuplot-nox
+PACKAGES = tcl8.6 tcllib make rsync time gnuplot-nox python3
 TOOLS    = magic netgen ngspice klayout signoff
 
 # Parallel sign-off runs: one per core, at most ten, so that ten runs of

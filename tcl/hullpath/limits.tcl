@@ -3,8 +3,11 @@
 # ============================================================================
 
 package require Tcl 8.6
+package require json
 
 namespace eval ::hullpath::limits {
+    variable converter [file join [file dirname [file normalize [info script]]] toml_json.py]
+
     # want       wording
     variable wording {
         string   "a string"
@@ -19,66 +22,52 @@ namespace eval ::hullpath::limits {
 
 # The limits file as a dict of path, top, corners and specs. Each value
 # is kept as written, an array as a list and an inline table as a dict.
-# The proc is named read, so the channel is read with ::read.
+# An integer comes back in plain decimal, and a number without its
+# underscores.
 proc ::hullpath::limits::read {path} {
-    if {[catch {open $path r} channel]} {
+    if {![file isfile $path] || ![file readable $path]} {
         error "hullpath: cannot read limits file $path"
     }
-    fconfigure $channel -encoding utf-8
-    set failed [catch {::read $channel} text]
-    close $channel
-    if {$failed} {
-        error "hullpath: cannot read limits file $path"
+    lassign [plain $path [convert $path]] kind document
+    if {[lindex $kind 0] ne "table"} {
+        garbled $path
     }
+    set kinds [lindex $kind 1]
 
-    set tables [list [dict create header top line 0 values {} kinds {} lines {}]]
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set where "$path line $number"
-        set rest  [string trimleft $line " \t"]
-        if {$rest eq "" || [string index $rest 0] eq "#"} {
-            continue
-        }
-
-        if {[string index $rest 0] eq "\["} {
-            if {![regexp {^\[\[[ \t]*(corner|spec)[ \t]*\]\][ \t]*(#.*)?$} $rest -> header]} {
-                set shown [string trimright [lindex [split $rest #] 0] " \t"]
-                error "hullpath: $where: header $shown is not \[\[corner\]\] or \[\[spec\]\]"
+    # top level
+    set top    [dict create]
+    set tables [dict create corner {} spec {}]
+    dict for {key value} $document {
+        set type [lindex [dict get $kinds $key] 0]
+        set held [lindex [dict get $kinds $key] 1]
+        if {$key in {corner spec}} {
+            if {$type ne "array" || [llength [lsearch -all -inline -not -index 0 $held table]]} {
+                error "hullpath: $path: $key is not written as \[\[$key\]\] tables"
             }
-            lappend tables [dict create header $header line $number values {} kinds {} lines {}]
+            set number 0
+            foreach row $value row_kind $held {
+                dict lappend tables $key [dict create header $key number [incr number] \
+                    values $row kinds [lindex $row_kind 1]]
+            }
             continue
         }
-
-        set key [take_key $where rest]
-        skip rest
-        if {[string index $rest 0] ne "="} {
-            error "hullpath: $where: expected '=' after key '$key'"
+        if {$type eq "table"} {
+            error "hullpath: $path: table \[$key\] is not \[\[corner\]\] or \[\[spec\]\]"
         }
-        set rest [string range $rest 1 end]
-        lassign [take_value $where rest top] kind value
-        skip rest
-        if {$rest ne "" && [string index $rest 0] ne "#"} {
-            error "hullpath: $where: unexpected '$rest' after the value of $key"
+        if {$type eq "array" && [lsearch -index 0 $held table] >= 0} {
+            error "hullpath: $path: table \[\[$key\]\] is not \[\[corner\]\] or \[\[spec\]\]"
         }
-
-        set table [lindex $tables end]
-        if {[dict exists $table values $key]} {
-            error "hullpath: $where: key '$key' repeated in [owner $table]"
-        }
-        dict set table values $key $value
-        dict set table kinds  $key $kind
-        dict set table lines  $key $number
-        lset tables end $table
+        check_finite $path "the top level" $key [dict get $kinds $key] $value
+        dict set top $key $value
     }
 
+    # rows
     set corners {}
     set specs   [dict create]
     set seen    [dict create corner {} spec {}]
-    foreach table [lrange $tables 1 end] {
+    foreach table [concat [dict get $tables corner] [dict get $tables spec]] {
         set header [dict get $table header]
         set values [dict get $table values]
-        set where  "$path line [dict get $table line]"
         switch -- $header {
             corner {
                 check_row $path $table {name string process string vdd number temp number} {}
@@ -87,20 +76,25 @@ proc ::hullpath::limits::read {path} {
                 check_row $path $table {name string figure string} \
                     {min number max number corners strings at table}
                 if {[dict exists $values at]} {
-                    set at_where "$path line [dict get $table lines at]"
                     dict for {key kind} [lindex [dict get $table kinds at] 1] {
-                        expect $at_where [owner $table] "at $key" $kind numbers
+                        expect $path [owner $table] "at $key" $kind numbers
                     }
                 }
             }
         }
+        dict for {key kind} [dict get $table kinds] {
+            check_finite $path [owner $table] $key $kind [dict get $values $key]
+        }
+        if {$header eq "spec"} {
+            check_bounds $path [owner $table] $values
+        }
 
         set name [dict get $values name]
         if {[dict exists $seen $header $name]} {
-            error "hullpath: $where: a second \[\[$header\]\] named '$name',\
-                first at line [dict get $seen $header $name]"
+            error "hullpath: $path: \[\[$header\]\] numbers [dict get $seen $header $name]\
+                and [dict get $table number] are both named '$name'"
         }
-        dict set seen $header $name [dict get $table line]
+        dict set seen $header $name [dict get $table number]
         if {$header eq "corner"} {
             lappend corners $values
         } else {
@@ -114,41 +108,34 @@ proc ::hullpath::limits::read {path} {
         error "hullpath: $path has no \[\[corner\]\] row"
     }
 
-    dict create path $path top [dict get [lindex $tables 0] values] \
-        corners $corners specs $specs
+    dict create path $path top $top corners $corners specs $specs
 }
 
 proc ::hullpath::limits::owner {table} {
-    set values [dict get $table values]
-    switch -- [dict get $table header] {
-        top     { return "the top level" }
-        corner  { set label "\[\[corner\]\]" }
-        spec    { set label "\[\[spec\]\]" }
+    set label "\[\[[dict get $table header]\]\]"
+    if {[dict exists $table kinds name] && [dict get $table kinds name] eq "string"} {
+        return "$label '[dict get $table values name]'"
     }
-    if {[dict exists $values name]} {
-        append label " '[dict get $values name]'"
-    }
-    return $label
+    return "$label number [dict get $table number]"
 }
 
-# A missing key is reported at the row's header, a wrong kind at its key.
 proc ::hullpath::limits::check_row {path table required optional} {
     set kinds [dict get $table kinds]
     dict for {key want} $required {
         if {![dict exists $kinds $key]} {
-            error "hullpath: $path line [dict get $table line]: [owner $table] has no $key"
+            error "hullpath: $path: [owner $table] has no $key"
         }
     }
     dict for {key want} [dict merge $required $optional] {
         if {[dict exists $kinds $key]} {
-            expect "$path line [dict get $table lines $key]" [owner $table] $key \
-                [dict get $kinds $key] $want
+            expect $path [owner $table] $key [dict get $kinds $key] $want
         }
     }
 }
 
-# A kind is string, number or boolean, {array KINDS} or {table KINDS}.
-proc ::hullpath::limits::expect {where owner key kind want} {
+# A kind is string, number, boolean or datetime, {array KINDS} or
+# {table KINDS}.
+proc ::hullpath::limits::expect {path owner key kind want} {
     variable wording
     lassign $kind type inner
     switch -- $want {
@@ -161,7 +148,7 @@ proc ::hullpath::limits::expect {where owner key kind want} {
         }
     }
     if {!$fits} {
-        error "hullpath: $where: $owner gives $key that is not [dict get $wording $want]"
+        error "hullpath: $path: $owner gives $key that is not [dict get $wording $want]"
     }
 }
 
@@ -178,168 +165,166 @@ proc ::hullpath::limits::all {kinds type} {
     return 1
 }
 
-# ---------------------------------------------------------------- values
-
-proc ::hullpath::limits::skip {rest_name} {
-    upvar 1 $rest_name rest
-    set rest [string trimleft $rest " \t"]
-}
-
-proc ::hullpath::limits::take_key {where rest_name} {
-    upvar 1 $rest_name rest
-    if {![regexp {^[A-Za-z0-9_-]+} $rest key]} {
-        error "hullpath: $where: expected a bare key, found '[string range $rest 0 19]'"
+# Every number at any depth of a value, checked or not, since tomllib
+# reads inf, nan and 1e999 as numbers.
+proc ::hullpath::limits::check_finite {path owner key kind value} {
+    lassign $kind type inner
+    switch -- $type {
+        number {
+            if {![finite $value]} {
+                error "hullpath: $path: $owner gives $key $value, which is not a finite number"
+            }
+        }
+        array {
+            foreach item_kind $inner item $value {
+                check_finite $path $owner $key $item_kind $item
+            }
+        }
+        table {
+            dict for {name item_kind} $inner {
+                check_finite $path $owner "$key $name" $item_kind [dict get $value $name]
+            }
+        }
     }
-    set rest [string range $rest [string length $key] end]
-    return $key
 }
+
+# A row with a negative min holds a figure that may go below zero, such
+# as the delay error. Any other row holds a delay, a time, an energy or a
+# current, and a max of zero or less would pass no design.
+proc ::hullpath::limits::check_bounds {path owner row} {
+    foreach side {min max} {
+        if {[dict exists $row $side] && ![finite [dict get $row $side]]} {
+            error "hullpath: $path: $owner gives $side [dict get $row $side],\
+                which is not a finite number"
+        }
+    }
+    if {![dict exists $row max]} {
+        return
+    }
+
+    set max [dict get $row max]
+    if {[dict exists $row min]} {
+        set min [dict get $row min]
+        if {$max < $min} {
+            error "hullpath: $path: $owner gives max $max below its min $min"
+        }
+        if {$min < 0} {
+            return
+        }
+    }
+    if {$max <= 0} {
+        error "hullpath: $path: $owner gives max $max, but a row without a negative\
+            min needs a max above zero"
+    }
+}
+
+# ---------------------------------------------------------------- values
 
 # Leading zeros are refused, since Tcl 8.6 reads 010 as octal 8.
 proc ::hullpath::limits::is_number {word} {
     regexp {^[+-]?(0|[1-9][0-9]*)(\.[0-9]+)?([eE][+-]?[0-9]+)?$} $word
 }
 
-# One value from the front of rest as {kind value}. The context is top,
-# array or table, and limits what may nest.
-proc ::hullpath::limits::take_value {where rest_name context} {
-    upvar 1 $rest_name rest
-    skip rest
-    switch -- [string index $rest 0] {
-        "\"" {
-            set rest [string range $rest 1 end]
-            return [list string [take_string $where rest]]
-        }
-        "\[" {
-            if {$context eq "array"} {
-                error "hullpath: $where: an array inside an array is not read"
-            }
-            return [take_array $where rest]
-        }
-        "\{" {
-            if {$context ne "top"} {
-                error "hullpath: $where: an inline table inside an $context is not read"
-            }
-            return [take_table $where rest]
-        }
-    }
-
-    if {![regexp {^[^ \t,\]\}#]+} $rest word]} {
-        error "hullpath: $where: missing value"
-    }
-    set rest [string range $rest [string length $word] end]
-    if {$word in {true false}} {
-        return [list boolean $word]
-    }
+# Tcl reads 1e999 and an integer past the double range as Inf.
+proc ::hullpath::limits::finite {word} {
     if {![is_number $word]} {
-        error "hullpath: $where: '$word' is not a number, string or boolean"
-    }
-    list number $word
-}
-
-proc ::hullpath::limits::take_string {where rest_name} {
-    upvar 1 $rest_name rest
-    set escapes [dict create b \b t \t n \n f \f r \r \" \" \\ \\]
-    set value   ""
-    set length  [string length $rest]
-    for {set index 0} {$index < $length} {incr index} {
-        set char [string index $rest $index]
-        if {$char eq "\""} {
-            set rest [string range $rest [expr {$index + 1}] end]
-            return $value
-        }
-        if {$char eq "\\"} {
-            incr index
-            set next [string index $rest $index]
-            if {![dict exists $escapes $next]} {
-                error "hullpath: $where: escape \\$next is not read"
-            }
-            append value [dict get $escapes $next]
-            continue
-        }
-        if {[regexp {[\x00-\x08\x0a-\x1f\x7f]} $char]} {
-            error "hullpath: $where: control character in a string"
-        }
-        append value $char
-    }
-    error "hullpath: $where: unterminated string"
-}
-
-# After an element: 1 when a comma follows and takes it, 0 when the
-# closing bracket follows and leaves it.
-proc ::hullpath::limits::separator {where rest_name close what} {
-    upvar 1 $rest_name rest
-    skip rest
-    set next [string index $rest 0]
-    if {$next eq ","} {
-        set rest [string range $rest 1 end]
-        return 1
-    }
-    if {$next eq $close} {
         return 0
     }
-    if {$next eq "" || $next eq "#"} {
-        error "hullpath: $where: unterminated $what"
-    }
-    error "hullpath: $where: expected ',' or '$close' in an $what, found '$next'"
+    set value [expr {double($word)}]
+    expr {$value > -Inf && $value < Inf}
 }
 
-proc ::hullpath::limits::take_array {where rest_name} {
-    upvar 1 $rest_name rest
-    set rest   [string range $rest 1 end]
-    set values {}
-    set kinds  {}
-    while 1 {
-        skip rest
-        if {$rest eq "" || [string index $rest 0] eq "#"} {
-            error "hullpath: $where: unterminated array"
-        }
-        if {[string index $rest 0] eq "\]"} {
-            break
-        }
-        lassign [take_value $where rest array] kind value
-        lappend kinds  $kind
-        lappend values $value
+# ---------------------------------------------------------------- converter
 
-        if {![separator $where rest "\]" array]} {
-            break
+# The file as toml_json.py reads it with tomllib, a record {kind value}.
+# The path goes to exec normalized, since exec takes a word that starts
+# with <, > or | as a redirection. Python runs isolated, so that neither
+# HOME, PYTHONPATH nor the current folder can change what it imports.
+proc ::hullpath::limits::convert {path} {
+    variable converter
+    set command [list python3 -I $converter [file normalize $path]]
+    if {[catch {exec {*}$command} output options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "POSIX"} {
+            error "hullpath: cannot run python3 to read limits file $path ([lindex $code end])"
+        }
+        set lines [lsearch -all -inline -not -exact [split $output \n] ""]
+        error "hullpath: the TOML converter failed on limits file $path: [lindex $lines end]"
+    }
+
+    # one JSON object of one key
+    if {[catch {
+        set valid   [json::validate $output]
+        set replies [json::many-json2dict $output]
+    }] || !$valid || [llength $replies] != 1} {
+        garbled $path
+    }
+    set reply [lindex $replies 0]
+    if {[catch {dict size $reply} size] || $size != 1} {
+        garbled $path
+    }
+
+    lassign $reply tag body
+    switch -- $tag {
+        document {
+            return $body
+        }
+        invalid {
+            if {[regexp {^(.*) \(at line ([0-9]+), column ([0-9]+)\)$} $body -> message line column]} {
+                error "hullpath: $path line $line, column $column: $message"
+            }
+            if {[regexp {^(.*) \(at end of document\)$} $body -> message]} {
+                error "hullpath: $path at end of document: $message"
+            }
+            error "hullpath: $path is not TOML: $body"
         }
     }
-    set rest [string range $rest 1 end]
-    list [list array $kinds] $values
+    garbled $path
 }
 
-# An inline table takes no trailing comma.
-proc ::hullpath::limits::take_table {where rest_name} {
-    upvar 1 $rest_name rest
-    set rest   [string range $rest 1 end]
-    set values [dict create]
-    set kinds  [dict create]
-    skip rest
-    if {[string index $rest 0] eq "\}"} {
-        set rest [string range $rest 1 end]
-        return [list [list table $kinds] $values]
-    }
-    while 1 {
-        skip rest
-        set key [take_key $where rest]
-        skip rest
-        if {[string index $rest 0] ne "="} {
-            error "hullpath: $where: expected '=' after key '$key' in an inline table"
-        }
-        set rest [string range $rest 1 end]
-        if {[dict exists $values $key]} {
-            error "hullpath: $where: key '$key' repeated in an inline table"
-        }
-        lassign [take_value $where rest table] kind value
-        dict set kinds  $key $kind
-        dict set values $key $value
+proc ::hullpath::limits::garbled {path} {
+    error "hullpath: the TOML converter's output for limits file $path is not its typed JSON"
+}
 
-        if {![separator $where rest "\}" "inline table"]} {
-            break
+# A record as {kind value} of the reader. An array's kind is {array
+# KINDS} and a table's {table KINDS}, and their values are plain.
+proc ::hullpath::limits::plain {path record} {
+    if {[catch {llength $record} size] || $size != 2} {
+        garbled $path
+    }
+    lassign $record kind value
+    switch -- $kind {
+        string - number - boolean - datetime {
+            return $record
+        }
+        array {
+            if {[catch {llength $value}]} {
+                garbled $path
+            }
+            set kinds  {}
+            set values {}
+            foreach item $value {
+                lassign [plain $path $item] item_kind item_value
+                lappend kinds  $item_kind
+                lappend values $item_value
+            }
+            return [list [list array $kinds] $values]
+        }
+        table {
+            if {[catch {dict size $value}]} {
+                garbled $path
+            }
+            set kinds  [dict create]
+            set values [dict create]
+            dict for {key item} $value {
+                lassign [plain $path $item] item_kind item_value
+                dict set kinds  $key $item_kind
+                dict set values $key $item_value
+            }
+            return [list [list table $kinds] $values]
         }
     }
-    set rest [string range $rest 1 end]
-    list [list table $kinds] $values
+    garbled $path
 }
 
 # ---------------------------------------------------------------- queries
@@ -360,6 +345,7 @@ proc ::hullpath::limits::bound {limits name side} {
     if {![dict exists $row $side] || ![is_number [dict get $row $side]]} {
         error "hullpath: [dict get $limits path] row $name has no $side"
     }
+    check_bounds [dict get $limits path] "\[\[spec\]\] '$name'" $row
     dict get $row $side
 }
 

@@ -1,5 +1,5 @@
 # ============================================================================
-# bad_escape.toml  limits file with a string escape the reader does not know
+# bad_escape.toml  limits file with a string escape that TOML does not define
 # ============================================================================
 
 kind = "analog"

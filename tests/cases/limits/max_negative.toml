@@ -1,0 +1,18 @@
+# ============================================================================
+# max_negative.toml  limits file with a delay maximum of -1.5
+# ============================================================================
+
+kind = "analog"
+kit  = "sky130"
+
+[[corner]]
+name    = "tt"
+process = "tt"
+vdd     = 1.8
+temp    = 27
+
+[[spec]]
+name   = "delay"
+figure = "access.delay_ns"
+max    = -1.5
+unit   = "ns"
