@@ -28,11 +28,12 @@ The pick screens delay and rise at ss at the low supply and at both temperature 
 
 ## 2. Tools
 
-The project needs the tools in the table below. `make deps` installs Tcl with tcllib and gnuplot, and the other tools come with the machine.
+The project needs the tools in the table below. `make deps` installs Tcl with tcllib, Python 3 and gnuplot, and the other tools come with the machine.
 
 | tool | use |
 |---|---|
 | tclsh 8.6 with tcllib | the tool and its tests |
+| Python 3.11 or later | its standard `tomllib` reads the limits files for the pick |
 | gnuplot | the hull plot of the sweep |
 | `signoff` | the project's sign-off, which checks DRC, LVS, extraction, the lock and the specification table |
 | Magic, netgen, ngspice 45, KLayout | drawing, extraction, LVS and simulation, run by the layout scripts and by `signoff` |
