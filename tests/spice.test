@@ -284,6 +284,53 @@ test spice-ngspice-found {check_ngspice sees a PATH change} -body {
         [expr {[::hullpath::spice::check_ngspice] ne $found}]
 } -result {1 1}
 
+# A folder whose only program is the stand-in ngspice.
+proc spice_ngspice_only {} {
+    set folder [makeDirectory spice_ngspice_bin]
+    if {![file exists [file join $folder ngspice]]} {
+        file link -symbolic [file join $folder ngspice] [file join $::spice_fake ngspice]
+    }
+    return $folder
+}
+
+test spice-no-setpriv {a missing setpriv fails with one line} -setup {
+    set saved $::env(PATH)
+    set ::env(PATH) [spice_ngspice_only]
+} -body {
+    ::hullpath::spice::check_ngspice
+} -cleanup {
+    set ::env(PATH) $saved
+} -returnCodes error -result {hullpath: setpriv is not on PATH}
+
+test spice-no-setpriv-run {a run without setpriv fails before any folder is made} -setup {
+    set saved $::env(PATH)
+    set ::env(PATH) [spice_ngspice_only]
+} -body {
+    set code [catch {
+        ::hullpath::spice::run_jobs [list [spice_job no_setpriv [spice_fake_deck {}]]] -workers 1
+    } message]
+    list $code $message [file exists [file join $spice_runs no_setpriv]]
+} -cleanup {
+    set ::env(PATH) $saved
+} -result {1 {hullpath: setpriv is not on PATH} 0}
+
+# The stand-in of the guard cases becomes setpriv's dump of its own
+# process, which shows the signal that the kernel sends it when this
+# process dies.
+test spice-death-signal {ngspice runs with a parent-death signal of KILL} -setup {
+    set saved $::env(PATH)
+    set ::env(PATH) [file join $spice_root tests cases guard bin]:$saved
+    set ::env(HULLPATH_FAKE_DUMP) 1
+} -body {
+    set result [dict get [::hullpath::spice::run_jobs \
+        [list [spice_job death [spice_fake_deck {}] {}]] -workers 1] death]
+    regexp -line {^Parent death signal: (.*)$} [spice_file [dict get $result log]] -> signal
+    list [dict get $result status] $signal
+} -cleanup {
+    set ::env(PATH) $saved
+    unset ::env(HULLPATH_FAKE_DUMP)
+} -result {ok KILL}
+
 # ---------------------------------------------------------------- cores
 
 test spice-cores {cores agrees with nproc} -body {
@@ -321,17 +368,52 @@ foreach {label request} {zero 0 negative -1 letter x fraction 1.5 octal 010 empt
         -result "hullpath: requested worker count '$request' is not a positive integer"
 }
 
-test spice-workers-request {a request under the cap is kept} -body {
-    ::hullpath::spice::workers {run_memory_mb 500} 3
+# Without nproc on PATH the cores are the three processors of a stand-in
+# cpuinfo, so that the worker count does not hang on this machine's cores.
+proc spice_with_three_cores {script} {
+    set saved $::env(PATH)
+    set ::env(PATH) [makeDirectory spice_empty_bin]
+    set ::hullpath::spice::cpuinfo [file join $::spice_cases cpuinfo_three]
+    try {
+        uplevel 1 $script
+    } finally {
+        set ::env(PATH) $saved
+        set ::hullpath::spice::cpuinfo /proc/cpuinfo
+        set ::hullpath::spice::memory_budget_mb 20000
+    }
+}
+
+test spice-workers-request {a request under the cores and the memory cap is kept} -body {
+    spice_with_three_cores {
+        ::hullpath::spice::workers {run_memory_mb 500} 2
+    }
+} -result 2
+
+test spice-workers-at-cores {a request equal to the cores is kept} -body {
+    spice_with_three_cores {
+        ::hullpath::spice::workers {run_memory_mb 500} 3
+    }
 } -result 3
 
-test spice-workers-at-cap {a request exactly at the memory cap is kept} -body {
-    ::hullpath::spice::workers {run_memory_mb 500} 40
-} -result 40
+test spice-workers-over-cores {a request one above the cores is capped by them} -body {
+    spice_with_three_cores {
+        ::hullpath::spice::workers {run_memory_mb 500} 4
+    }
+} -result 3
 
-test spice-workers-over-cap {a request one above the memory cap is capped} -body {
-    ::hullpath::spice::workers {run_memory_mb 500} 41
-} -result 40
+test spice-workers-at-cap {a request exactly at the memory cap, below the cores, is kept} -body {
+    spice_with_three_cores {
+        set ::hullpath::spice::memory_budget_mb 1000
+        ::hullpath::spice::workers {run_memory_mb 500} 2
+    }
+} -result 2
+
+test spice-workers-over-cap {a request one above the memory cap, below the cores, is capped} -body {
+    spice_with_three_cores {
+        set ::hullpath::spice::memory_budget_mb 1000
+        ::hullpath::spice::workers {run_memory_mb 500} 3
+    }
+} -result 2
 
 test spice-workers-never-zero {a run larger than the budget still gets one worker} -body {
     list [::hullpath::spice::workers {run_memory_mb 30000}] \
@@ -505,3 +587,4 @@ test spice-progress-error {a failing progress command stops the run with its err
 
 removeDirectory spice_runs
 removeDirectory spice_empty_bin
+removeDirectory spice_ngspice_bin

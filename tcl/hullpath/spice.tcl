@@ -43,8 +43,11 @@ proc ::hullpath::spice::program {name} {
     return [lindex $found 0]
 }
 
+# ngspice, and setpriv, which starts each run.
 proc ::hullpath::spice::check_ngspice {} {
-    program ngspice
+    set found [program ngspice]
+    program setpriv
+    return $found
 }
 
 proc ::hullpath::spice::cores {} {
@@ -87,13 +90,13 @@ proc ::hullpath::spice::workers {kit args} {
         error "hullpath: $label gives run_memory_mb '$memory', not a positive number"
     }
 
+    set count [cores]
     if {[llength $args]} {
-        set count [lindex $args 0]
-        if {![regexp {^[1-9][0-9]*$} $count]} {
-            error "hullpath: requested worker count '$count' is not a positive integer"
+        set request [lindex $args 0]
+        if {![regexp {^[1-9][0-9]*$} $request]} {
+            error "hullpath: requested worker count '$request' is not a positive integer"
         }
-    } else {
-        set count [cores]
+        set count [expr {min($count, $request)}]
     }
 
     set cap [expr {entier(floor($memory_budget_mb / double($memory)))}]
@@ -238,6 +241,7 @@ proc ::hullpath::spice::run_jobs {jobs args} {
         error "hullpath: run_jobs needs -workers or -kit to size its pool"
     }
     set program [check_ngspice]
+    set launcher [list [program setpriv] --pdeathsig KILL]
 
     # pool
     set id [incr run_count]
@@ -246,6 +250,7 @@ proc ::hullpath::spice::run_jobs {jobs args} {
         queue     $jobs \
         workers   $count \
         program   $program \
+        launcher  $launcher \
         progress  [dict get $options -progress] \
         running   0 \
         done      0 \
@@ -309,13 +314,16 @@ proc ::hullpath::spice::start {id job} {
     }
 
     # The child takes the working directory and environment of this
-    # process when it is forked, so both are set for the open only.
+    # process when it is forked, so both are set for the open only. It is
+    # started through setpriv, which asks the kernel to kill ngspice when
+    # this process dies by any signal, since Tcl 8.6 cannot catch one and
+    # end its runs itself.
     set here    [pwd]
     set threads [array get ::env OMP_NUM_THREADS]
     set ::env(OMP_NUM_THREADS) 1
     set code [catch {
         cd $folder
-        open |[list $state(program) -b deck.sp < /dev/null 2>@1] r
+        open |[list {*}$state(launcher) $state(program) -b deck.sp < /dev/null 2>@1] r
     } pipe]
     cd $here
     unset ::env(OMP_NUM_THREADS)
