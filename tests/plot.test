@@ -117,6 +117,14 @@ test plot-no-folder {a folder that does not exist fails} -body {
         delay_ns_ss $plot_hull "absent"
 } -returnCodes error -match glob -result {hullpath: cannot write *absent/hull.png: *absent is not a folder}
 
+test plot-data-folder {plot data over a folder fails naming the data file} -body {
+    set folder [makeDirectory plot_data_folder]
+    file mkdir [file join $folder hull.dat]
+    list [catch {::hullpath::plot::hull $folder $plot_rows energy_pj_tt delay_ns_ss \
+        $plot_hull "data over a folder"} message] $message
+} -result [list 1 "hullpath: cannot write plot data [file join [temporaryDirectory] plot_data_folder hull.dat]: it is a folder"]
+
 removeDirectory plot_empty_bin
+removeDirectory plot_data_folder
 removeDirectory plot_all_on_hull
 cleanupTests

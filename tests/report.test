@@ -178,6 +178,22 @@ test report-folder {a table over a folder fails and leaves the folder} -body {
         [file exists $path.partial]
 } -result [list 1 "hullpath: cannot write table [report_path folder.csv]: it is a folder" inside 0]
 
+test report-design-folder {a design file over a folder fails naming it by its path} -body {
+    set path [report_path design.tcl]
+    file mkdir $path
+    list [catch {::hullpath::report::write_whole $path "set n 1\n" "design file"} message] \
+        $message
+} -result [list 1 "hullpath: cannot write design file [report_path design.tcl]: it is a folder"]
+
+# A rename onto a named pipe or a device would put the table in its place.
+test report-fifo {a table over a named pipe fails and leaves the pipe} -body {
+    set path [report_path pipe.csv]
+    file delete $path
+    exec mkfifo $path
+    set code [catch {::hullpath::report::write_csv $path {a} {{a 1}}} message]
+    list $code $message [file type $path] [file exists $path.partial]
+} -result [list 1 "hullpath: cannot write table [report_path pipe.csv]: it is a fifo, not a regular file" fifo 0]
+
 # The partial file is a link to /dev/full, so the close fails on a full
 # disk after the table was written.
 test report-disk-full {a write that fails on close leaves the old table} -body {

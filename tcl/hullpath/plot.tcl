@@ -5,6 +5,7 @@
 package require Tcl 8.6
 package require hullpath::hull
 package require hullpath::spice
+package require hullpath::report
 
 namespace eval ::hullpath::plot {
     variable png_signature "\x89PNG\r\n\x1a\n"
@@ -29,19 +30,6 @@ proc ::hullpath::plot::check_gnuplot {} {
 # A gnuplot string in single quotes, where only a doubled quote is special.
 proc ::hullpath::plot::quote {text} {
     return "'[string map {' '' \n { } \r { }} $text]'"
-}
-
-proc ::hullpath::plot::write_text {path text} {
-    set channel ""
-    if {[catch {
-        set channel [open $path w]
-        fconfigure $channel -encoding utf-8 -translation lf
-        puts -nonewline $channel $text
-        close $channel
-    } message]} {
-        catch {close $channel}
-        error "hullpath: cannot write $path: [string map {\n { }} $message]"
-    }
 }
 
 proc ::hullpath::plot::signature {path} {
@@ -116,7 +104,7 @@ proc ::hullpath::plot::hull {folder rows x_key y_key hull title} {
     set text "# $x_key $y_key candidate, on the hull and then off it\n"
     append text [join [data_lines $line $x_key $y_key] \n] "\n\n\n"
     append text [join [data_lines $off_line $x_key $y_key] \n] \n
-    write_text $data $text
+    ::hullpath::report::write_whole $data $text "plot data"
 
     # script
     # Hull labels are turned by 45 degrees down and to the left of their
@@ -138,7 +126,7 @@ proc ::hullpath::plot::hull {folder rows x_key y_key hull title} {
         "     $source index 0 using 1:2 with linespoints lw 2 pt 7 ps 1.0 lc rgb [quote $hull_colour] title 'hull', \\" \
         "     $source index 0 using 1:2:3 with labels right rotate by 45 offset -0.6,-0.6 boxed font [quote $hull_font] tc rgb [quote $hull_colour] notitle" \
         "unset output"]
-    write_text $script [join $lines \n]\n
+    ::hullpath::report::write_whole $script [join $lines \n]\n "plot script"
 
     # run
     file delete -force $partial

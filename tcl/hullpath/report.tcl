@@ -42,13 +42,21 @@ proc ::hullpath::report::check_table {path columns rows} {
 # ---------------------------------------------------------------- writing
 
 # The table goes to PATH.partial and is renamed onto PATH only once it is
-# closed, so a failed write leaves the last good table in place.
-proc ::hullpath::report::write_whole {path text} {
+# closed, so a failed write leaves the last good table in place. WHAT
+# names the file in messages.
+proc ::hullpath::report::write_whole {path text {what table}} {
     set partial $path.partial
 
-    # A rename onto a folder would move the table into it.
-    if {[file isdirectory $path]} {
-        error "hullpath: cannot write table $path: it is a folder"
+    # A rename onto a folder would move the table into it, and one onto a
+    # device or pipe would put the table in its place.
+    if {[file exists $path]} {
+        file stat $path status
+        if {$status(type) eq "directory"} {
+            error "hullpath: cannot write $what $path: it is a folder"
+        }
+        if {$status(type) ne "file"} {
+            error "hullpath: cannot write $what $path: it is a $status(type), not a regular file"
+        }
     }
 
     set channel ""
@@ -67,7 +75,7 @@ proc ::hullpath::report::write_whole {path text} {
         }
         catch {file delete $partial}
         if {![string match "hullpath: *" $message]} {
-            set message "hullpath: cannot write table $path: $message"
+            set message "hullpath: cannot write $what $path: $message"
             dict set options -errorinfo $message
         }
         return -options $options $message
