@@ -5,6 +5,7 @@
 package require tcltest 2.5
 namespace import -force ::tcltest::*
 package require hullpath::pick
+package require json
 
 if {![info exists ::env(PDK_ROOT)]} {
     set ::env(PDK_ROOT) /opt/pdk
@@ -112,6 +113,14 @@ test pick-run-screens {every candidate of (6,0) is screened, and the pick is the
     list [llength $rows] $picked [expr {$picked eq "[dict get $design n],[dict get $design k]"}] \
         [expr {$hull > 0}] [expr {$passed > 0}]
 } -match glob -result {16 * 1 1 1}
+
+test pick-run-sources {the screen table names the model file and PDK folder, and no lock is left} -body {
+    set folder [file join $run_folder regenerate build runs pick-sky130-2048-32-r6_c0]
+    set meta [dict get [::json::json2dict [run_text [file join $folder screens.json]]] meta]
+    list [dict get $meta model_file] [dict get $meta pdk_folder] \
+        [file exists [file join $folder hullpath.lock]]
+} -result [list [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice] \
+    [file join $::env(PDK_ROOT) sky130A] 0]
 
 # ---------------------------------------------------------------- predict
 

@@ -186,4 +186,29 @@ test sweep-corner-unknown {a corner the kit lacks fails before any run} -body {
         jobs "" out [file join [temporaryDirectory] never]]
 } -returnCodes error -result {hullpath: corner 'sf' is not one of kit sky130's corners (tt, ss, ff)}
 
+# ---------------------------------------------------------------- sources
+
+test sweep-sources {the PDK folder and model file are absolute, from a relative PDK_ROOT too} -setup {
+    set saved [array get ::env PDK_ROOT]
+    set ::env(PDK_ROOT) pdk
+} -body {
+    set sources [::hullpath::sweep::sources $sweep_kit]
+    list [expr {[dict get $sources pdk_folder] eq [file join [pwd] pdk sky130A]}] \
+        [expr {[dict get $sources model_file]
+               eq [file join [pwd] pdk sky130A libs.tech combined sky130.lib.spice]}]
+} -cleanup {
+    unset ::env(PDK_ROOT)
+    array set ::env $saved
+} -result {1 1}
+
+test sweep-sources-absolute {an absolute PDK_ROOT is kept as written} -setup {
+    set saved [array get ::env PDK_ROOT]
+    set ::env(PDK_ROOT) /opt/../opt/pdk
+} -body {
+    dict get [::hullpath::sweep::sources $sweep_kit] pdk_folder
+} -cleanup {
+    unset ::env(PDK_ROOT)
+    array set ::env $saved
+} -result /opt/../opt/pdk/sky130A
+
 cleanupTests

@@ -12,6 +12,7 @@ package require hullpath::limits
 package require hullpath::hull
 package require hullpath::sweep
 package require hullpath::design
+package require hullpath::guard
 
 namespace eval ::hullpath::pick {
     # screen        corner          supply    temperature  run
@@ -269,16 +270,14 @@ proc ::hullpath::pick::miss_text {miss margin maxima} {
 # ---------------------------------------------------------------- pick
 
 # Screens every candidate of one shape, writes the screen tables, and
-# writes the design file of the pick. Returns the picked row.
+# writes the design file of the pick. Returns the picked row. Every
+# program and path is checked before the first deck is written, and the
+# out folder is held by its lock until the pick ends.
 proc ::hullpath::pick::run {options} {
     set kit     [dict get $options kit]
-    set bits    [dict get $options bits]
-    set word    [dict get $options word]
-    set r       [dict get $options r]
-    set c       [dict get $options c]
     set out     [dict get $options out]
-    set command [dict get $options command]
-    set shape   [::hullpath::shapes::check $bits $word $r $c]
+    set shape   [::hullpath::shapes::check [dict get $options bits] [dict get $options word] \
+        [dict get $options r] [dict get $options c]]
     set margin  [dict get $kit pick_margin_pct]
     if {$margin >= 100} {
         error "hullpath: kit [dict get $kit name] gives pick_margin_pct $margin, which leaves no figure allowed"
@@ -286,6 +285,26 @@ proc ::hullpath::pick::run {options} {
     set limits  [::hullpath::limits::read [dict get $options limits]]
     set maxima  [maxima $kit $limits]
     ::hullpath::sweep::check_setup $kit
+    ::hullpath::guard::check_file [dict get $options design] "design file"
+    ::hullpath::guard::make_out $out
+
+    set lock [::hullpath::guard::take $out]
+    try {
+        return [screen_shape $options $shape $margin $maxima]
+    } finally {
+        ::hullpath::guard::release $lock
+    }
+}
+
+# The runs, tables and design file of the pick, once its folder is held.
+proc ::hullpath::pick::screen_shape {options shape margin maxima} {
+    set kit     [dict get $options kit]
+    set bits    [dict get $options bits]
+    set word    [dict get $options word]
+    set r       [dict get $options r]
+    set c       [dict get $options c]
+    set out     [dict get $options out]
+    set command [dict get $options command]
     set started [clock milliseconds]
 
     # path netlists and decks
@@ -319,6 +338,15 @@ proc ::hullpath::pick::run {options} {
         lappend table $row
     }
     set table [::hullpath::hull::order $table]
+
+    # A table of errors alone holds no figure, so the last good tables are
+    # kept.
+    set where "shape ($r,$c) of $bits bits"
+    if {$errors > 0 && $errors == [llength $table]} {
+        error "hullpath: all $errors candidates of $where have errors, so the tables\
+            in $out are kept (first: [::hullpath::sweep::first_error $table])"
+    }
+
     set measured {}
     foreach row $table {
         if {[dict get $row status] eq "ok"} {
@@ -349,7 +377,8 @@ proc ::hullpath::pick::run {options} {
         lappend rows $row
     }
     set meta [dict create kit [dict get $kit name] bits $bits word $word r $r c $c \
-        margin_pct $margin limits [dict get $options limits] runs $runs \
+        margin_pct $margin limits [dict get $options limits] \
+        {*}[::hullpath::sweep::sources $kit] runs $runs \
         workers $workers wall_s [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]]]
     dict for {screen at} [conditions $kit] {
         dict set meta $screen "[dict get $at process] [dict get $at vdd] V [dict get $at temp] C"
@@ -365,7 +394,6 @@ proc ::hullpath::pick::run {options} {
     }
 
     # outcome
-    set where "shape ($r,$c) of $bits bits"
     if {$errors} {
         error "hullpath: $errors candidates of $where have errors, see [file join $out screens.csv]"
     }
@@ -385,7 +413,7 @@ proc ::hullpath::pick::run {options} {
     set file [dict get $options design]
     file mkdir [file dirname $file]
     ::hullpath::report::write_whole $file [::hullpath::design::text [file tail $file] \
-        "picked row decoder of kit [dict get $kit name]" $command $design]\n
+        "picked row decoder of kit [dict get $kit name]" $command $design]\n "design file"
     puts "pick: $chosen, written to $file"
     return $picked
 }

@@ -12,6 +12,7 @@ package require hullpath::energy
 package require hullpath::report
 package require hullpath::hull
 package require hullpath::plot
+package require hullpath::guard
 
 namespace eval ::hullpath::sweep {
     variable chain_values {0 1 1.5 2}
@@ -143,6 +144,22 @@ proc ::hullpath::sweep::check_setup {kit} {
     if {![file readable $models]} {
         error "hullpath: kit [dict get $kit name] names model file $models, which cannot be read"
     }
+}
+
+# The PDK folder and model file that the decks name, as absolute paths.
+proc ::hullpath::sweep::sources {kit} {
+    set folder [file join [pwd] $::env(PDK_ROOT) [dict get $kit pdk]]
+    dict create pdk_folder $folder model_file [file join $folder [dict get $kit model_lib]]
+}
+
+# The first reason in the note of the first row, without its prefix.
+proc ::hullpath::sweep::first_error {rows} {
+    set note [dict get [lindex $rows 0] note]
+    set end  [string first "; " $note]
+    if {$end >= 0} {
+        set note [string range $note 0 $end-1]
+    }
+    regsub {^hullpath: } $note {}
 }
 
 # The path netlist of one candidate, with the decoder structure it used.
@@ -280,11 +297,11 @@ proc ::hullpath::sweep::run_largest_first {kit sized jobs_option what candidates
 # ---------------------------------------------------------------- sweep
 
 # Runs the sweep that the options describe and writes its tables. Returns
-# the number of candidates with an error.
+# the number of candidates with an error. Every program and path is
+# checked before the first deck is written, and the out folder is held
+# by its lock until the sweep ends.
 proc ::hullpath::sweep::run {options} {
     set kit     [dict get $options kit]
-    set bits    [dict get $options bits]
-    set word    [dict get $options word]
     set corners [dict get $options corners]
     set out     [dict get $options out]
     foreach corner $corners {
@@ -294,6 +311,28 @@ proc ::hullpath::sweep::run {options} {
         }
     }
     check_setup $kit
+
+    # gnuplot, when the sweep can draw a hull
+    if {[dict get $kit corner_typical] in $corners && [dict get $kit corner_slow] in $corners} {
+        ::hullpath::plot::check_gnuplot
+    }
+    ::hullpath::guard::make_out $out
+
+    set lock [::hullpath::guard::take $out]
+    try {
+        return [simulate $options]
+    } finally {
+        ::hullpath::guard::release $lock
+    }
+}
+
+# The runs and tables of the sweep, once its folder is held.
+proc ::hullpath::sweep::simulate {options} {
+    set kit     [dict get $options kit]
+    set bits    [dict get $options bits]
+    set word    [dict get $options word]
+    set corners [dict get $options corners]
+    set out     [dict get $options out]
     set started [clock milliseconds]
     set shapes  [::hullpath::shapes::list $bits $word]
     set vdd          [dict get $kit vdd_nominal]
@@ -330,6 +369,13 @@ proc ::hullpath::sweep::run {options} {
         }
         lappend table $row
     }
+
+    # A table of errors alone holds no figure, so the last good tables and
+    # their plot are kept.
+    if {$errors > 0 && $errors == [llength $table]} {
+        error "hullpath: all $errors candidates of the sweep have errors, so the tables\
+            in $out are kept (first: [first_error $table])"
+    }
     set hull  [mark_hull $kit $corners $table]
     set table [dict get $hull table]
 
@@ -341,7 +387,8 @@ proc ::hullpath::sweep::run {options} {
     set meta [dict create kit [dict get $kit name] bits $bits word $word \
         corners [join $corners ,] vdd $vdd temp $temp leak_corner $leak_process \
         leak_vdd $leak_vdd leak_temp $leak_temp runs $runs workers $workers \
-        wall_s [format %.1f $seconds] largest_devices $largest errors $errors]
+        wall_s [format %.1f $seconds] largest_devices $largest errors $errors \
+        {*}[sources $kit]]
     set columns [columns $corners]
     ::hullpath::report::write_csv  [file join $out candidates.csv] $columns $table
     ::hullpath::report::write_json [file join $out candidates.json] $meta $columns $table
