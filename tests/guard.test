@@ -562,6 +562,49 @@ test guard-design-under-file {a design path under a file fails before any deck} 
         [file exists [file join $folder runs]]
 } -match glob -result {1 1 {hullpath: cannot write design file */guard/design_file/plain/design.tcl, since */guard/design_file/plain is not a folder} 0}
 
+# ---------------------------------------------------------------- models
+
+# A PDK folder whose SKY130 model file is an empty file or a folder.
+proc guard_model_root {name kind} {
+    set folder [file join [guard_path $name] sky130A libs.tech combined]
+    file mkdir $folder
+    set model [file join $folder sky130.lib.spice]
+    if {$kind eq "folder"} {
+        file mkdir $model
+    } else {
+        guard_put $model ""
+    }
+    guard_path $name
+}
+
+test guard-model-relative-root {a relative PDK_ROOT gives decks an absolute model file} -setup {
+    set here [pwd]
+    set pdk_root [file normalize $::env(PDK_ROOT)]
+    cd [file dirname $pdk_root]
+} -body {
+    set folder [guard_path relative_root]
+    lassign [guard_sweep [list PDK_ROOT [file tail $pdk_root]] $folder --corners ss] status out err
+    set deck [lindex [glob [file join $folder runs r3_c0_n0_k0_ss deck.sp]] 0]
+    set lib  [lsearch -inline [split [guard_text $deck] \n] {.lib *}]
+    list $status $err $lib
+} -cleanup {
+    cd $here
+} -result [list 0 {} ".lib [file join [file normalize $::env(PDK_ROOT)] sky130A libs.tech combined sky130.lib.spice] ss"]
+
+test guard-model-empty {an empty model file fails before any deck} -body {
+    set folder [guard_path model_empty_out]
+    set root   [guard_model_root model_empty file]
+    list {*}[guard_failure [guard_sweep [list PDK_ROOT $root] $folder]] \
+        [file exists [file join $folder runs]]
+} -match glob -result {1 1 {hullpath: kit sky130 names model file */model_empty/sky130A/libs.tech/combined/sky130.lib.spice, which has no section .lib tt for corner tt} 0}
+
+test guard-model-folder {a model file that is a folder fails before any deck} -body {
+    set folder [guard_path model_folder_out]
+    set root   [guard_model_root model_folder folder]
+    list {*}[guard_failure [guard_pick [list PDK_ROOT $root] $folder [guard_path model_folder.tcl]]] \
+        [file exists [file join $folder runs]]
+} -match glob -result {1 1 {hullpath: kit sky130 names model file */model_folder/sky130A/libs.tech/combined/sky130.lib.spice, which is not a regular file} 0}
+
 # ---------------------------------------------------------------- sources
 
 proc guard_meta {path} {

@@ -201,7 +201,7 @@ test sweep-sources {the PDK folder and model file are absolute, from a relative 
     array set ::env $saved
 } -result {1 1}
 
-test sweep-sources-absolute {an absolute PDK_ROOT is kept as written} -setup {
+test sweep-sources-absolute {an absolute PDK_ROOT is named without its detours} -setup {
     set saved [array get ::env PDK_ROOT]
     set ::env(PDK_ROOT) /opt/../opt/pdk
 } -body {
@@ -209,6 +209,6 @@ test sweep-sources-absolute {an absolute PDK_ROOT is kept as written} -setup {
 } -cleanup {
     unset ::env(PDK_ROOT)
     array set ::env $saved
-} -result /opt/../opt/pdk/sky130A
+} -result /opt/pdk/sky130A
 
 cleanupTests

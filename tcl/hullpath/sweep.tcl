@@ -137,19 +137,13 @@ proc ::hullpath::sweep::access_outcome {results name path vdd where status_name 
 # ngspice, the PDK and the kit's model file, before any deck is written.
 proc ::hullpath::sweep::check_setup {kit} {
     ::hullpath::spice::check_ngspice
-    if {![info exists ::env(PDK_ROOT)]} {
-        error "hullpath: PDK_ROOT is not set"
-    }
-    set models [file join $::env(PDK_ROOT) [dict get $kit pdk] [dict get $kit model_lib]]
-    if {![file readable $models]} {
-        error "hullpath: kit [dict get $kit name] names model file $models, which cannot be read"
-    }
+    ::hullpath::kit::model_file $kit
 }
 
 # The PDK folder and model file that the decks name, as absolute paths.
 proc ::hullpath::sweep::sources {kit} {
-    set folder [file join [pwd] $::env(PDK_ROOT) [dict get $kit pdk]]
-    dict create pdk_folder $folder model_file [file join $folder [dict get $kit model_lib]]
+    dict create pdk_folder [file normalize [file join $::env(PDK_ROOT) [dict get $kit pdk]]] \
+        model_file [::hullpath::kit::model_path $kit]
 }
 
 # The first reason in the note of the first row, without its prefix.

@@ -13,7 +13,7 @@ Two commands do all the set-up on a fresh machine. Both first run `make deps`, w
 
 The parts can also be run alone with `make deps`, `make layout KIT=sky130` and `make signoff KIT=sky130`. `make memory KIT=sky130` runs one transient of the extracted inv16 and prints its peak memory. Built files go to `build/` and are never committed.
 
-The sizing tool is `bin/hullpath`, run from the project's root with `PDK_ROOT` set. Its commands are listed below.
+The sizing tool is `bin/hullpath`, run from the project's root with `PDK_ROOT` set. Its commands are listed below, and `bin/hullpath --help` prints their usage.
 
 | command | does |
 |---|---|
@@ -22,9 +22,11 @@ The sizing tool is `bin/hullpath`, run from the project's root with `PDK_ROOT` s
 | `bin/hullpath pick --bits 2048 --word 32 --shape 6,0 --kit sky130` | screens every candidate of one shape at the specification's worst conditions and writes the design file of the pick |
 | `bin/hullpath predict --kit sky130 --design designs/rowdec6_sky130.tcl --process ss --vdd 1.6 --temp -40` | simulates the path of a design at one process, supply and temperature and prints `delay_ns`, `rise_ps` and `energy_pj` |
 
-The sweep takes `--corners`, `--jobs` and `--out` as well. It runs each ngspice deck in its own folder under `build/runs/KIT-BITS-WORD/runs/` and writes `candidates.csv` and `candidates.json` beside them. A table is written under a temporary name and renamed when complete, so a sweep that stops leaves the last good table. Each row gives the delay, word-line rise, energy per access and its non-switching part at each corner, the leakage at the fast corner, 125 C and the high supply, whether the candidate lies on the hull, and a status of `ok`, `too_slow` or `error` with its reason. The hull is the set of candidates that no other candidate beats in both energy at tt and delay at ss, and `hull.png` plots every candidate in those two figures with the hull joined. The sweep exits non-zero when any row is an error.
+The sweep takes `--corners`, `--jobs` and `--out` as well. The worker count of `--jobs` is capped by the cores and by the memory per run that the kit file gives. It runs each ngspice deck in its own folder under `build/runs/KIT-BITS-WORD/runs/` and writes `candidates.csv` and `candidates.json` beside them. A table is written under a temporary name and renamed when complete, so a sweep that stops leaves the last good table. Each row gives the delay, word-line rise, energy per access and its non-switching part at each corner, the leakage at the fast corner, 125 C and the high supply, whether the candidate lies on the hull, and a status of `ok`, `too_slow` or `error` with its reason. The hull is the set of candidates that no other candidate beats in both energy at tt and delay at ss, and `hull.png` plots every candidate in those two figures with the hull joined. The sweep exits non-zero when any row is an error.
 
 The pick screens delay and rise at ss at the low supply and at both temperature ends, energy at tt at the high supply and at both ends, and leakage at ff, 125 C and the high supply. Each figure must stay under its limit in the locked limits file less the margin `pick_margin_pct` of the kit file. The pick is the passing candidate of least energy, with delay breaking a tie, and the pick fails and names the closest candidate when none passes. It writes `screens.csv` and `screens.json` under `build/runs/pick-KIT-BITS-WORD-rR_cC/` and the design file `designs/rowdecR_KIT.tcl`, whose first lines name the command that made it. The design files of the drawn array are committed. Predict refuses a design whose shape is not the drawn array of the kit file or whose devices differ from the kit's, so that its figures and the extracted benches carry the same load.
+
+Each command checks its inputs before the first deck is written. The kit file gives the range of supply and temperature in which its models are used, 1.6 to 1.95 V and -40 to 125 C on SKY130. Predict refuses a condition outside that range, and the pick refuses a limits row that reaches outside it. The model file must be a regular file under `$PDK_ROOT` that holds the section which the kit file's `corner_sections` names for each corner, and the decks name it by its absolute path. The limits file is read with Python's `tomllib`, and a bound that is not a finite number, a maximum below its minimum, and a maximum of zero or less on a row without a negative minimum are refused. The out folder, the design path, ngspice, setpriv and gnuplot are checked as well. A sweep or pick holds its out folder through the lock file `hullpath.lock` while it runs, and a second run into a held folder is refused. A lock left by a process that has ended is taken over. When every candidate is an error, the last good tables and plot are kept and the command exits non-zero. Each ngspice run is started through `setpriv --pdeathsig KILL`, so that the kernel ends the runs of a sweep or pick that is stopped by a signal. The tables of both commands name the model file and PDK folder in their JSON.
 
 ## 2. Tools
 
@@ -35,6 +37,7 @@ The project needs the tools in the table below. `make deps` installs Tcl with tc
 | tclsh 8.6 with tcllib | the tool and its tests |
 | Python 3.11 or later | its standard `tomllib` reads the limits files for the pick |
 | gnuplot | the hull plot of the sweep |
+| setpriv of util-linux | starts each ngspice run so that it ends with the tool |
 | `signoff` | the project's sign-off, which checks DRC, LVS, extraction, the lock and the specification table |
 | Magic, netgen, ngspice 45, KLayout | drawing, extraction, LVS and simulation, run by the layout scripts and by `signoff` |
 | SKY130 and SG13G2 under `$PDK_ROOT` | the process kits, `sky130A` and `ihp-sg13g2` |
