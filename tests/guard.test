@@ -457,7 +457,7 @@ test guard-check-file-pipe {a design path that is a named pipe is refused} -body
     set path [guard_path design.pipe]
     exec mkfifo $path
     list [catch {::hullpath::guard::check_file $path "design file"} message] $message
-} -result [list 1 "hullpath: design file [file join $guard_folder design.pipe] is a fifo, not a regular file"]
+} -result [list 1 "hullpath: cannot write design file [file join $guard_folder design.pipe]: it is a fifo, not a regular file"]
 
 # ---------------------------------------------------------------- signals
 
@@ -552,7 +552,7 @@ test guard-design-folder {a design path that is a folder fails before any deck} 
     set design [file join $folder design.tcl]
     file mkdir $design
     list {*}[guard_failure [guard_pick {} $folder $design]] [file exists [file join $folder runs]]
-} -match glob -result {1 1 {hullpath: design file */guard/design_folder/design.tcl is a folder, not a file} 0}
+} -match glob -result {1 1 {hullpath: cannot write design file */guard/design_folder/design.tcl: it is a folder} 0}
 
 test guard-design-under-file {a design path under a file fails before any deck} -body {
     set folder [guard_path design_file]

@@ -3,6 +3,7 @@
 # ============================================================================
 
 package require Tcl 8.6
+package require hullpath::report
 
 namespace eval ::hullpath::guard {
     # setting         value
@@ -38,20 +39,11 @@ proc ::hullpath::guard::check_place {path what} {
     }
 }
 
-# A file that is written whole at the end of a run. A table is renamed
-# onto it, which would replace a device or pipe of that name.
+# A file that is written whole at the end of a run.
 proc ::hullpath::guard::check_file {path what} {
-    if {[file exists $path]} {
-        file stat $path status
-        if {$status(type) eq "directory"} {
-            error "hullpath: $what $path is a folder, not a file"
-        }
-        if {$status(type) ne "file"} {
-            error "hullpath: $what $path is a $status(type), not a regular file"
-        }
-        if {![file writable $path]} {
-            error "hullpath: $what $path is not writable"
-        }
+    ::hullpath::report::check_target $path $what
+    if {[file exists $path] && ![file writable $path]} {
+        error "hullpath: cannot write $what $path: it is not writable"
     }
     check_place $path $what
 }

@@ -41,23 +41,28 @@ proc ::hullpath::report::check_table {path columns rows} {
 
 # ---------------------------------------------------------------- writing
 
+# A file that is renamed into place must be a regular file or absent. A
+# rename onto a folder would move the file into it, and one onto a
+# device or pipe would put the file in its place.
+proc ::hullpath::report::check_target {path what} {
+    if {![file exists $path]} {
+        return
+    }
+    file stat $path status
+    if {$status(type) eq "directory"} {
+        error "hullpath: cannot write $what $path: it is a folder"
+    }
+    if {$status(type) ne "file"} {
+        error "hullpath: cannot write $what $path: it is a $status(type), not a regular file"
+    }
+}
+
 # The table goes to PATH.partial and is renamed onto PATH only once it is
 # closed, so a failed write leaves the last good table in place. WHAT
 # names the file in messages.
 proc ::hullpath::report::write_whole {path text {what table}} {
     set partial $path.partial
-
-    # A rename onto a folder would move the table into it, and one onto a
-    # device or pipe would put the table in its place.
-    if {[file exists $path]} {
-        file stat $path status
-        if {$status(type) eq "directory"} {
-            error "hullpath: cannot write $what $path: it is a folder"
-        }
-        if {$status(type) ne "file"} {
-            error "hullpath: cannot write $what $path: it is a $status(type), not a regular file"
-        }
-    }
+    check_target $path $what
 
     set channel ""
     set code [catch {
