@@ -9,6 +9,7 @@ package require hullpath::report
 package require hullpath::kit
 package require hullpath::sweep
 package require hullpath::guard
+package require hullpath::pick
 
 if {![info exists ::env(PDK_ROOT)]} {
     set ::env(PDK_ROOT) /opt/pdk
@@ -382,6 +383,32 @@ test guard-lock-self-inside {a sweep in this process refuses a folder this proce
     }
     list $code $message [file exists [file join $folder hullpath.lock]]
 } -match glob -result [list 1 "hullpath: out folder */guard/self_inside is in use by process [pid] (tclsh*), whose lock is */guard/self_inside/hullpath.lock" 0]
+
+test guard-lock-predict {a prediction refuses a run folder this process holds} -body {
+    set folder [guard_path predict_inside]
+    file mkdir $folder
+    set design [::hullpath::design::load [file join $guard_root designs rowdec6_sky130.tcl]]
+    set lock   [::hullpath::guard::take $folder]
+    try {
+        guard_with {} {
+            set code [catch {::hullpath::pick::predict [::hullpath::kit::load sky130] $design \
+                ss 1.6 -40 $folder} message]
+        }
+    } finally {
+        ::hullpath::guard::release $lock
+    }
+    list $code $message [file exists [file join $folder deck.sp]]
+} -match glob -result [list 1 "hullpath: out folder */guard/predict_inside is in use by process [pid] (tclsh*), whose lock is */guard/predict_inside/hullpath.lock" 0]
+
+test guard-lock-predict-released {a prediction releases the lock of its run folder} -body {
+    set folder [guard_path predict_released]
+    set design [::hullpath::design::load [file join $guard_root designs rowdec6_sky130.tcl]]
+    guard_with {} {
+        set figures [::hullpath::pick::predict [::hullpath::kit::load sky130] $design \
+            ss 1.6 -40 $folder]
+    }
+    list [dict exists $figures delay_ns] [file exists [file join $folder hullpath.lock]]
+} -result {1 0}
 
 # ---------------------------------------------------------------- process table
 

@@ -427,7 +427,8 @@ proc ::hullpath::pick::screen_shape {options shape margin maxima} {
 # ---------------------------------------------------------------- predict
 
 # The path of a design at one process, supply and temperature, with the
-# word-line load of the drawn array.
+# word-line load of the drawn array. Its run folder is held by a lock, as
+# the out folder of a sweep is.
 proc ::hullpath::pick::predict {kit design process vdd temp folder} {
     if {$process ni [dict get $kit corners]} {
         error "hullpath: process '$process' is not one of kit [dict get $kit name]'s corners\
@@ -442,7 +443,13 @@ proc ::hullpath::pick::predict {kit design process vdd temp folder} {
         init [list "set ngbehavior=[dict get $kit ngspice_behavior]" "set num_threads=1"] \
         required {start_away settled} \
         deck [::hullpath::netlist::access_deck $kit $path $process $vdd $temp]]
-    set result  [dict get [::hullpath::spice::run_jobs [list $job] -workers 1] predict]
+    ::hullpath::guard::make_out $folder
+    set lock [::hullpath::guard::take $folder]
+    try {
+        set result [dict get [::hullpath::spice::run_jobs [list $job] -workers 1] predict]
+    } finally {
+        ::hullpath::guard::release $lock
+    }
     set figures [::hullpath::sweep::access_figures $path $result $vdd]
     if {![dict get $figures settled]} {
         error "hullpath: the path has not settled by $::hullpath::netlist::stop_ns ns at\
