@@ -4,6 +4,7 @@
 
 package require Tcl 8.6
 package require json
+package require hullpath::kit
 
 namespace eval ::hullpath::limits {
     variable converter [file join [file dirname [file normalize [info script]]] toml_json.py]
@@ -225,13 +226,11 @@ proc ::hullpath::limits::is_number {word} {
     regexp {^[+-]?(0|[1-9][0-9]*)(\.[0-9]+)?([eE][+-]?[0-9]+)?$} $word
 }
 
-# Tcl reads 1e999 and an integer past the double range as Inf.
+# Tcl reads 1e999 and an integer past the double range as Inf. The kit
+# reader's test of a finite decimal takes no leading plus sign, which
+# TOML allows.
 proc ::hullpath::limits::finite {word} {
-    if {![is_number $word]} {
-        return 0
-    }
-    set value [expr {double($word)}]
-    expr {$value > -Inf && $value < Inf}
+    expr {[is_number $word] && [::hullpath::kit::finite [string trimleft $word +]]}
 }
 
 # ---------------------------------------------------------------- converter
