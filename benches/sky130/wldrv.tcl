@@ -1,0 +1,181 @@
+# ============================================================================
+# wldrv.tcl  delay and rise of each extracted word-line driver
+# ============================================================================
+
+package require Tcl 8.6
+
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+lappend auto_path [file join $root tcl]
+package require hullpath::kit
+package require hullpath::limits
+package require hullpath::spice
+package require hullpath::report
+package require hullpath::stage
+
+namespace eval ::wldrv {
+    variable limits     signoff/rowdec6_sky130.limits.toml
+    variable extracted  build/extracted
+    variable out        build/sky130/bench/wldrv
+
+    # Wire corners from the kit's own corner files. The metal1 and metal2
+    # sheet resistance is 0.124 ohm/sq at nominal and moves by 0.019 in
+    # parameters_res_low and _high, and the field-oxide capacitance
+    # factor sw_fox_cap moves by 0.19 in parameters_cap_low and _high.
+    # Every extracted resistor and capacitor of the cell is scaled alike.
+    # corner        resistance  capacitance
+    variable wires {
+        low         0.847       0.81
+        high        1.153       1.19
+    }
+}
+
+# ---------------------------------------------------------------- conditions
+
+# The supply and temperature crossings of the slow and fast process at
+# the low supply, and both wire corners at the slow and fast corners.
+proc ::wldrv::crossings {kit corners} {
+    variable wires
+    set low  [dict get $kit vdd_low]
+    set list [list \
+        [::hullpath::stage::condition ss_cold_low [dict get $kit corner_slow] $low \
+            [dict get $kit temp_cold]] \
+        [::hullpath::stage::condition ff_hot_low [dict get $kit corner_fast] $low \
+            [dict get $kit temp_hot]]]
+    foreach corner $corners {
+        if {[dict get $corner process] ni [list [dict get $kit corner_slow] [dict get $kit corner_fast]]} {
+            continue
+        }
+        foreach {wire resistance capacitance} $wires {
+            lappend list [::hullpath::stage::condition [dict get $corner name]_wire_$wire \
+                [dict get $corner process] [dict get $corner vdd] [dict get $corner temp] \
+                $resistance $capacitance]
+        }
+    }
+    return $list
+}
+
+# ---------------------------------------------------------------- arguments
+
+proc ::wldrv::arguments {words} {
+    variable out
+    set options [dict create crossings 0 out $out cells {}]
+    while {[llength $words]} {
+        set words [lassign $words word]
+        switch -glob -- $word {
+            --crossings { dict set options crossings 1 }
+            --out {
+                if {![llength $words]} {
+                    error "hullpath: option --out needs a folder"
+                }
+                set words [lassign $words folder]
+                dict set options out $folder
+            }
+            -* { error "hullpath: unknown option $word (--crossings, --out)" }
+            default {
+                ::hullpath::stage::chain $word
+                dict lappend options cells $word
+            }
+        }
+    }
+    if {![llength [dict get $options cells]]} {
+        error "usage: tclsh benches/sky130/wldrv.tcl \[--crossings\] \[--out FOLDER\] CELL..."
+    }
+    return $options
+}
+
+proc ::wldrv::read_file {path what} {
+    if {[catch {open $path r} channel]} {
+        error "hullpath: cannot read $what $path; run signoff extract first"
+    }
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# ---------------------------------------------------------------- main
+
+proc ::wldrv::main {words} {
+    variable limits
+    variable extracted
+    set options [arguments $words]
+    set kit     [::hullpath::kit::load sky130]
+    ::hullpath::kit::model_file $kit
+    set corners [::hullpath::stage::corners [::hullpath::limits::read $limits]]
+    set conditions [expr {[dict get $options crossings] ? [crossings $kit $corners] : $corners}]
+    set out     [dict get $options out]
+    set init    [list "set ngbehavior=[dict get $kit ngspice_behavior]" "set num_threads=1"]
+
+    # decks
+    set jobs {}
+    foreach cell [dict get $options cells] {
+        set text [read_file [file join $extracted $cell.spice] "extracted netlist"]
+        foreach condition $conditions {
+            set driver [::hullpath::stage::scaled $text $cell \
+                [dict get $condition resistance] [dict get $condition capacitance]]
+            foreach {form subckt} [list extracted $driver model ""] {
+                lappend jobs [dict create \
+                    name     $cell/[dict get $condition name]/$form \
+                    folder   [file join $out $cell [dict get $condition name] $form] \
+                    deck     [::hullpath::stage::deck $kit $cell $condition $subckt] \
+                    init     $init \
+                    required $::hullpath::stage::figures]
+            }
+        }
+    }
+    set results [::hullpath::spice::run_jobs $jobs -kit $kit]
+
+    # figures
+    set rows     {}
+    set failures {}
+    foreach cell [dict get $options cells] {
+        foreach condition $conditions {
+            set where "$cell at [::hullpath::stage::label $condition]"
+            set figures {}
+            foreach form {extracted model} {
+                set result [dict get $results $cell/[dict get $condition name]/$form]
+                if {[dict get $result status] ne "ok"} {
+                    error [dict get $result message]
+                }
+                ::hullpath::stage::check_sense "$where, $form" [dict get $result figures]
+                dict set figures $form [dict get $result figures]
+            }
+            set row [dict create cell $cell condition [dict get $condition name]]
+            foreach name {delay_ps rise_ps fall_delay_ps fall_ps} {
+                set value [dict get $figures extracted $name]
+                set model [dict get $figures model $name]
+                dict set row $name [format %.1f $value]
+                dict set row model_$name [format %.1f $model]
+                if {[catch {::hullpath::stage::check_ratio $where $name $value $model} ratio]} {
+                    lappend failures $ratio
+                    set ratio [expr {double($value) / $model}]
+                }
+                dict set row ${name}_error_pct [format %.1f [expr {100.0 * ($ratio - 1)}]]
+            }
+            lappend rows $row
+        }
+    }
+
+    # tables
+    set columns {cell condition delay_ps model_delay_ps delay_ps_error_pct
+        rise_ps model_rise_ps rise_ps_error_pct fall_delay_ps model_fall_delay_ps
+        fall_delay_ps_error_pct fall_ps model_fall_ps fall_ps_error_pct}
+    set name [expr {[dict get $options crossings] ? "crossings" : "corners"}]
+    ::hullpath::report::write_csv [file join $out $name.csv] $columns $rows
+    set shown [dict create cell cell condition condition delay_ps "delay (ps)" \
+        model_delay_ps "model (ps)" delay_ps_error_pct "error (%)" rise_ps "rise (ps)" \
+        model_rise_ps "model (ps)" rise_ps_error_pct "error (%)" \
+        fall_delay_ps "fall delay (ps)" fall_ps "fall (ps)"]
+    puts [::hullpath::report::markdown $shown $rows]
+    if {[llength $failures]} {
+        error [join $failures \n]
+    }
+}
+
+# The tests source this file for its procedures, so it runs only when
+# tclsh is given it.
+if {[file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {::wldrv::main $argv} message]} {
+        puts stderr $message
+        exit 1
+    }
+}

@@ -1,0 +1,252 @@
+# ============================================================================
+# stage.tcl  word-line driver step, extracted cell against the model
+# ============================================================================
+
+package require Tcl 8.6
+package require hullpath::kit
+package require hullpath::logic
+package require hullpath::netlist
+
+namespace eval ::hullpath::stage {
+    # timing              value
+    variable up_ps        200      ;# input A starts to rise
+    variable down_ps      5200     ;# input A starts to fall
+    variable ramp_ps      100      ;# input ramp, 0 to 100 percent
+    variable stop_ps      10200
+    variable print_ps     2
+    variable max_step_ps  10
+    variable reltol       1e-4
+
+    # checks              value
+    variable settled      0.1      ;# share of VDD that counts as low or high
+    variable ratio_least  0.667    ;# extracted over model, least and
+    variable ratio_most   1.5      ;# greatest, so that a factor of 2 fails
+
+    variable ports        {A B WL VDD VSS}
+    variable figures      {delay_ps rise_ps fall_delay_ps fall_ps
+                           start_share high_share end_share}
+}
+
+# ---------------------------------------------------------------- names
+
+# Cell name of the driver with chain k, such as wldrv_k1p5 for k = 1.5.
+proc ::hullpath::stage::cell {k} {
+    string cat wldrv_k [string map {. p} [::hullpath::logic::chain_value $k]]
+}
+
+proc ::hullpath::stage::chain {cell} {
+    if {![regexp {^wldrv_k([0-9]+(?:p[0-9]+)?)$} $cell -> digits]} {
+        error "hullpath: '$cell' is not a word-line driver cell (wldrv_k0, wldrv_k1, wldrv_k1p5, wldrv_k2)"
+    }
+    set k [string map {p .} $digits]
+    if {[catch {::hullpath::logic::chain_value $k} value] || [cell $value] ne $cell} {
+        error "hullpath: '$cell' is not a word-line driver cell (wldrv_k0, wldrv_k1, wldrv_k1p5, wldrv_k2)"
+    }
+    return $value
+}
+
+# ---------------------------------------------------------------- conditions
+
+# One condition: process, supply, temperature and the factors on every
+# wire resistance and capacitance.
+proc ::hullpath::stage::condition {name process vdd temp {resistance 1} {capacitance 1}} {
+    foreach {what value} [list supply $vdd temperature $temp \
+            "resistance factor" $resistance "capacitance factor" $capacitance] {
+        if {![::hullpath::kit::finite $value]} {
+            error "hullpath: condition $name has $what '$value', not a finite number"
+        }
+    }
+    foreach {what value} [list "resistance factor" $resistance "capacitance factor" $capacitance] {
+        if {$value <= 0} {
+            error "hullpath: condition $name has $what $value, not above zero"
+        }
+    }
+    dict create name $name process $process vdd $vdd temp $temp \
+        resistance $resistance capacitance $capacitance
+}
+
+# The corners of a limits file, each at its own supply and temperature.
+proc ::hullpath::stage::corners {limits} {
+    lmap corner [dict get $limits corners] {
+        condition [dict get $corner name] [dict get $corner process] \
+            [dict get $corner vdd] [dict get $corner temp]
+    }
+}
+
+# ---------------------------------------------------------------- netlists
+
+# The extracted cell's subcircuit with every resistance and capacitance
+# scaled. Its port list must be the driver's.
+proc ::hullpath::stage::scaled {text cell resistance capacitance} {
+    variable ports
+    set lines  {}
+    set header ""
+    set ended  0
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            set header $words
+        } elseif {$first eq ".ends"} {
+            set ended 1
+        } elseif {[string index $first 0] in {r c}} {
+            if {[llength $words] != 4 || ![::hullpath::kit::finite [lindex $words 3]]} {
+                error "hullpath: extracted $cell, line $number is not 'NAME NODE NODE VALUE': $line"
+            }
+            set factor [expr {[string index $first 0] eq "r" ? $resistance : $capacitance}]
+            set line [format "%s %s %s %.6g" {*}[lrange $words 0 2] \
+                [expr {[lindex $words 3] * $factor}]]
+        }
+        lappend lines $line
+    }
+    if {$header eq ""} {
+        error "hullpath: extracted $cell has no .subckt line"
+    }
+    if {[lindex $header 1] ne $cell || [lrange $header 2 end] ne $ports} {
+        error "hullpath: extracted $cell opens '[join $header]', not '.subckt $cell [join $ports]'"
+    }
+    if {!$ended} {
+        error "hullpath: extracted $cell has no .ends line"
+    }
+    join $lines \n
+}
+
+# Kit devices of the NAND2 and chain k as the path netlist models them,
+# between nets a, b, wl and the supply vdd.
+proc ::hullpath::stage::model {kit k} {
+    set lines [::hullpath::netlist::gate_devices $kit nand nand 1 {a b} nand vdd "" 1]
+    foreach gate [::hullpath::logic::with_chain wl wl. wl_ nand $k wl wordline] {
+        lappend lines {*}[::hullpath::netlist::gate_devices $kit \
+            [::hullpath::netlist::spice_net [dict get $gate name]] [dict get $gate type] \
+            [dict get $gate size] \
+            [lmap net [dict get $gate inputs] {::hullpath::netlist::spice_net $net}] \
+            [::hullpath::netlist::spice_net [dict get $gate output]] vdd \
+            [dict get $gate drives] 1]
+    }
+    return $lines
+}
+
+# The word line of the drawn array as the path netlist lumps it: a pi
+# section of the strap with half the cells' access devices at each end.
+proc ::hullpath::stage::load {kit condition} {
+    set shape [dict create rows [dict get $kit array_rows] \
+        cells_per_line [dict get $kit array_cells_per_line]]
+    set wire [::hullpath::netlist::wire $kit wordline $shape]
+    dict set wire r_ohm [expr {[dict get $wire r_ohm] * [dict get $condition resistance]}]
+    dict set wire c_ff  [expr {[dict get $wire c_ff] * [dict get $condition capacitance]}]
+    set lines [::hullpath::netlist::pi_lines wl wl wl_far $wire]
+    foreach end {wl wl_far} {
+        lappend lines [::hullpath::netlist::device $kit ${end}_access n 0 $end 0 0 \
+            [dict get $kit access_width_um] [dict get $kit access_length_um] 1 \
+            [dict get $shape cells_per_line]]
+    }
+    return $lines
+}
+
+# ---------------------------------------------------------------- deck
+
+# A rising and a falling step on A with B held high, driving the word
+# line. driver is the extracted subcircuit's text, or "" for the model.
+proc ::hullpath::stage::deck {kit cell condition driver} {
+    variable up_ps
+    variable down_ps
+    variable ramp_ps
+    variable stop_ps
+    variable print_ps
+    variable max_step_ps
+    variable reltol
+
+    set k    [chain $cell]
+    set vdd  [dict get $condition vdd]
+    set form [expr {$driver eq "" ? "model" : "extracted"}]
+    set lines [list \
+        [format "* %s step, %s, %s" $cell $form [label $condition]] \
+        ".lib [::hullpath::kit::model_path $kit] [::hullpath::kit::section $kit [dict get $condition process]]" \
+        ".temp [dict get $condition temp]" \
+        ".param supply = $vdd" \
+        "" \
+        "VDD vdd 0 {supply}" \
+        "VB b 0 {supply}" \
+        [format "VA a 0 pwl(0 0 %dp 0 %dp {supply} %dp {supply} %dp 0)" \
+            $up_ps [expr {$up_ps + $ramp_ps}] $down_ps [expr {$down_ps + $ramp_ps}]] \
+        ""]
+    if {$driver eq ""} {
+        lappend lines "* driver as the path netlist models it" {*}[model $kit $k]
+    } else {
+        lappend lines "* extracted driver" $driver "XDUT a b wl vdd 0 $cell"
+    }
+    lappend lines "" "* word-line load" {*}[load $kit $condition] ""
+    lappend lines ".options reltol = $reltol"
+    lappend lines [format ".tran %dp %dp 0 %dp" $print_ps $stop_ps $max_step_ps]
+
+    set half [::hullpath::netlist::number [expr {$vdd / 2.0}]]
+    set low  [::hullpath::netlist::number [expr {0.1 * $vdd}]]
+    set high [::hullpath::netlist::number [expr {0.9 * $vdd}]]
+    lappend lines "" ".control" "run" \
+        "meas tran input_up when v(a)=$half rise=1" \
+        "meas tran line_up when v(wl_far)=$half rise=1" \
+        "meas tran input_down when v(a)=$half fall=1" \
+        "meas tran line_down when v(wl_far)=$half fall=1" \
+        "meas tran rise_s trig v(wl_far) val=$low rise=1 targ v(wl_far) val=$high rise=1" \
+        "meas tran fall_s trig v(wl_far) val=$high fall=1 targ v(wl_far) val=$low fall=1" \
+        [format "meas tran start_v find v(wl_far) at=%dp" [expr {$up_ps - 10}]] \
+        [format "meas tran high_v find v(wl_far) at=%dp" [expr {$down_ps - 10}]] \
+        [format "meas tran end_v find v(wl_far) at=%dp" $stop_ps] \
+        "let delay_ps = (line_up - input_up) * 1e12" \
+        "let rise_ps = rise_s * 1e12" \
+        "let fall_delay_ps = (line_down - input_down) * 1e12" \
+        "let fall_ps = fall_s * 1e12" \
+        "let start_share = start_v / $vdd" \
+        "let high_share = high_v / $vdd" \
+        "let end_share = end_v / $vdd" \
+        "print delay_ps rise_ps fall_delay_ps fall_ps start_share high_share end_share" \
+        ".endc" ".end"
+    join $lines \n
+}
+
+proc ::hullpath::stage::label {condition} {
+    dict with condition {}
+    set text [format "%s, %s V, %s C" $process $vdd $temp]
+    if {$resistance != 1 || $capacitance != 1} {
+        append text [format ", wire R x%s, C x%s" $resistance $capacitance]
+    }
+    return $text
+}
+
+# ---------------------------------------------------------------- checks
+
+# The word line must start low, be high before A falls and end low, or
+# the edges measured are not the ones meant.
+proc ::hullpath::stage::check_sense {where figures} {
+    variable settled
+    foreach {name want} {start_share low high_share high end_share low} {
+        if {![dict exists $figures $name] || ![::hullpath::kit::finite [dict get $figures $name]]} {
+            error "hullpath: $where printed no $name"
+        }
+        set share [dict get $figures $name]
+        if {($want eq "low" && $share >= $settled) || ($want eq "high" && $share <= 1 - $settled)} {
+            error "hullpath: $where has the word line at $share of VDD where it should be $want"
+        }
+    }
+}
+
+# The extracted figure over the model's must lie within the ratio band.
+proc ::hullpath::stage::check_ratio {where name extracted model} {
+    variable ratio_least
+    variable ratio_most
+    foreach value [list $extracted $model] {
+        if {![::hullpath::kit::finite $value] || $value <= 0} {
+            error "hullpath: $where has $name '$value', not a positive number"
+        }
+    }
+    set ratio [expr {double($extracted) / $model}]
+    if {$ratio < $ratio_least || $ratio > $ratio_most} {
+        error [format "hullpath: %s has %s %s extracted against %s modelled, a ratio of %.3f outside %s to %s" \
+            $where $name $extracted $model $ratio $ratio_least $ratio_most]
+    }
+    return $ratio
+}
+
+package provide hullpath::stage 0.1

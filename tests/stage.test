@@ -1,0 +1,272 @@
+# ============================================================================
+# stage.test  word-line driver bench: names, netlists, decks and checks
+# ============================================================================
+
+package require tcltest 2.5
+namespace import -force ::tcltest::*
+package require hullpath::kit
+package require hullpath::limits
+package require hullpath::stage
+
+if {![info exists ::env(PDK_ROOT)]} {
+    set ::env(PDK_ROOT) /opt/pdk
+}
+set stage_root   [file dirname [file dirname [file normalize [info script]]]]
+set stage_bench  [file join $stage_root benches sky130 wldrv.tcl]
+set stage_fake   [file join $stage_root tests cases guard bin]
+set stage_kit    [::hullpath::kit::load sky130]
+set stage_limits [::hullpath::limits::read [file join $stage_root signoff rowdec6_sky130.limits.toml]]
+set stage_folder [file join [temporaryDirectory] stage]
+file delete -force $stage_folder
+file mkdir $stage_folder
+
+source $stage_bench
+
+# ---------------------------------------------------------------- helpers
+
+proc stage_netlist {{header ".subckt wldrv_k1p5 A B WL VDD VSS"} {body ""} {ends ".ends wldrv_k1p5"}} {
+    if {$body eq ""} {
+        set body [list "X0 WL n1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15" \
+            "Rw0 WL WL__1 100" "Cw0 WL VSS 1e-15"]
+    }
+    join [list "* wldrv_k1p5, extracted by Magic" $header {*}$body $ends] \n
+}
+
+proc stage_condition {{resistance 1} {capacitance 1}} {
+    ::hullpath::stage::condition tt tt 1.8 27 $resistance $capacitance
+}
+
+# Runs the bench with the given settings in the environment and returns
+# its exit status and standard error.
+proc stage_run {settings args} {
+    set saved [array get ::env]
+    foreach {name value} $settings {
+        set ::env($name) $value
+    }
+    set status [catch {
+        exec tclsh $::stage_bench {*}$args 2>@1
+    } output]
+    foreach name [array names ::env] {
+        if {![dict exists $saved $name]} {
+            unset ::env($name)
+        }
+    }
+    array set ::env $saved
+    list $status $output
+}
+
+# ---------------------------------------------------------------- names
+
+test stage-cell-names {each chain value has its cell, and back} -body {
+    lmap k {0 1 1.5 2} {
+        set cell [::hullpath::stage::cell $k]
+        list $cell [::hullpath::stage::chain $cell]
+    }
+} -result {{wldrv_k0 0} {wldrv_k1 1} {wldrv_k1p5 1.5} {wldrv_k2 2}}
+
+test stage-cell-unknown-value {a chain value outside the four is refused} -body {
+    ::hullpath::stage::cell 3
+} -returnCodes error -match glob -result {*chain value '3' is not one of*}
+
+test stage-chain-unknown {names that are no driver cell are refused} -body {
+    lmap name {wldrv_k3 wldrv_k1.5 wldrv_k1p50 wldrv_k01 wldrv_k wldrv nand2 {}} {
+        catch {::hullpath::stage::chain $name}
+    }
+} -result {1 1 1 1 1 1 1 1}
+
+# ---------------------------------------------------------------- conditions
+
+test stage-corners-locked {the corners are the limits file's, at its supply and temperature} -body {
+    lmap condition [::hullpath::stage::corners $::stage_limits] {
+        dict with condition {}
+        list $name $process $vdd $temp $resistance $capacitance
+    }
+} -result {{tt tt 1.8 27 1 1} {ss ss 1.6 125 1 1} {ff ff 1.95 -40 1 1}}
+
+test stage-condition-garbled {a supply that is no number is refused} -body {
+    ::hullpath::stage::condition tt tt 1.8V 27
+} -returnCodes error -result {hullpath: condition tt has supply '1.8V', not a finite number}
+
+test stage-condition-zero-factor {a wire factor of zero is refused} -body {
+    ::hullpath::stage::condition tt tt 1.8 27 1 0
+} -returnCodes error -result {hullpath: condition tt has capacitance factor 0, not above zero}
+
+test stage-crossings {the crossings are the low-supply corners and the wire corners} -body {
+    lmap condition [::wldrv::crossings $::stage_kit [::hullpath::stage::corners $::stage_limits]] {
+        dict with condition {}
+        list $name $process $vdd $temp $resistance $capacitance
+    }
+} -result {{ss_cold_low ss 1.6 -40 1 1} {ff_hot_low ff 1.6 125 1 1} {ss_wire_low ss 1.6 125 0.847 0.81} {ss_wire_high ss 1.6 125 1.153 1.19} {ff_wire_low ff 1.95 -40 0.847 0.81} {ff_wire_high ff 1.95 -40 1.153 1.19}}
+
+# ---------------------------------------------------------------- netlists
+
+test stage-scaled-values {every resistor and capacitor is scaled, devices are not} -body {
+    set text [::hullpath::stage::scaled [stage_netlist] wldrv_k1p5 1.153 1.19]
+    lrange [split $text \n] 2 4
+} -result {{X0 WL n1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15} {Rw0 WL WL__1 115.3} {Cw0 WL VSS 1.19e-15}}
+
+test stage-scaled-ports {a netlist with other ports is refused} -body {
+    ::hullpath::stage::scaled [stage_netlist ".subckt wldrv_k1p5 B A WL VDD VSS"] wldrv_k1p5 1 1
+} -returnCodes error -match glob -result {*opens '.subckt wldrv_k1p5 B A WL VDD VSS', not*}
+
+test stage-scaled-other-cell {a netlist of another cell is refused} -body {
+    ::hullpath::stage::scaled [stage_netlist ".subckt wldrv_k2 A B WL VDD VSS"] wldrv_k1p5 1 1
+} -returnCodes error -match glob -result {*opens '.subckt wldrv_k2*}
+
+test stage-scaled-no-subckt {a netlist without its subcircuit is refused} -body {
+    ::hullpath::stage::scaled "* empty" wldrv_k1p5 1 1
+} -returnCodes error -result {hullpath: extracted wldrv_k1p5 has no .subckt line}
+
+test stage-scaled-no-ends {a cut netlist is refused} -body {
+    ::hullpath::stage::scaled [stage_netlist ".subckt wldrv_k1p5 A B WL VDD VSS" "" ""] wldrv_k1p5 1 1
+} -returnCodes error -result {hullpath: extracted wldrv_k1p5 has no .ends line}
+
+test stage-scaled-garbled-value {a resistor whose value is no number is refused} -body {
+    ::hullpath::stage::scaled [stage_netlist ".subckt wldrv_k1p5 A B WL VDD VSS" \
+        [list "Rw0 WL WL__1 1k"]] wldrv_k1p5 1 1
+} -returnCodes error -match glob -result {*line 3 is not 'NAME NODE NODE VALUE': Rw0 WL WL__1 1k}
+
+test stage-scaled-short-line {a capacitor with a missing node is refused} -body {
+    ::hullpath::stage::scaled [stage_netlist ".subckt wldrv_k1p5 A B WL VDD VSS" \
+        [list "Cw0 WL 1e-15"]] wldrv_k1p5 1 1
+} -returnCodes error -match glob -result {*line 3 is not*}
+
+test stage-model-k1p5 {the model of k = 1.5 is the NAND2, inv1, inv4 and inv16} -body {
+    lmap line [::hullpath::stage::model $::stage_kit 1.5] {
+        regexp {^X(\S+) .* W=(\S+) L=(\S+) m=(\d+)$} $line -> name w l m
+        list $name $w $l $m
+    }
+} -result {{nand_n1 0.840 0.150 1} {nand_p1 0.840 0.180 1} {nand_n2 0.840 0.150 1} {nand_p2 0.840 0.180 1} {wl_wl_chain1_n 0.420 0.150 1} {wl_wl_chain1_p 0.840 0.180 1} {wl_wl_chain2_n 1.680 0.150 1} {wl_wl_chain2_p 3.360 0.180 1} {wl_wl_chain3_n 1.680 0.150 4} {wl_wl_chain3_p 3.360 0.250 4}}
+
+test stage-model-k0 {at k = 0 the NAND's inverter drives the line at the word-line length} -body {
+    lmap line [lrange [::hullpath::stage::model $::stage_kit 0] 4 end] {
+        regexp {^X(\S+) (\S+) (\S+) .* L=(\S+) m=(\d+)$} $line -> name drain gate l m
+        list $name $drain $gate $l $m
+    }
+} -result {{wl_wl_inv_n wl nand 0.150 1} {wl_wl_inv_p wl nand 0.250 1}}
+
+# Hand calculation: 32 cells of 3.13 um are 100.16 um of strap, which at
+# 0.543 ohm/um and 0.0871 fF/um is 54.39 ohm and 8.724 fF.
+test stage-load-hand {the word-line load is the strap's pi and 64 access gates} -body {
+    set lines [::hullpath::stage::load $::stage_kit [stage_condition]]
+    list [lrange [lindex $lines 0] 3 end] [lindex $lines 1 3] [lindex $lines 2 3] \
+        [regexp -inline {m=\d+} [lindex $lines 3]] [regexp -inline {m=\d+} [lindex $lines 4]] \
+        [llength $lines]
+} -result {54.39 4.362f 4.362f m=32 m=32 5}
+
+test stage-load-wire-corner {the wire corner scales the strap, not the access gates} -body {
+    set lines [::hullpath::stage::load $::stage_kit [stage_condition 1.153 1.19]]
+    list [lindex $lines 0 3] [lindex $lines 1 3] [lindex [regexp -inline {W=\S+ L=\S+ m=\d+} [lindex $lines 3]] 0]
+} -result {62.71 5.191f {W=0.420 L=0.150 m=32}}
+
+# ---------------------------------------------------------------- decks
+
+test stage-deck-extracted {the extracted deck instantiates the cell on the load} -body {
+    set deck [::hullpath::stage::deck $::stage_kit wldrv_k1p5 [stage_condition] \
+        [::hullpath::stage::scaled [stage_netlist] wldrv_k1p5 1 1]]
+    list [regexp -line {^XDUT a b wl vdd 0 wldrv_k1p5$} $deck] \
+        [regexp -line {^\.lib \S+sky130\.lib\.spice tt$} $deck] \
+        [regexp -line {^Xwl_far_access 0 wl_far 0 0 } $deck] \
+        [regexp -line {rise_s trig v\(wl_far\) val=0.18 rise=1 targ v\(wl_far\) val=1.62 rise=1$} $deck] \
+        [regexp {Xnand_n1} $deck]
+} -result {1 1 1 1 0}
+
+test stage-deck-model {the model deck holds the model's devices and no cell} -body {
+    set deck [::hullpath::stage::deck $::stage_kit wldrv_k2 [stage_condition] ""]
+    list [regexp {XDUT} $deck] [regexp -all -line {^Xwl_wl_} $deck] \
+        [regexp -line {^Xwl_wl_chain4_p wl \S+ vdd vdd \S+ W=3.840 L=0.250 m=14$} $deck]
+} -result {0 10 1}
+
+# ---------------------------------------------------------------- checks
+
+test stage-sense-good {a line that rises and falls again passes} -body {
+    ::hullpath::stage::check_sense run {start_share 0.001 high_share 0.999 end_share 0.002}
+} -result {}
+
+test stage-sense-limits {each share just past its limit fails, just inside passes} -body {
+    set results {}
+    foreach {name inside outside} {start_share 0.099 0.1 high_share 0.901 0.9 end_share 0.099 0.1} {
+        set good [dict create start_share 0 high_share 1 end_share 0]
+        foreach value [list $inside $outside] {
+            dict set good $name $value
+            lappend results [catch {::hullpath::stage::check_sense run $good}]
+        }
+    }
+    return $results
+} -result {0 1 0 1 0 1}
+
+test stage-sense-swapped {a line that falls where it should rise fails} -body {
+    ::hullpath::stage::check_sense run {start_share 1 high_share 0 end_share 1}
+} -returnCodes error -result {hullpath: run has the word line at 1 of VDD where it should be low}
+
+test stage-sense-missing {a share that was not printed fails} -body {
+    ::hullpath::stage::check_sense run {start_share 0 end_share 0}
+} -returnCodes error -result {hullpath: run printed no high_share}
+
+test stage-sense-garbled {a share that is no number fails} -body {
+    ::hullpath::stage::check_sense run {start_share 0 high_share nan end_share 0}
+} -returnCodes error -result {hullpath: run printed no high_share}
+
+test stage-ratio-inside {ratios just inside the band pass} -body {
+    list [::hullpath::stage::check_ratio run delay_ps 668 1000] \
+        [::hullpath::stage::check_ratio run delay_ps 1499 1000]
+} -result {0.668 1.499}
+
+test stage-ratio-outside {ratios just past the band fail in both orders} -body {
+    list [catch {::hullpath::stage::check_ratio run delay_ps 666 1000}] \
+        [catch {::hullpath::stage::check_ratio run delay_ps 1501 1000}] \
+        [catch {::hullpath::stage::check_ratio run delay_ps 2 1}] \
+        [catch {::hullpath::stage::check_ratio run delay_ps 1 2}]
+} -result {1 1 1 1}
+
+test stage-ratio-message {a factor of two names both figures} -body {
+    ::hullpath::stage::check_ratio wldrv_k0 rise_ps 2000 1000
+} -returnCodes error -result {hullpath: wldrv_k0 has rise_ps 2000 extracted against 1000 modelled, a ratio of 2.000 outside 0.667 to 1.5}
+
+test stage-ratio-garbled {a model figure of zero or no number fails} -body {
+    list [catch {::hullpath::stage::check_ratio run delay_ps 100 0}] \
+        [catch {::hullpath::stage::check_ratio run delay_ps abc 100}] \
+        [catch {::hullpath::stage::check_ratio run delay_ps 100 -5}]
+} -result {1 1 1}
+
+# ---------------------------------------------------------------- bench
+
+test stage-bench-arguments {the bench refuses no cell, an unknown option and a wrong cell} -body {
+    list [catch {::wldrv::arguments {}}] [catch {::wldrv::arguments {--fast wldrv_k0}}] \
+        [catch {::wldrv::arguments {inv16}}] [catch {::wldrv::arguments {--out}}] \
+        [::wldrv::arguments {--crossings --out x wldrv_k0 wldrv_k2}]
+} -result {1 1 1 1 {crossings 1 out x cells {wldrv_k0 wldrv_k2}}}
+
+test stage-bench-no-netlist {a cell that was not extracted stops the bench} -body {
+    set folder [file join $::stage_folder none]
+    lassign [stage_run {} --out $folder wldrv_k0] status output
+    list $status [string match {*cannot read extracted netlist*wldrv_k0.spice; run signoff extract first*} $output]
+} -setup {
+    set here [pwd]
+    cd $::stage_folder
+    file mkdir signoff
+    file copy -force [file join $::stage_root signoff rowdec6_sky130.limits.toml] signoff
+} -cleanup {
+    cd $here
+} -result {1 1}
+
+test stage-bench-sense-fails {a run whose line never rises stops the bench} -body {
+    set folder [file join $::stage_folder fake]
+    file mkdir [file join $folder build extracted]
+    set channel [open [file join $folder build extracted wldrv_k1p5.spice] w]
+    puts $channel [stage_netlist]
+    close $channel
+    file mkdir [file join $folder signoff]
+    file copy -force [file join $::stage_root signoff rowdec6_sky130.limits.toml] \
+        [file join $folder signoff]
+    cd $folder
+    lassign [stage_run [list PATH $::stage_fake:$::env(PATH)] --out runs wldrv_k1p5] status output
+    list $status [string match {*wldrv_k1p5 at tt, 1.8 V, 27 C, extracted has the word line at 1e-10 of VDD where it should be high*} $output] \
+        [file exists [file join $folder runs corners.csv]]
+} -setup {
+    set here [pwd]
+} -cleanup {
+    cd $here
+} -result {1 1 0}
+
+cleanupTests
