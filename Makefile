@@ -39,7 +39,7 @@ CELL_NETS  = $(foreach cell,$(TYPED_$(KIT)),$(NET_DIR)/$(cell).spice)
 DRAW_DEPS  = $(wildcard layout/$(KIT)/*.tcl) layout/build.tcl \
              kits/$(KIT).kit tcl/hullpath/kit.tcl
 
-.PHONY: all deps layout test signoff memory clean
+.PHONY: all deps layout test signoff memory benches crossings clean
 
 all: layout signoff
 
@@ -126,3 +126,17 @@ memory: deps layout
 	done
 	@grep -hE "^(fall_ps|rise_ps) = " $(MEMORY_DIR)/run.log
 	@cat $(MEMORY_DIR)/time.txt
+
+# ---------------------------------------------------------------- benches
+
+# The word-line drivers on the extracted cells at the kit's corners, and
+# once outside CI at the corner crossings.
+DRIVERS_sky130 = wldrv_k0 wldrv_k1 wldrv_k1p5 wldrv_k2
+
+benches: deps layout
+	signoff extract signoff/rowdec6_$(KIT).toml $(DRIVERS_$(KIT))
+	tclsh benches/$(KIT)/wldrv.tcl $(DRIVERS_$(KIT))
+
+crossings: deps layout
+	signoff extract signoff/rowdec6_$(KIT).toml $(DRIVERS_$(KIT))
+	tclsh benches/$(KIT)/wldrv.tcl --crossings $(DRIVERS_$(KIT))
