@@ -20,7 +20,10 @@ source [file join [file dirname [info script]] lib.tcl]
 # nets, shared with the neighbour: the pulldown source, its locali and the
 # rail widening run to the edge and merge, while contacts and poly keep
 # half their spacing from it. The pullup keeps its nwell overlap from the
-# side edges, so that the lone cell is clean too.
+# side edges, so that the lone cell is clean too. The word-line strap
+# stops half the metal1 space short of both side edges, so that no cell
+# joins its neighbour's word line. The tile or row above draws the strap
+# that joins them.
 
 namespace eval ::draw::array {
     # rule                value    label
@@ -42,6 +45,7 @@ namespace eval ::draw::array {
     variable mcon_space   0.19   ;# mcon spacing
     variable m1_enclose   0.03   ;# metal1 around mcon
     variable m1_end       0.06   ;# metal1 around mcon, one direction
+    variable m1_space     0.14   ;# metal1 spacing
     variable via          0.26   ;# via1 as Magic draws it
     variable via_end      0.03   ;# metal around via1, one direction
     variable rail         0.24   ;# half rail inside the cell
@@ -69,7 +73,7 @@ proc ::draw::array::plan {} {
         pc_short pc_short pc_pdiff pc_pdiff overlap overlap \
         diff_space diff_space li_space li_space ndiff_well ndiff_well \
         well_enclose well_enclose m1_enclose m1_enclose via via \
-        li_grow li_grow enclose_end enclose_end
+        li_grow li_grow enclose_end enclose_end m1_space m1_space
 
     set height [::draw::kit bitcell_height_um]
     set middle [expr {$height / 2.0}]
@@ -125,6 +129,8 @@ proc ::draw::array::plan {} {
     set wl_li_top    [expr {$wl_contact + $contact + $li_grow}]
     set strap_low    [expr {$wl_contact - $m1_enclose}]
     set strap_high   [expr {$wl_contact + $contact + $m1_enclose}]
+    set strap_left   [expr {$m1_space / 2.0}]
+    set strap_right  [expr {$width - $m1_space / 2.0}]
 
     # storage bars: the lower from the left inverter, the upper from the right
     set bar_low    [expr {$wl_li_top + $li_space}]
@@ -149,7 +155,7 @@ proc ::draw::array::plan {} {
     set plan {}
     foreach name {height wa la wd ld wu lu nsource ngate ndrain nstrip
             pedge psource pgate pdrain pstrip access width centre
-            line_left line_right strap_low strap_high
+            line_left line_right strap_low strap_high strap_left strap_right
             pd_bottom pd_top ax_bottom ax_low ax_gate ax_high ax_top
             pu_top pu_bottom wl_contact wl_pad wl_li_bottom wl_li_top
             bar_low bar_high jog_half jog_left jog_right} {
@@ -254,7 +260,7 @@ proc ::draw::array::word_line {plan} {
         [expr {$centre + $half + $overlap}] $wl_li_top
     ::draw::rect mcon [expr {$centre - $half}] $wl_contact \
         [expr {$centre + $half}] [expr {$wl_contact + $contact}]
-    ::draw::rect metal1 0 $strap_low $width $strap_high
+    ::draw::rect metal1 $strap_left $strap_low $strap_right $strap_high
 }
 
 # A bit line over one access device, from its far contact to metal2.
@@ -307,7 +313,7 @@ proc ::draw::bitcell {cell} {
     # ports
     ::draw::pin BL  metal2 $line_left 0 $line_right $height 1
     ::draw::pin BLB metal2 [expr {$width - $line_right}] 0 [expr {$width - $line_left}] $height 2
-    ::draw::pin WL  metal1 0 $strap_low $width $strap_high 3
+    ::draw::pin WL  metal1 $strap_left $strap_low $strap_right $strap_high 3
     ::draw::pin VDD metal1 0 [expr {$height - $rail}] $width $height 4 power
     ::draw::pin VSS metal1 0 0 $width $rail 5 ground
 

@@ -76,7 +76,8 @@ proc ::draw::stack {cell gate inputs} {
 # VDD and its nwell stop one nwell space before the tap, whose nwell and
 # rail carry the array's own supply VDDA. The gate's output reaches the
 # bitcell's word-line strap on a metal1 bar that leaves the output strap
-# above the nmos drain strap and drops to the bitcell strap past the gate.
+# above the nmos drain strap, drops to the strap's height past the gate and
+# runs over the bitcell's own strap, which stops short of the cell's edge.
 proc ::draw::split {cell gate tap core} {
     namespace upvar ::draw::array rail rail
     namespace upvar ::draw::tiles well_space well_space bar_gate bar_gate bar_top bar_top
@@ -107,9 +108,11 @@ proc ::draw::split {cell gate tap core} {
 
     # word-line bars, drawn in row 0 and mirrored for row 1
     lassign [dict get $ports Y] y_left
-    set strap_low [dict get $plan strap_low]
+    set strap_low  [dict get $plan strap_low]
+    set strap_high [dict get $plan strap_high]
     set bars [list [list $y_left $bar_gate $gate_width $bar_top] \
-        [list $gate_width $strap_low $core_left $bar_top]]
+        [list $gate_width $strap_low $core_left $bar_top] \
+        [list $core_left $strap_low $right $strap_high]]
     foreach row {0 1} turn {"" v} {
         set y [expr {$row * $height}]
         foreach bar $bars {
