@@ -1,5 +1,5 @@
 # ============================================================================
-# mag.test  layout bounding boxes and the bitcell pitch
+# mag.test  layout boxes, flattened subcells and the bitcell pitch
 # ============================================================================
 
 package require tcltest 2.5
@@ -81,6 +81,39 @@ test mag-labels-garbled {a letter in a label coordinate fails} -body {
 test mag-labels-short {a label line without its position fails} -body {
     ::hullpath::mag::labels [mag_case short_label] Y
 } -returnCodes error -match glob -result {*line 10 is a label line of 7 words*}
+
+# ---------------------------------------------------------------- flat
+
+test mag-flat {subcells are placed by their transforms, mirrors too} -body {
+    set layers [::hullpath::mag::flat [mag_case placed]]
+    list [lmap box [dict get $layers metal1] {rounded $box}] \
+        [lmap box [dict get $layers ndiff] {rounded $box}]
+} -result {{{0.000 0.000 6.000 0.240}} {{0.000 0.000 0.500 0.250} {3.500 0.000 4.000 0.250} {4.000 2.470 4.500 2.720}}}
+
+test mag-flat-nested {a subcell's own subcells are placed through both transforms} -body {
+    lmap box [::hullpath::mag::flat_rects [mag_case placed_twice] ndiff] {rounded $box}
+} -result {{0.000 5.000 0.500 5.250} {3.500 5.000 4.000 5.250} {4.000 7.470 4.500 7.720}}
+
+test mag-flat-leaf {a cell without subcells gives its own rects} -body {
+    expr {[::hullpath::mag::flat_rects [mag_case two_rects] nwell]
+        eq [::hullpath::mag::rects [mag_case two_rects] nwell]}
+} -result 1
+
+test mag-flat-absent-layer {a layer that no cell paints gives no rects} -body {
+    ::hullpath::mag::flat_rects [mag_case placed] poly
+} -result {}
+
+test mag-flat-orphan {a subcell without a file fails} -body {
+    ::hullpath::mag::flat [mag_case orphan_use]
+} -returnCodes error -match glob -result {hullpath: cannot read layout *absent_leaf.mag}
+
+test mag-flat-garbled {a garbled subcell fails} -body {
+    ::hullpath::mag::flat_rects [mag_case garbled_use] metal1
+} -returnCodes error -match glob -result {*garbled_rect.mag line 6 has '4O0' where an integer belongs}
+
+test mag-flat-self {a cell that uses itself fails} -body {
+    ::hullpath::mag::flat [mag_case self_use]
+} -returnCodes error -match glob -result {*more than 16 subcells deep, or a cell uses itself}
 
 # ---------------------------------------------------------------- pitch
 

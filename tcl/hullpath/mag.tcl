@@ -13,7 +13,8 @@ namespace eval ::hullpath::mag {
 
 # A .mag file as a dict: layers maps each paint layer to its rects, uses
 # lists the placed boxes of subcells and labels maps each label's text to
-# its boxes, all {x1 y1 x2 y2} in um.
+# its boxes, all {x1 y1 x2 y2} in um. Instances lists each subcell's name
+# and its transform, with the offsets in um.
 proc ::hullpath::mag::parse {path} {
     variable lambda_um
     if {[catch {open $path r} channel]} {
@@ -30,6 +31,7 @@ proc ::hullpath::mag::parse {path} {
     set layers [dict create]
     set labels [dict create]
     set uses   {}
+    set instances {}
     set number 0
     set use    ""
     foreach line $lines {
@@ -73,6 +75,7 @@ proc ::hullpath::mag::parse {path} {
                     error "hullpath: $where has a box outside a use"
                 }
                 lappend uses [place $transform [numbers $where [lrange $words 1 end] 4]]
+                lappend instances [list $use $transform]
                 unset transform
                 set use ""
             }
@@ -82,8 +85,13 @@ proc ::hullpath::mag::parse {path} {
         error "hullpath: $path has no magscale line"
     }
 
+    set instances [lmap instance $instances {
+        lassign $instance name transform
+        lassign $transform a b c d e f
+        list $name [list $a $b [expr {$c * $scale}] $d $e [expr {$f * $scale}]]
+    }]
     dict create layers [scaled $layers $scale] uses [lmap box $uses {scale $box $scale}] \
-        labels [scaled $labels $scale]
+        labels [scaled $labels $scale] instances $instances
 }
 
 # Every box list of a dict scaled by one factor.
@@ -170,6 +178,36 @@ proc ::hullpath::mag::bbox {path} {
 # Rectangles {x1 y1 x2 y2} in um of one paint layer, in file order.
 proc ::hullpath::mag::rects {path layer} {
     set layers [dict get [parse $path] layers]
+    if {![dict exists $layers $layer]} {
+        return {}
+    }
+    dict get $layers $layer
+}
+
+# Every rect of a cell and its subcells as a dict from layer to rects,
+# in the cell's own um. Each subcell is read from the cell's own folder,
+# as the layout build writes them all to one folder.
+proc ::hullpath::mag::flat {path {depth 0}} {
+    if {$depth > 16} {
+        error "hullpath: $path lies more than 16 subcells deep, or a cell uses itself"
+    }
+    set cell   [parse $path]
+    set layers [dict get $cell layers]
+    foreach instance [dict get $cell instances] {
+        lassign $instance name transform
+        set inner [flat [file join [file dirname $path] $name.mag] [expr {$depth + 1}]]
+        dict for {layer rects} $inner {
+            foreach box $rects {
+                dict lappend layers $layer [place $transform $box]
+            }
+        }
+    }
+    return $layers
+}
+
+# Rectangles in um of one layer of a cell and its subcells.
+proc ::hullpath::mag::flat_rects {path layer} {
+    set layers [flat $path]
     if {![dict exists $layers $layer]} {
         return {}
     }

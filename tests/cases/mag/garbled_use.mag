@@ -1,0 +1,9 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 1700000000
+use garbled_rect leaf_0
+timestamp 1700000000
+transform 1 0 0 0 1 0
+box 0 0 400 48
+<< end >>

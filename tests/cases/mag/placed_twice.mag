@@ -1,0 +1,9 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 1700000000
+use placed placed_0
+timestamp 1700000000
+transform 1 0 0 0 1 1000
+box 0 0 1200 544
+<< end >>
