@@ -11,11 +11,12 @@ export PDK_ROOT
 PDK_sky130     = sky130A
 GATES_sky130   = inv1 inv4 inv16 inv64 nand2
 CELLS_sky130   = $(GATES_sky130) bitcell welltap bitcell_tile \
-                 $(addsuffix _stack,$(GATES_sky130)) split_tile nand2_chain
-TYPED_sky130   = inv64
+                 $(addsuffix _stack,$(GATES_sky130)) split_tile nand2_chain row32
+TYPED_sky130   = inv64 row32
 SUBCELLS_bitcell_tile = bitcell welltap
 SUBCELLS_split_tile   = inv16 welltap bitcell
 SUBCELLS_nand2_chain  = nand2 inv1 inv4 inv16
+SUBCELLS_row32        = bitcell welltap
 
 # ---------------------------------------------------------------- tools
 
@@ -84,9 +85,14 @@ $(NET_DIR)/inv64.spice: cells/$(KIT)/inverter.tcl kits/$(KIT).kit tcl/hullpath/k
 	@mkdir -p $(NET_DIR)
 	@tclsh cells/$(KIT)/inverter.tcl inv64 64 wordline $@
 
+$(NET_DIR)/row32.spice: cells/$(KIT)/row32.tcl kits/$(KIT).kit tcl/hullpath/kit.tcl
+	@mkdir -p $(NET_DIR)
+	@tclsh cells/$(KIT)/row32.tcl row32 $@
+
 $(MAG_DIR)/bitcell_tile.mag: $(foreach cell,$(SUBCELLS_bitcell_tile),$(MAG_DIR)/$(cell).mag)
 $(MAG_DIR)/split_tile.mag: $(foreach cell,$(SUBCELLS_split_tile),$(MAG_DIR)/$(cell).mag)
 $(MAG_DIR)/nand2_chain.mag: $(foreach cell,$(SUBCELLS_nand2_chain),$(MAG_DIR)/$(cell).mag)
+$(MAG_DIR)/row32.mag: $(foreach cell,$(SUBCELLS_row32),$(MAG_DIR)/$(cell).mag)
 $(foreach gate,$(GATES_$(KIT)),$(eval $(MAG_DIR)/$(gate)_stack.mag: $(MAG_DIR)/$(gate).mag))
 
 # ---------------------------------------------------------------- tests

@@ -81,14 +81,15 @@ test layout-inv64-islands {inv64 is fourteen word-line islands} -body {
 # ---------------------------------------------------------------- taps and rails
 
 # Largest distance in x from an end of a diffusion rect to the nearest
-# tap rect of the other kind, as the latch-up rules measure it.
+# tap rect of the other kind, as the latch-up rules measure it, over the
+# cell and its subcells.
 proc farthest {path diff tap} {
-    set taps [::hullpath::mag::rects $path $tap]
+    set taps [::hullpath::mag::flat_rects $path $tap]
     if {![llength $taps]} {
         error "no $tap in $path"
     }
     set worst 0.0
-    foreach box [::hullpath::mag::rects $path $diff] {
+    foreach box [::hullpath::mag::flat_rects $path $diff] {
         lassign $box x1 - x2
         foreach x [list $x1 $x2] {
             set near Inf
@@ -129,6 +130,60 @@ test layout-taps-measure {the reach measure sees a tap on either side} -body {
 } -cleanup {
     file delete $path
 } -result 10.00
+
+# A cell file of ndiff and psubdiff rects, given in Magic's 5 nm units.
+proc reach_case {name ndiff psubdiff} {
+    set path [file join [temporaryDirectory] $name.mag]
+    set lines [list magic "tech sky130A" "magscale 1 2"]
+    foreach {layer boxes} [list ndiff $ndiff psubdiff $psubdiff] {
+        lappend lines "<< $layer >>"
+        foreach box $boxes {
+            lappend lines "rect $box"
+        }
+    }
+    lappend lines "<< end >>"
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $path
+}
+
+test layout-taps-measure-reversed {the worst diffusion is found in either file order} -body {
+    set path [reach_case reach_reversed {{0 0 100 10} {3000 0 3100 10}} {{1000 0 1100 10}}]
+    format %.2f [farthest $path ndiff psubdiff]
+} -result 10.00
+
+test layout-taps-measure-nearest {the nearer of two taps counts, in either file order} -body {
+    set first  [reach_case reach_near_first {{2000 0 2100 10}} {{2700 0 2800 10} {0 0 100 10}}]
+    set second [reach_case reach_near_second {{2000 0 2100 10}} {{0 0 100 10} {2700 0 2800 10}}]
+    list [format %.3f [farthest $first ndiff psubdiff]] [format %.3f [farthest $second ndiff psubdiff]]
+} -result {3.500 3.500}
+
+test layout-taps-measure-inside {a diffusion 14.995 um left of its tap is within reach} -body {
+    set path [reach_case reach_inside {{0 0 100 10}} {{2999 0 3099 10}}]
+    set far [farthest $path ndiff psubdiff]
+    list [format %.3f $far] [expr {$far < 15.0}]
+} -result {14.995 1}
+
+test layout-taps-measure-past {a diffusion 15.005 um right of its tap is out of reach} -body {
+    set path [reach_case reach_past {{3001 0 3101 10}} {{0 0 100 10}}]
+    set far [farthest $path ndiff psubdiff]
+    list [format %.3f $far] [expr {$far < 15.0}]
+} -result {15.005 0}
+
+test layout-taps-measure-missing {a missing cell fails} -body {
+    farthest [file join [temporaryDirectory] absent.mag] ndiff psubdiff
+} -returnCodes error -match glob -result {hullpath: cannot read layout *absent.mag}
+
+test layout-taps-measure-garbled {a garbled diffusion rect fails} -body {
+    set path [reach_case reach_garbled {{0 0 1O0 10}} {{1000 0 1100 10}}]
+    farthest $path ndiff psubdiff
+} -returnCodes error -match glob -result {*reach_garbled.mag line 5 has '1O0' where an integer belongs}
+
+test layout-taps-measure-untapped {a cell without taps fails} -body {
+    set path [reach_case reach_untapped {{0 0 100 10}} {}]
+    farthest $path ndiff psubdiff
+} -returnCodes error -match glob -result {no psubdiff in *reach_untapped.mag}
 
 # The rail contacts keep half the mcon spacing from the cell's top and
 # bottom edges, so that a cell and its mirror abut at either rail.
@@ -222,3 +277,201 @@ test layout-redraw-refused {a nand2 too wide for one island stops with a status}
     close $channel
     list $code [string match {*nand2 of size 1 needs islands*} $log]
 } -result {1 1}
+
+# ---------------------------------------------------------------- row32
+
+set row32   [file join $built row32.mag]
+set bitcell [file join $built bitcell.mag]
+set welltap [file join $built welltap.mag]
+lassign [lindex [::hullpath::mag::labels $bitcell WL] 0] - strap_low - strap_high
+
+# Boxes and transforms of one subcell's instances, from left to right.
+proc placed {path cell} {
+    set parsed [::hullpath::mag::parse $path]
+    set found  {}
+    foreach instance [dict get $parsed instances] box [dict get $parsed uses] {
+        lassign $instance name transform
+        if {$name eq $cell} {
+            lappend found [list $box $transform]
+        }
+    }
+    lsort -real -index {0 0} $found
+}
+
+test layout-bitcell-strap-ends {the bitcell's strap stops 0.07 um short of both side edges} -body {
+    set width [lindex [::hullpath::mag::bbox $bitcell] 2]
+    set left  Inf
+    set right -Inf
+    foreach layer {metal1 viali} {
+        foreach box [::hullpath::mag::rects $bitcell $layer] {
+            lassign $box x1 y1 x2 y2
+            if {$y2 > $strap_low + 1e-6 && $y1 < $strap_high - 1e-6} {
+                set left  [expr {min($left, $x1)}]
+                set right [expr {max($right, $x2)}]
+            }
+        }
+    }
+    list [format %.3f $left] [format %.3f [expr {$width - $right}]]
+} -result {0.070 0.070}
+
+test layout-row32-columns {row32 holds its bitcells at pitch, every other one mirrored} -body {
+    set pitch   [dict get $kit bitcell_width_um]
+    set cells   [placed $row32 bitcell]
+    set turns   {}
+    set widths  {}
+    foreach entry $cells {
+        lassign $entry box transform
+        lappend turns [lindex $transform 0]
+        lappend widths [format %.3f [expr {[lindex $box 2] - [lindex $box 0]}]]
+    }
+    set alternate [expr {[lsort -unique [lmap {even odd} $turns {list $even $odd}]] eq {{1 -1}}}]
+    list [llength $cells] [lsort -unique $widths] $alternate
+} -result [list [dict get $kit array_cells_per_line] [format %.3f [dict get $kit bitcell_width_um]] 1]
+
+test layout-row32-taps {row32 has a tap before every 8 bitcells and one at its end} -body {
+    set tap_width [lindex [::hullpath::mag::bbox $welltap] 2]
+    set step [expr {$tap_width + 8 * [dict get $kit bitcell_width_um]}]
+    set found [lmap entry [placed $row32 welltap] {
+        format %.3f [lindex $entry 0 0]
+    }]
+    set expected {}
+    for {set tap 0} {$tap <= [dict get $kit array_cells_per_line] / 8} {incr tap} {
+        lappend expected [format %.3f [expr {$tap * $step}]]
+    }
+    list [llength $found] [expr {$found eq $expected}]
+} -result {5 1}
+
+test layout-row32-reach {every bitcell diffusion of row32 lies within 15 um of a tap} -body {
+    set far {}
+    foreach {diff tap} {ndiff psubdiff pdiff nsubdiff} {
+        set distance [farthest $row32 $diff $tap]
+        if {$distance >= 15.0} {
+            lappend far $diff [format %.3f $distance]
+        }
+    }
+    return $far
+} -result {}
+
+test layout-row32-strap {one metal1 rect of row32 spans the row at the strap height} -body {
+    set right [lindex [::hullpath::mag::bbox $row32] 2]
+    set found {}
+    foreach box [::hullpath::mag::rects $row32 metal1] {
+        lassign $box x1 y1 x2 y2
+        if {$y2 > $strap_low + 1e-6 && $y1 < $strap_high - 1e-6} {
+            lappend found [expr {abs($x1) < 1e-6 && abs($x2 - $right) < 1e-6
+                && abs($y1 - $strap_low) < 1e-6 && abs($y2 - $strap_high) < 1e-6}]
+        }
+    }
+    return $found
+} -result 1
+
+test layout-row32-bitlines {the 64 bit-line labels lie on their columns' bit lines in order} -body {
+    set height [dict get $kit bitcell_height_um]
+    set rail   [lindex [::hullpath::mag::labels $bitcell VSS] 0 3]
+    set labels [dict get [::hullpath::mag::parse $row32] labels]
+    set wrong  {}
+    set column 0
+    foreach entry [placed $row32 bitcell] {
+        set transform [lindex $entry 1]
+        foreach name {BL BLB} {
+            set line [::hullpath::mag::place $transform \
+                [lindex [::hullpath::mag::labels $bitcell $name] 0]]
+            if {![dict exists $labels $name$column]} {
+                lappend wrong $name$column
+                continue
+            }
+            lassign [lindex [dict get $labels $name$column] 0] x1 y1 x2 y2
+            if {abs($x1 - [lindex $line 0]) > 1e-6 || abs($x2 - [lindex $line 2]) > 1e-6
+                    || $y1 < $strap_high || $y2 > $height - $rail} {
+                lappend wrong $name$column
+            }
+        }
+        incr column
+    }
+    list [llength [dict keys $labels BL*]] $wrong
+} -result {64 {}}
+
+test layout-row32-left-edge {only the rails, the strap and the tap's nwell touch the left edge} -body {
+    set labels [dict get [::hullpath::mag::parse $row32] labels]
+    set found  {}
+    set spans  {}
+    dict for {layer rects} [::hullpath::mag::flat $row32] {
+        if {$layer eq "checkpaint"} {
+            continue
+        }
+        foreach box $rects {
+            lassign $box x1 y1 - y2
+            if {$x1 > 1e-6} {
+                continue
+            } elseif {$layer eq "metal1"} {
+                lappend spans [list $y1 $y2]
+            } elseif {$layer eq "nwell"} {
+                lappend found nwell
+            } else {
+                lappend found [format "%s %.3f %.3f" $layer $y1 $y2]
+            }
+        }
+    }
+
+    # Magic cuts metal1 into many rects, so the pieces along the edge are
+    # merged before each is named by the port label it meets.
+    set merged {}
+    foreach span [lsort -real -index 0 $spans] {
+        lassign $span y1 y2
+        if {[llength $merged] && $y1 <= [lindex $merged end 1] + 1e-6} {
+            lset merged end 1 [expr {max($y2, [lindex $merged end 1])}]
+        } else {
+            lappend merged $span
+        }
+    }
+    foreach span $merged {
+        lassign $span y1 y2
+        set what [format "metal1 %.3f %.3f" $y1 $y2]
+        foreach name {VSS WL VDDA} {
+            lassign [lindex [dict get $labels $name] 0] - low - high
+            if {$y1 <= $high + 1e-6 && $y2 >= $low - 1e-6} {
+                set what $name
+                break
+            }
+        }
+        lappend found $what
+    }
+    lsort -unique $found
+} -result {VDDA VSS WL nwell}
+
+# Rows of the array alternate in y, so row32 must abut its mirror at the
+# supply rail and at the ground rail.
+test layout-row32-abutment {row32 over its mirror over row32 is clean in Magic's DRC} -body {
+    set step   [expr {round([dict get $kit bitcell_height_um] * 200)}]
+    set script [file join [temporaryDirectory] row32_stack.tcl]
+    set channel [open $script w]
+    set places [list low 0 "" middle $step v high [expr {2 * $step}] ""]
+    puts $channel [string map [list @BUILT@ $built @PLACES@ $places] {
+        if {[catch {
+            magic::addpath @BUILT@
+            magic::load row32_stack -silent
+            magic::snap internal
+            foreach {name y turn} {@PLACES@} {
+                magic::box values 0 $y 0 $y
+                magic::getcell row32 {*}$turn
+                magic::identify $name
+            }
+            magic::select top cell
+            magic::drc style drc(full)
+            magic::drc check
+            magic::drc catchup
+            puts "row32_stack drc errors = [magic::drc list count total]"
+        } message]} {
+            puts "row32_stack failed: $message"
+            exit 2
+        }
+        exit 0
+    }]
+    close $channel
+    set rc  [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    set log [exec magic -dnull -noconsole -rcfile $rc $script < /dev/null 2>@1]
+    if {![regexp -line {^row32_stack drc errors = (\d+)$} $log -> count]} {
+        error "Magic gave no DRC count for the row32 stack"
+    }
+    return $count
+} -result 0

@@ -1,5 +1,5 @@
 # ============================================================================
-# array.tcl  6T bitcell, well tap and their abutment tile
+# array.tcl  6T bitcell, well tap, their tile and the row
 # ============================================================================
 
 source [file join [file dirname [info script]] lib.tcl]
@@ -53,6 +53,7 @@ namespace eval ::draw::array {
     variable well_enclose 0.18   ;# nwell around p diffusion and ntap
     variable well_width   0.84   ;# narrowest nwell
     variable tap_end      0.12   ;# tap around licon, one direction
+    variable tap_group    8      ;# bitcells after each well tap of a row
 
     # tile instance      column row
     variable places {
@@ -453,6 +454,80 @@ proc ::draw::bitcell_tile {cell core tap} {
     ::draw::rect metal1 0 [expr {$height - $rail}] $right [expr {$height + $rail}]
     ::draw::pin VDD metal1 0 [expr {$height - $rail}] $right [expr {$height + $rail}] \
         [incr index] power
+    ::draw::rect metal1 0 0 $right $rail
+    ::draw::pin VSS metal1 0 0 $right $rail [incr index] ground
+
+    ::draw::finish $cell
+}
+
+# ---------------------------------------------------------------- row
+
+# The bitcells of one word line at bitcell pitch, every other column
+# mirrored in x as in the tile. A well tap leads each group of tap_group
+# cells and one more closes the row, which keeps every diffusion within
+# the 15 um latch-up distance of a tap. The taps and the nwell carry the
+# array supply VDDA. One metal1 strap from the left edge over the leading
+# tap to the right end joins the word-line contacts of all cells, and its
+# left end meets the driver's output bar.
+proc ::draw::row32 {cell core tap} {
+    namespace upvar ::draw::array rail rail tap_group tap_group
+    set plan   [::draw::array::plan]
+    set height [dict get $plan height]
+    set width  [dict get $plan width]
+    set lead   [::draw::array::tap_width]
+    set count  [::draw::kit array_cells_per_line]
+    if {![string is entier -strict $count] || $count < 1} {
+        error "draw: array_cells_per_line is '$count', not a positive whole number"
+    }
+
+    ::draw::begin $cell
+    magic::addpath $::draw::output
+
+    # instances
+    set line_left  [dict get $plan line_left]
+    set line_right [dict get $plan line_right]
+    set taps  0
+    set x     0.0
+    set lines {}
+    for {set column 0} {$column < $count} {incr column} {
+        if {$column % $tap_group == 0} {
+            ::draw::array::place $tap tap$taps $x 0 "" $lead $height
+            incr taps
+            set x [::draw::on_grid [expr {$x + $lead}]]
+        }
+        set turn [lindex {"" h} [expr {$column % 2}]]
+        ::draw::array::place $core cell$column $x 0 $turn $width $height
+        set near [list [expr {$x + $line_left}] [expr {$x + $line_right}]]
+        set far  [list [expr {$x + $width - $line_right}] [expr {$x + $width - $line_left}]]
+        if {$turn eq ""} {
+            lappend lines BL$column $near BLB$column $far
+        } else {
+            lappend lines BL$column $far BLB$column $near
+        }
+        set x [::draw::on_grid [expr {$x + $width}]]
+    }
+    ::draw::array::place $tap tap$taps $x 0 "" $lead $height
+    set right [::draw::on_grid [expr {$x + $lead}]]
+
+    # bit lines, labelled between the strap and the supply rail
+    set low   [expr {([dict get $plan strap_high] + $height - $rail) / 2.0 - 0.2}]
+    set high  [expr {$low + 0.4}]
+    set index 0
+    foreach {port span} $lines {
+        lassign $span x1 x2
+        ::draw::rect metal2 $x1 $low $x2 $high
+        ::draw::pin $port metal2 $x1 $low $x2 $high [incr index]
+    }
+
+    # word-line strap, labelled over the leading tap
+    set low  [dict get $plan strap_low]
+    set high [dict get $plan strap_high]
+    ::draw::rect metal1 0 $low $right $high
+    ::draw::pin WL metal1 0 $low $lead $high [incr index]
+
+    # supplies
+    ::draw::rect metal1 0 [expr {$height - $rail}] $right $height
+    ::draw::pin VDDA metal1 0 [expr {$height - $rail}] $right $height [incr index] power
     ::draw::rect metal1 0 0 $right $rail
     ::draw::pin VSS metal1 0 0 $right $rail [incr index] ground
 
