@@ -111,6 +111,14 @@ test mag-flat-garbled {a garbled subcell fails} -body {
     ::hullpath::mag::flat_rects [mag_case garbled_use] metal1
 } -returnCodes error -match glob -result {*garbled_rect.mag line 6 has '4O0' where an integer belongs}
 
+test mag-flat-arrayed {an arrayed use fails, since only its first copy would be placed} -body {
+    ::hullpath::mag::flat [mag_case arrayed_use]
+} -returnCodes error -match glob -result {*arrayed_use.mag line 7 is an arrayed use*}
+
+test mag-bbox-arrayed {the box of a cell with an arrayed use fails too} -body {
+    ::hullpath::mag::bbox [mag_case arrayed_use]
+} -returnCodes error -match glob -result {*line 7 is an arrayed use*}
+
 test mag-flat-self {a cell that uses itself fails} -body {
     ::hullpath::mag::flat [mag_case self_use]
 } -returnCodes error -match glob -result {*more than 16 subcells deep, or a cell uses itself}

@@ -64,6 +64,9 @@ proc ::hullpath::mag::parse {path} {
             use {
                 set use [lindex $words 1]
             }
+            array {
+                error "hullpath: $where is an arrayed use, whose copies this reader does not place"
+            }
             transform {
                 if {$use eq ""} {
                     error "hullpath: $where has a transform outside a use"
