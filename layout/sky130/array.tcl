@@ -1,5 +1,5 @@
 # ============================================================================
-# array.tcl  6T bitcell, well tap and their abutment tile
+# array.tcl  6T bitcell, well tap, their tile and the row
 # ============================================================================
 
 source [file join [file dirname [info script]] lib.tcl]
@@ -20,7 +20,10 @@ source [file join [file dirname [info script]] lib.tcl]
 # nets, shared with the neighbour: the pulldown source, its locali and the
 # rail widening run to the edge and merge, while contacts and poly keep
 # half their spacing from it. The pullup keeps its nwell overlap from the
-# side edges, so that the lone cell is clean too.
+# side edges, so that the lone cell is clean too. The word-line strap
+# stops half the metal1 space short of both side edges, so that no cell
+# joins its neighbour's word line. The tile or row above draws the strap
+# that joins them.
 
 namespace eval ::draw::array {
     # rule                value    label
@@ -42,6 +45,7 @@ namespace eval ::draw::array {
     variable mcon_space   0.19   ;# mcon spacing
     variable m1_enclose   0.03   ;# metal1 around mcon
     variable m1_end       0.06   ;# metal1 around mcon, one direction
+    variable m1_space     0.14   ;# metal1 spacing
     variable via          0.26   ;# via1 as Magic draws it
     variable via_end      0.03   ;# metal around via1, one direction
     variable rail         0.24   ;# half rail inside the cell
@@ -49,6 +53,7 @@ namespace eval ::draw::array {
     variable well_enclose 0.18   ;# nwell around p diffusion and ntap
     variable well_width   0.84   ;# narrowest nwell
     variable tap_end      0.12   ;# tap around licon, one direction
+    variable tap_group    8      ;# bitcells after each well tap of a row
 
     # tile instance      column row
     variable places {
@@ -69,7 +74,7 @@ proc ::draw::array::plan {} {
         pc_short pc_short pc_pdiff pc_pdiff overlap overlap \
         diff_space diff_space li_space li_space ndiff_well ndiff_well \
         well_enclose well_enclose m1_enclose m1_enclose via via \
-        li_grow li_grow enclose_end enclose_end
+        li_grow li_grow enclose_end enclose_end m1_space m1_space
 
     set height [::draw::kit bitcell_height_um]
     set middle [expr {$height / 2.0}]
@@ -125,6 +130,8 @@ proc ::draw::array::plan {} {
     set wl_li_top    [expr {$wl_contact + $contact + $li_grow}]
     set strap_low    [expr {$wl_contact - $m1_enclose}]
     set strap_high   [expr {$wl_contact + $contact + $m1_enclose}]
+    set strap_left   [expr {$m1_space / 2.0}]
+    set strap_right  [expr {$width - $m1_space / 2.0}]
 
     # storage bars: the lower from the left inverter, the upper from the right
     set bar_low    [expr {$wl_li_top + $li_space}]
@@ -149,7 +156,7 @@ proc ::draw::array::plan {} {
     set plan {}
     foreach name {height wa la wd ld wu lu nsource ngate ndrain nstrip
             pedge psource pgate pdrain pstrip access width centre
-            line_left line_right strap_low strap_high
+            line_left line_right strap_low strap_high strap_left strap_right
             pd_bottom pd_top ax_bottom ax_low ax_gate ax_high ax_top
             pu_top pu_bottom wl_contact wl_pad wl_li_bottom wl_li_top
             bar_low bar_high jog_half jog_left jog_right} {
@@ -254,7 +261,7 @@ proc ::draw::array::word_line {plan} {
         [expr {$centre + $half + $overlap}] $wl_li_top
     ::draw::rect mcon [expr {$centre - $half}] $wl_contact \
         [expr {$centre + $half}] [expr {$wl_contact + $contact}]
-    ::draw::rect metal1 0 $strap_low $width $strap_high
+    ::draw::rect metal1 $strap_left $strap_low $strap_right $strap_high
 }
 
 # A bit line over one access device, from its far contact to metal2.
@@ -307,7 +314,7 @@ proc ::draw::bitcell {cell} {
     # ports
     ::draw::pin BL  metal2 $line_left 0 $line_right $height 1
     ::draw::pin BLB metal2 [expr {$width - $line_right}] 0 [expr {$width - $line_left}] $height 2
-    ::draw::pin WL  metal1 0 $strap_low $width $strap_high 3
+    ::draw::pin WL  metal1 $strap_left $strap_low $strap_right $strap_high 3
     ::draw::pin VDD metal1 0 [expr {$height - $rail}] $width $height 4 power
     ::draw::pin VSS metal1 0 0 $width $rail 5 ground
 
@@ -447,6 +454,80 @@ proc ::draw::bitcell_tile {cell core tap} {
     ::draw::rect metal1 0 [expr {$height - $rail}] $right [expr {$height + $rail}]
     ::draw::pin VDD metal1 0 [expr {$height - $rail}] $right [expr {$height + $rail}] \
         [incr index] power
+    ::draw::rect metal1 0 0 $right $rail
+    ::draw::pin VSS metal1 0 0 $right $rail [incr index] ground
+
+    ::draw::finish $cell
+}
+
+# ---------------------------------------------------------------- row
+
+# The bitcells of one word line at bitcell pitch, every other column
+# mirrored in x as in the tile. A well tap leads each group of tap_group
+# cells and one more closes the row, which keeps every diffusion within
+# the 15 um latch-up distance of a tap. The taps and the nwell carry the
+# array supply VDDA. One metal1 strap from the left edge over the leading
+# tap to the right end joins the word-line contacts of all cells, and its
+# left end meets the driver's output bar.
+proc ::draw::row32 {cell core tap} {
+    namespace upvar ::draw::array rail rail tap_group tap_group
+    set plan   [::draw::array::plan]
+    set height [dict get $plan height]
+    set width  [dict get $plan width]
+    set lead   [::draw::array::tap_width]
+    set count  [::draw::kit array_cells_per_line]
+    if {![string is entier -strict $count] || $count < 1} {
+        error "draw: array_cells_per_line is '$count', not a positive whole number"
+    }
+
+    ::draw::begin $cell
+    magic::addpath $::draw::output
+
+    # instances
+    set line_left  [dict get $plan line_left]
+    set line_right [dict get $plan line_right]
+    set taps  0
+    set x     0.0
+    set lines {}
+    for {set column 0} {$column < $count} {incr column} {
+        if {$column % $tap_group == 0} {
+            ::draw::array::place $tap tap$taps $x 0 "" $lead $height
+            incr taps
+            set x [::draw::on_grid [expr {$x + $lead}]]
+        }
+        set turn [lindex {"" h} [expr {$column % 2}]]
+        ::draw::array::place $core cell$column $x 0 $turn $width $height
+        set near [list [expr {$x + $line_left}] [expr {$x + $line_right}]]
+        set far  [list [expr {$x + $width - $line_right}] [expr {$x + $width - $line_left}]]
+        if {$turn eq ""} {
+            lappend lines BL$column $near BLB$column $far
+        } else {
+            lappend lines BL$column $far BLB$column $near
+        }
+        set x [::draw::on_grid [expr {$x + $width}]]
+    }
+    ::draw::array::place $tap tap$taps $x 0 "" $lead $height
+    set right [::draw::on_grid [expr {$x + $lead}]]
+
+    # bit lines, labelled between the strap and the supply rail
+    set low   [expr {([dict get $plan strap_high] + $height - $rail) / 2.0 - 0.2}]
+    set high  [expr {$low + 0.4}]
+    set index 0
+    foreach {port span} $lines {
+        lassign $span x1 x2
+        ::draw::rect metal2 $x1 $low $x2 $high
+        ::draw::pin $port metal2 $x1 $low $x2 $high [incr index]
+    }
+
+    # word-line strap, labelled over the leading tap
+    set low  [dict get $plan strap_low]
+    set high [dict get $plan strap_high]
+    ::draw::rect metal1 0 $low $right $high
+    ::draw::pin WL metal1 0 $low $lead $high [incr index]
+
+    # supplies
+    ::draw::rect metal1 0 [expr {$height - $rail}] $right $height
+    ::draw::pin VDDA metal1 0 [expr {$height - $rail}] $right $height [incr index] power
     ::draw::rect metal1 0 0 $right $rail
     ::draw::pin VSS metal1 0 0 $right $rail [incr index] ground
 
