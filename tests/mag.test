@@ -82,6 +82,39 @@ test mag-labels-short {a label line without its position fails} -body {
     ::hullpath::mag::labels [mag_case short_label] Y
 } -returnCodes error -match glob -result {*line 10 is a label line of 7 words*}
 
+# ---------------------------------------------------------------- instances
+
+test mag-instances {each use gives its cell, its name and its placed box} -body {
+    lmap instance [::hullpath::mag::instances [mag_case mirrored_use]] {
+        lassign $instance cell name box
+        list $cell $name [rounded $box]
+    }
+} -result {{leaf leaf_0 {2.000 0.000 4.000 2.720}} {leaf leaf_1 {0.000 0.000 2.000 2.720}}}
+
+test mag-instances-short {a use line without its instance name fails} -body {
+    ::hullpath::mag::instances [mag_case use_short]
+} -returnCodes error -match glob -result {*line 7 is a use line without its cell and instance names}
+
+test mag-flat {subcell paint is moved by each instance's transform} -body {
+    set layers [::hullpath::mag::flat [mag_case flat_top]]
+    list [lsort [dict keys $layers]] \
+        [lmap box [dict get $layers nwell] {rounded $box}] \
+        [lmap box [dict get $layers metal1] {rounded $box}] \
+        [lmap box [dict get $layers metal2] {rounded $box}]
+} -result {{metal1 metal2 nwell} {{2.000 1.360 4.000 2.720} {0.000 2.720 2.000 4.080}} {{3.500 0.000 4.000 0.240} {0.000 5.200 0.500 5.440}} {{0.050 0.100 0.150 0.200}}}
+
+test mag-flat-missing {a subcell with no file beside the cell fails} -body {
+    ::hullpath::mag::flat [mag_case flat_orphan]
+} -returnCodes error -match glob -result {hullpath: cannot read layout *absent_leaf.mag}
+
+test mag-flat-self {a cell that places itself fails} -body {
+    ::hullpath::mag::flat [mag_case flat_self]
+} -returnCodes error -match glob -result {*flat_self.mag places itself through flat_self}
+
+test mag-flat-garbled {a garbled subcell fails} -body {
+    ::hullpath::mag::flat [mag_case flat_garbled]
+} -returnCodes error -match glob -result {*garbled_rect.mag line 6 has '4O0' where an integer belongs}
+
 # ---------------------------------------------------------------- pitch
 
 set kit     [::hullpath::kit::load sky130]

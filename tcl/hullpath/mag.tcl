@@ -13,7 +13,9 @@ namespace eval ::hullpath::mag {
 
 # A .mag file as a dict: layers maps each paint layer to its rects, uses
 # lists the placed boxes of subcells and labels maps each label's text to
-# its boxes, all {x1 y1 x2 y2} in um.
+# its boxes, all {x1 y1 x2 y2} in um. instances lists each subcell as a
+# dict of its cell, its instance name, its transform with the offsets in
+# um and its placed box.
 proc ::hullpath::mag::parse {path} {
     variable lambda_um
     if {[catch {open $path r} channel]} {
@@ -25,13 +27,14 @@ proc ::hullpath::mag::parse {path} {
         error "hullpath: $path is not a Magic cell file"
     }
 
-    set scale  ""
-    set layer  ""
-    set layers [dict create]
-    set labels [dict create]
-    set uses   {}
-    set number 0
-    set use    ""
+    set scale     ""
+    set layer     ""
+    set layers    [dict create]
+    set labels    [dict create]
+    set uses      {}
+    set instances {}
+    set number    0
+    set use       ""
     foreach line $lines {
         incr number
         set words [regexp -all -inline {\S+} $line]
@@ -60,7 +63,10 @@ proc ::hullpath::mag::parse {path} {
                 dict lappend labels {*}[label $where $words]
             }
             use {
-                set use [lindex $words 1]
+                if {[llength $words] < 3} {
+                    error "hullpath: $where is a use line without its cell and instance names"
+                }
+                set use [lrange $words 1 2]
             }
             transform {
                 if {$use eq ""} {
@@ -72,7 +78,9 @@ proc ::hullpath::mag::parse {path} {
                 if {$use eq "" || ![info exists transform]} {
                     error "hullpath: $where has a box outside a use"
                 }
-                lappend uses [place $transform [numbers $where [lrange $words 1 end] 4]]
+                set box [place $transform [numbers $where [lrange $words 1 end] 4]]
+                lappend uses $box
+                lappend instances [list {*}$use $transform $box]
                 unset transform
                 set use ""
             }
@@ -82,8 +90,15 @@ proc ::hullpath::mag::parse {path} {
         error "hullpath: $path has no magscale line"
     }
 
+    set instances [lmap entry $instances {
+        lassign $entry cell name transform box
+        lassign $transform a b c d e f
+        dict create cell $cell name $name \
+            transform [list $a $b [expr {$c * $scale}] $d $e [expr {$f * $scale}]] \
+            box [scale $box $scale]
+    }]
     dict create layers [scaled $layers $scale] uses [lmap box $uses {scale $box $scale}] \
-        labels [scaled $labels $scale]
+        labels [scaled $labels $scale] instances $instances
 }
 
 # Every box list of a dict scaled by one factor.
@@ -183,6 +198,38 @@ proc ::hullpath::mag::labels {path name} {
         error "hullpath: $path has no label $name"
     }
     dict get $labels $name
+}
+
+# Subcells as {cell name box} in um, in file order.
+proc ::hullpath::mag::instances {path} {
+    lmap instance [dict get [parse $path] instances] {
+        list [dict get $instance cell] [dict get $instance name] [dict get $instance box]
+    }
+}
+
+# Rectangles of every paint layer of a cell and of its subcells at every
+# depth, moved into the cell's own um. A subcell is read from the cell's
+# folder. Magic's DRC halo and error layers are left out.
+proc ::hullpath::mag::flat {path {inside {}}} {
+    set name [file rootname [file tail $path]]
+    if {$name in $inside} {
+        error "hullpath: $path places itself through [join $inside { and }]"
+    }
+    set cell   [parse $path]
+    set result [dict create]
+    dict for {layer rects} [dict get $cell layers] {
+        if {$layer ne "checkpaint" && ![string match error_* $layer]} {
+            dict lappend result $layer {*}$rects
+        }
+    }
+    foreach instance [dict get $cell instances] {
+        set child [file join [file dirname $path] [dict get $instance cell].mag]
+        set transform [dict get $instance transform]
+        dict for {layer rects} [flat $child [list {*}$inside $name]] {
+            dict lappend result $layer {*}[lmap box $rects {place $transform $box}]
+        }
+    }
+    return $result
 }
 
 # ---------------------------------------------------------------- checks
