@@ -8,14 +8,18 @@ export PDK_ROOT
 
 # ---------------------------------------------------------------- kits
 
-PDK_sky130     = sky130A
-GATES_sky130   = inv1 inv4 inv16 inv64 nand2
-CELLS_sky130   = $(GATES_sky130) bitcell welltap bitcell_tile \
-                 $(addsuffix _stack,$(GATES_sky130)) split_tile nand2_chain
-TYPED_sky130   = inv64
+PDK_sky130      = sky130A
+GATES_sky130    = inv1 inv4 inv16 inv64 nand2
+WORDLINE_sky130 = inv1_wl inv4_wl inv16_wl
+DRIVERS_sky130  = wldrv_k0 wldrv_k1 wldrv_k1p5 wldrv_k2
+CELLS_sky130    = $(GATES_sky130) $(WORDLINE_sky130) bitcell welltap bitcell_tile \
+                  $(addsuffix _stack,$(GATES_sky130)) split_tile nand2_chain \
+                  $(DRIVERS_sky130)
+TYPED_sky130    = inv64 $(WORDLINE_sky130) $(DRIVERS_sky130)
 SUBCELLS_bitcell_tile = bitcell welltap
 SUBCELLS_split_tile   = inv16 welltap bitcell
 SUBCELLS_nand2_chain  = nand2 inv1 inv4 inv16
+SUBCELLS_wldrv        = $(GATES_sky130) $(WORDLINE_sky130)
 
 # ---------------------------------------------------------------- tools
 
@@ -69,14 +73,26 @@ deps:
 
 layout: deps $(CELL_MAGS) $(CELL_NETS)
 
-# The target is removed first, so a failed script leaves no stale cell.
+# Runs the first prerequisite as the script of cell $(1), with the
+# environment settings $(2). The target is removed first, so a failed
+# script leaves no stale cell.
+define draw
+@mkdir -p $(MAG_DIR) $(LOG_DIR)
+@rm -f $@
+@$(2) CELL_SCRIPT=$< $(MAGIC) layout/build.tcl </dev/null >$(LOG_DIR)/$(1).log 2>&1 \
+    || { tail -5 $(LOG_DIR)/$(1).log; echo "layout: $(1) failed, see $(LOG_DIR)/$(1).log"; exit 1; }
+@grep -h "^draw:" $(LOG_DIR)/$(1).log
+@test -f $@ || { echo "layout: $(1) wrote no $@"; exit 1; }
+endef
+
 $(MAG_DIR)/%.mag: layout/$(KIT)/%.tcl $(DRAW_DEPS)
-	@mkdir -p $(MAG_DIR) $(LOG_DIR)
-	@rm -f $@
-	@CELL_SCRIPT=$< $(MAGIC) layout/build.tcl </dev/null >$(LOG_DIR)/$*.log 2>&1 \
-	    || { tail -5 $(LOG_DIR)/$*.log; echo "layout: $* failed, see $(LOG_DIR)/$*.log"; exit 1; }
-	@grep -h "^draw:" $(LOG_DIR)/$*.log
-	@test -f $@ || { echo "layout: $* wrote no $@"; exit 1; }
+	$(call draw,$*)
+
+# Every word-line driver comes from one script, which draws the chain
+# value that WLDRV names and refuses any other name.
+$(MAG_DIR)/wldrv_%.mag: layout/$(KIT)/wldrv.tcl $(DRAW_DEPS) cells/$(KIT)/stages.tcl \
+                        tcl/hullpath/logic.tcl
+	$(call draw,wldrv_$*,WLDRV=$*)
 
 # Schematics typed out by a script; sign-off compares each with its
 # committed copy in cells/.
@@ -84,9 +100,19 @@ $(NET_DIR)/inv64.spice: cells/$(KIT)/inverter.tcl kits/$(KIT).kit tcl/hullpath/k
 	@mkdir -p $(NET_DIR)
 	@tclsh cells/$(KIT)/inverter.tcl inv64 64 wordline $@
 
+$(NET_DIR)/inv%_wl.spice: cells/$(KIT)/inverter.tcl kits/$(KIT).kit tcl/hullpath/kit.tcl
+	@mkdir -p $(NET_DIR)
+	@tclsh cells/$(KIT)/inverter.tcl inv$*_wl $* wordline $@
+
+$(NET_DIR)/wldrv_%.spice: cells/$(KIT)/wldrv.tcl cells/$(KIT)/stages.tcl tcl/hullpath/logic.tcl
+	@mkdir -p $(NET_DIR)
+	@tclsh cells/$(KIT)/wldrv.tcl $* $@
+
 $(MAG_DIR)/bitcell_tile.mag: $(foreach cell,$(SUBCELLS_bitcell_tile),$(MAG_DIR)/$(cell).mag)
 $(MAG_DIR)/split_tile.mag: $(foreach cell,$(SUBCELLS_split_tile),$(MAG_DIR)/$(cell).mag)
 $(MAG_DIR)/nand2_chain.mag: $(foreach cell,$(SUBCELLS_nand2_chain),$(MAG_DIR)/$(cell).mag)
+$(foreach cell,$(DRIVERS_$(KIT)),$(MAG_DIR)/$(cell).mag): \
+    $(foreach cell,$(SUBCELLS_wldrv),$(MAG_DIR)/$(cell).mag)
 $(foreach gate,$(GATES_$(KIT)),$(eval $(MAG_DIR)/$(gate)_stack.mag: $(MAG_DIR)/$(gate).mag))
 
 # ---------------------------------------------------------------- tests

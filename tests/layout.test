@@ -25,15 +25,17 @@ proc channels {path layer} {
     list [lsort -unique $lengths] [lsort -unique $widths]
 }
 
-# Draws one cell in a copy of the layout scripts with a changed kit.
-proc draw_with {cell changes} {
+# Draws one cell in a copy of the layout scripts with a changed kit. The
+# script runs with the given environment settings added.
+proc draw_with {cell changes {settings {}}} {
     set copy [file join [temporaryDirectory] redraw]
     file delete -force $copy
-    file mkdir [file join $copy tcl] [file join $copy layout]
+    file mkdir [file join $copy tcl] [file join $copy layout] [file join $copy cells]
     file copy [file join $::root tcl hullpath] [file join $copy tcl hullpath]
     file copy [file join $::root kits] [file join $copy kits]
     file copy [file join $::root layout sky130] [file join $copy layout sky130]
     file copy [file join $::root layout build.tcl] [file join $copy layout build.tcl]
+    file copy [file join $::root cells sky130] [file join $copy cells sky130]
 
     set path [file join $copy kits sky130.kit]
     set channel [open $path r]
@@ -50,7 +52,8 @@ proc draw_with {cell changes} {
 
     set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
     set ::env(CELL_SCRIPT) [file join $copy layout sky130 $cell.tcl]
-    exec magic -dnull -noconsole -rcfile $rc [file join $copy layout build.tcl] \
+    set command [list magic -dnull -noconsole -rcfile $rc [file join $copy layout build.tcl]]
+    exec env {*}[lmap {key value} $settings {string cat $key = $value}] {*}$command \
         < /dev/null >& [file join $copy magic.log]
     file join $copy build sky130 mag $cell.mag
 }
@@ -222,3 +225,319 @@ test layout-redraw-refused {a nand2 too wide for one island stops with a status}
     close $channel
     list $code [string match {*nand2 of size 1 needs islands*} $log]
 } -result {1 1}
+
+# ---------------------------------------------------------------- word-line drivers
+
+source [file join $root layout sky130 array.tcl]
+set plan [::draw::array::plan]
+
+# Rule values are written here apart from the drawing code. A driver's
+# nwell ends one nwell space (1.27 um) before the row's. Each input stub
+# keeps half the metal2 space of 0.14 um from the top and bottom edges,
+# so that the stubs of a cell and its mirror stay apart.
+set well_space 1.27
+set stub_space 0.07
+
+# stage cells from the NAND2 to the word-line stage
+set drivers {
+    k0      {nand2 inv1_wl}
+    k1      {nand2 inv1 inv1 inv4_wl}
+    k1p5    {nand2 inv1 inv4 inv16_wl}
+    k2      {nand2 inv1 inv1 inv4 inv16 inv64}
+}
+
+# A hand-written cell in the temporary folder, from its layer sections.
+proc case_mag {name body} {
+    set path [file join [temporaryDirectory] $name.mag]
+    set channel [open $path w]
+    puts $channel "magic\ntech sky130A\nmagscale 1 2\ntimestamp 1700000000\n$body\n<< end >>"
+    close $channel
+    return $path
+}
+
+# Distances to the grid, so that sums of widths compare exactly.
+proc steps {um} {
+    expr {round($um * 200.0)}
+}
+
+# Subcells of a cell from left to right.
+proc stage_cells {path} {
+    set placed [lsort -real -index {2 0} [::hullpath::mag::instances $path]]
+    if {![llength $placed]} {
+        error "no subcells in $path"
+    }
+    lmap instance $placed {lindex $instance 0}
+}
+
+# Right edge of the cell less the right end of the layer's flattened
+# rects that overlap the band from low to high in y.
+proc edge_gap {path layer low high} {
+    set layers [::hullpath::mag::flat $path]
+    set end ""
+    if {[dict exists $layers $layer]} {
+        foreach box [dict get $layers $layer] {
+            lassign $box - y1 x2 y2
+            if {$y2 > $low && $y1 < $high && ($end eq "" || $x2 > $end)} {
+                set end $x2
+            }
+        }
+    }
+    if {$end eq ""} {
+        error "no $layer between y = $low and $high um in $path"
+    }
+    expr {[lindex [::hullpath::mag::bbox $path] 2] - $end}
+}
+
+# Whether the layer in the band ends at least space before the right edge.
+proc ends_before {path layer low high space} {
+    expr {[steps [edge_gap $path $layer $low $high]] >= [steps $space]}
+}
+
+# Bands in y, merged where they touch, of the layer's flattened rects
+# that reach the cell's right edge.
+proc edge_spans {path layer} {
+    set layers [::hullpath::mag::flat $path]
+    if {![dict exists $layers $layer]} {
+        error "no $layer in $path"
+    }
+    set right [steps [lindex [::hullpath::mag::bbox $path] 2]]
+    set bands {}
+    foreach box [dict get $layers $layer] {
+        lassign $box - y1 x2 y2
+        if {[steps $x2] == $right} {
+            lappend bands [list [steps $y1] [steps $y2]]
+        }
+    }
+    set spans {}
+    foreach band [lsort -integer -index 0 $bands] {
+        lassign $band y1 y2
+        if {[llength $spans] && $y1 <= [lindex $spans end 1]} {
+            lset spans end 1 [expr {max($y2, [lindex $spans end 1])}]
+        } else {
+            lappend spans [list $y1 $y2]
+        }
+    }
+    lmap span $spans {lmap value $span {format %.3f [expr {$value / 200.0}]}}
+}
+
+# Whether two boxes overlap or touch.
+proc touches {a b} {
+    lassign $a ax1 ay1 ax2 ay2
+    lassign $b bx1 by1 bx2 by2
+    expr {$ax1 <= $bx2 && $bx1 <= $ax2 && $ay1 <= $by2 && $by1 <= $ay2}
+}
+
+# Least distance from the metal2 under a port label, with all metal2 and
+# vias joined to it, to the cell's bottom and top edges.
+proc stub_clearance {path name} {
+    set layers [::hullpath::mag::flat $path]
+    set metal  {}
+    foreach layer {metal2 via1 via2} {
+        if {[dict exists $layers $layer]} {
+            lappend metal {*}[dict get $layers $layer]
+        }
+    }
+
+    # pieces reached from the label, one ring at a time
+    set front [::hullpath::mag::labels $path $name]
+    set stub  {}
+    while {[llength $front]} {
+        set reached {}
+        set rest    {}
+        foreach box $metal {
+            set near 0
+            foreach piece $front {
+                if {[touches $box $piece]} {
+                    set near 1
+                    break
+                }
+            }
+            if {$near} {
+                lappend reached $box
+            } else {
+                lappend rest $box
+            }
+        }
+        lappend stub {*}$reached
+        set metal $rest
+        set front $reached
+    }
+    if {![llength $stub]} {
+        error "$name in $path is not on metal2"
+    }
+
+    lassign [::hullpath::mag::bbox $path] - bottom - top
+    set low  [tcl::mathfunc::min {*}[lmap box $stub {lindex $box 1}]]
+    set high [tcl::mathfunc::max {*}[lmap box $stub {lindex $box 3}]]
+    format %.3f [expr {min($low - $bottom, $top - $high)}]
+}
+
+test layout-wldrv-measure-stages {subcells come in x order, whatever the file order} -body {
+    lmap order {{right 400 left 0} {left 0 right 400}} {
+        set uses {}
+        foreach {cell x} $order {
+            append uses "use $cell  $cell\ntimestamp 1700000000\ntransform 1 0 $x 0 1 0\nbox 0 0 400 544\n"
+        }
+        stage_cells [case_mag stages "<< metal1 >>\nrect 0 0 800 48\n$uses"]
+    }
+} -result {{left right} {left right}}
+
+test layout-wldrv-measure-stages-none {a cell without subcells fails} -body {
+    stage_cells [case_mag flat "<< metal1 >>\nrect 0 0 800 48"]
+} -returnCodes error -match glob -result {no subcells in *flat.mag}
+
+test layout-wldrv-measure-gap-inside {a well 1.275 um short of the edge passes} -body {
+    ends_before [case_mag gap "<< nwell >>\nrect 0 272 1745 544\n<< metal1 >>\nrect 0 0 2000 48"] \
+        nwell 0 2.72 $well_space
+} -result 1
+
+test layout-wldrv-measure-gap-limit {a well exactly 1.27 um short of the edge passes} -body {
+    ends_before [case_mag gap "<< nwell >>\nrect 0 272 1746 544\n<< metal1 >>\nrect 0 0 2000 48"] \
+        nwell 0 2.72 $well_space
+} -result 1
+
+test layout-wldrv-measure-gap-past {a well 1.265 um short of the edge fails} -body {
+    ends_before [case_mag gap "<< nwell >>\nrect 0 272 1747 544\n<< metal1 >>\nrect 0 0 2000 48"] \
+        nwell 0 2.72 $well_space
+} -result 0
+
+test layout-wldrv-measure-gap-order {the rightmost of two wells counts in either file order} -body {
+    list [format %.3f [edge_gap [case_mag gap "<< nwell >>\nrect 0 272 1747 544\nrect 0 300 1000 544\n<< metal1 >>\nrect 0 0 2000 48"] nwell 0 2.72]] \
+        [format %.3f [edge_gap [case_mag gap "<< nwell >>\nrect 0 300 1000 544\nrect 0 272 1747 544\n<< metal1 >>\nrect 0 0 2000 48"] nwell 0 2.72]]
+} -result {1.265 1.265}
+
+test layout-wldrv-measure-gap-band {metal outside the band does not count} -body {
+    format %.3f [edge_gap [case_mag gap "<< metal1 >>\nrect 0 0 2000 48\nrect 0 496 1000 544"] metal1 2.48 2.72]
+} -result 5.000
+
+test layout-wldrv-measure-gap-missing {a cell without the layer fails} -body {
+    edge_gap [case_mag gap "<< metal1 >>\nrect 0 0 2000 48"] nwell 0 2.72
+} -returnCodes error -match glob -result {no nwell between y = 0 and 2.72 um in *gap.mag}
+
+test layout-wldrv-measure-gap-garbled {a garbled cell fails} -body {
+    edge_gap [case_mag gap "<< nwell >>\nrect 0 272 17x5 544"] nwell 0 2.72
+} -returnCodes error -match glob -result {*'17x5' where an integer belongs}
+
+test layout-wldrv-measure-spans {touching rects at the edge merge, a rect one step short does not count} -body {
+    edge_spans [case_mag spans "<< metal1 >>\nrect 0 0 2000 48\nrect 1500 195 2000 210\nrect 1000 210 2000 241\nrect 1000 300 1999 340"] metal1
+} -result {{0.000 0.240} {0.975 1.205}}
+
+test layout-wldrv-measure-spans-order {the merge does not depend on the file order} -body {
+    edge_spans [case_mag spans "<< metal1 >>\nrect 1000 210 2000 241\nrect 1500 195 2000 210\nrect 0 0 2000 48"] metal1
+} -result {{0.000 0.240} {0.975 1.205}}
+
+test layout-wldrv-measure-spans-missing {a cell without the layer fails} -body {
+    edge_spans [case_mag spans "<< nwell >>\nrect 0 272 2000 544"] metal1
+} -returnCodes error -match glob -result {no metal1 in *spans.mag}
+
+test layout-wldrv-measure-spans-garbled {a garbled cell fails} -body {
+    edge_spans [case_mag spans "<< metal1 >>\nrect 0 0 2000 4.8"] metal1
+} -returnCodes error -match glob -result {*'4.8' where an integer belongs}
+
+# A stub cut by its via1, labelled on its lower piece, 0.07 um (14 steps)
+# or 0.065 um (13 steps) from the bottom edge of a cell 2.72 um high.
+proc stub_case {bottom} {
+    case_mag stub "<< metal1 >>\nrect 0 0 800 48\nrect 0 496 800 544\n<< metal2 >>\nrect 100 $bottom 152 200\nrect 100 252 152 400\n<< via1 >>\nrect 100 200 152 252\n<< labels >>\nrlabel metal2 100 $bottom 152 200 0 A\nport 1 nsew signal bidirectional"
+}
+
+test layout-wldrv-measure-stub-inside {a stub half a metal2 space from the edge passes} -body {
+    expr {[stub_clearance [stub_case 14] A] >= $stub_space}
+} -result 1
+
+test layout-wldrv-measure-stub-past {a stub 5 nm nearer the edge fails} -body {
+    expr {[stub_clearance [stub_case 13] A] >= $stub_space}
+} -result 0
+
+test layout-wldrv-measure-stub-joined {the piece past the via counts towards the top edge} -body {
+    stub_clearance [case_mag stub "<< metal2 >>\nrect 100 100 152 200\nrect 100 252 152 540\n<< via1 >>\nrect 100 200 152 252\n<< metal1 >>\nrect 0 0 800 48\nrect 0 496 800 544\n<< labels >>\nrlabel metal2 100 100 152 200 0 A"] A
+} -result 0.020
+
+test layout-wldrv-measure-stub-metal1 {a port label on metal1 fails} -body {
+    stub_clearance [case_mag stub "<< metal1 >>\nrect 0 0 800 544\n<< labels >>\nrlabel metal1 100 100 152 200 0 A"] A
+} -returnCodes error -match glob -result {A in *stub.mag is not on metal2}
+
+test layout-wldrv-measure-stub-unlabelled {a missing port label fails} -body {
+    stub_clearance [stub_case 14] B
+} -returnCodes error -match glob -result {*stub.mag has no label B}
+
+test layout-wldrv-measure-stub-garbled {a garbled cell fails} -body {
+    stub_clearance [case_mag stub "<< metal2 >>\nrect 100 1O0 152 200\n<< labels >>\nrlabel metal2 100 100 152 200 0 A"] A
+} -returnCodes error -match glob -result {*'1O0' where an integer belongs}
+
+foreach {name stages} $drivers {
+    set path [file join $built wldrv_$name.mag]
+
+    test layout-wldrv-$name-stages "wldrv_$name holds its stage cells from left to right" -body {
+        stage_cells $path
+    } -result $stages
+
+    test layout-wldrv-$name-lengths "only the last stage of wldrv_$name has the word-line pmos" -body {
+        lmap cell [stage_cells $path] {
+            lindex [channels [file join $built $cell.mag] pmos] 0
+        }
+    } -result [list {*}[lrepeat [expr {[llength $stages] - 1}] \
+            [format %.3f [dict get $kit pmos_length_other_um]]] \
+        [format %.3f [dict get $kit pmos_length_wordline_um]]]
+
+    test layout-wldrv-$name-width "wldrv_$name is its gates and one nwell space wide" -body {
+        set gates 0
+        foreach cell [stage_cells $path] {
+            lassign [::hullpath::mag::bbox [file join $built $cell.mag]] x1 - x2
+            incr gates [expr {[steps $x2] - [steps $x1]}]
+        }
+        lassign [::hullpath::mag::bbox $path] x1 - x2
+        expr {[steps $x2] - [steps $x1] - $gates}
+    } -result [steps $well_space]
+
+    test layout-wldrv-$name-well "the nwell and VDD of wldrv_$name end one nwell space before the edge" -body {
+        set height [dict get $plan height]
+        list [ends_before $path nwell 0 $height $well_space] \
+            [ends_before $path metal1 [expr {$height - $::draw::array::rail}] $height $well_space]
+    } -result {1 1}
+
+    test layout-wldrv-$name-edge "VSS and the word line of wldrv_$name reach the edge" -body {
+        edge_spans $path metal1
+    } -result [list [list 0.000 [format %.3f $::draw::array::rail]] \
+        [lmap key {strap_low strap_high} {format %.3f [dict get $plan $key]}]]
+
+    test layout-wldrv-$name-stubs "the inputs of wldrv_$name are metal2 stubs clear of both edges" -body {
+        lmap port {A B} {expr {[stub_clearance $path $port] >= $stub_space}}
+    } -result {1 1}
+}
+
+# ---------------------------------------------------------------- driver names
+
+test layout-wldrv-unknown {the driver script refuses a chain value it has no rule for} -body {
+    set code [catch {draw_with wldrv {} {WLDRV k3}}]
+    set log [file join [temporaryDirectory] redraw magic.log]
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    list $code [string match {*unknown driver name 'k3'*} $text] \
+        [llength [glob -nocomplain -directory [file join [temporaryDirectory] redraw] -tails \
+            build/sky130/mag/*.mag]]
+} -result {1 1 0}
+
+test layout-wldrv-garbled {the driver script refuses a value written with a point} -body {
+    set code [catch {draw_with wldrv {} {WLDRV k1.5}}]
+    set channel [open [file join [temporaryDirectory] redraw magic.log] r]
+    set text [read $channel]
+    close $channel
+    list $code [string match {*unknown driver name 'k1.5'*} $text]
+} -result {1 1}
+
+test layout-wldrv-unnamed {the driver script stops when WLDRV is not set} -setup {
+    unset -nocomplain ::env(WLDRV)
+} -body {
+    set code [catch {draw_with wldrv {}}]
+    set channel [open [file join [temporaryDirectory] redraw magic.log] r]
+    set text [read $channel]
+    close $channel
+    list $code [string match {*WLDRV is not set*} $text]
+} -result {1 1}
+
+test layout-wldrv-schematic-unknown {the schematic script refuses an unknown driver name} -body {
+    set out [file join [temporaryDirectory] wldrv_k3.spice]
+    list [catch {exec tclsh [file join $root cells sky130 wldrv.tcl] k3 $out} message] \
+        [string match {*unknown driver name 'k3'*} $message] [file exists $out]
+} -result {1 1 0}

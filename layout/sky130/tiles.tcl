@@ -9,6 +9,7 @@ namespace eval ::draw::tiles {
     variable well_space   1.27   ;# nwell to nwell at another potential
     variable bar_gate     1.05   ;# word-line bar bottom inside the gate
     variable bar_top      1.35   ;# word-line bar top
+    variable stub_reach   0.50   ;# metal2 input stub past its via1
 }
 
 # A port box moved to an instance at x, y, turned as Magic names it.
@@ -145,32 +146,60 @@ proc ::draw::split {cell gate tap core} {
     ::draw::finish $cell
 }
 
-# ---------------------------------------------------------------- chain
+# ---------------------------------------------------------------- lines
 
-# Gates abutted in x, each output wired to the next gate's input by a
-# metal1 bar at bus level from the output strap to the input pad, as a
-# driver joins its stages. Row 1 is the mirror of row 0 in y and shares
-# its supply rail. The first gate's inputs and the last gate's output are
-# ports with the row's number. Both ground rails are separate pieces that
-# the level above joins.
-proc ::draw::chain {cell gates inputs} {
-    namespace upvar ::draw::array rail rail
-    set first  [lindex $gates 0]
+# Gates abutted in x from x = 0: the gate, its x and its port boxes for
+# each, then the line's width and height. The first gate's ports are its
+# inputs and Y, every other gate's A and Y.
+proc ::draw::tiles::line {gates inputs} {
     set places {}
     set x      0.0
     set height ""
     foreach gate $gates {
-        set names [expr {$gate eq $first ? [list {*}$inputs Y] : {A Y}}]
+        set names [expr {[llength $places] ? {A Y} : [list {*}$inputs Y]}]
         set ports [::draw::ports $gate $names]
         lassign [dict get $ports size] width gate_height
         if {$height ne "" && abs($gate_height - $height) > 1e-6} {
-            error "draw: $gate is not as high as $first"
+            error "draw: $gate is not as high as [lindex $gates 0]"
         }
         set height $gate_height
         lappend places $gate $x $ports
         set x [expr {$x + $width}]
     }
-    set right $x
+    dict create places $places width $x height $height
+}
+
+# One line of gates placed at y, turned as Magic names it, under the
+# given instance names. Each output is wired to the next gate's input by
+# a metal1 bar at bus level from the output strap to the input pad, as a
+# driver joins its stages. Returns the last output's box.
+proc ::draw::tiles::wire {line names y turn} {
+    set height [dict get $line height]
+    set output ""
+    foreach {gate x ports} [dict get $line places] name $names {
+        ::draw::place $gate $name $x $y $turn
+        if {$output ne ""} {
+            lassign $output x1 y1
+            lassign [moved [dict get $ports A] $x $y $turn $height] - - x2 y2
+            ::draw::rect metal1 $x1 $y1 $x2 $y2
+        }
+        set output [moved [dict get $ports Y] $x $y $turn $height]
+    }
+    return $output
+}
+
+# ---------------------------------------------------------------- chain
+
+# A line of gates over its mirror in y, which shares its supply rail.
+# The first gate's inputs and the last gate's output are ports with the
+# row's number. Both ground rails are separate pieces that the level
+# above joins.
+proc ::draw::chain {cell gates inputs} {
+    namespace upvar ::draw::array rail rail
+    set line   [::draw::tiles::line $gates $inputs]
+    set places [dict get $line places]
+    set right  [dict get $line width]
+    set height [dict get $line height]
 
     ::draw::begin $cell
     magic::addpath $::draw::output
@@ -179,16 +208,7 @@ proc ::draw::chain {cell gates inputs} {
     set index 0
     foreach row {0 1} turn {"" v} {
         set y [expr {$row * $height}]
-        set output ""
-        foreach {gate x ports} $places {
-            ::draw::place $gate ${gate}_$row $x $y $turn
-            if {$output ne ""} {
-                lassign $output x1 y1
-                lassign [::draw::tiles::moved [dict get $ports A] $x $y $turn $height] - - x2 y2
-                ::draw::rect metal1 $x1 $y1 $x2 $y2
-            }
-            set output [::draw::tiles::moved [dict get $ports Y] $x $y $turn $height]
-        }
+        set output [::draw::tiles::wire $line [lmap gate $gates {string cat $gate _ $row}] $y $turn]
         set ports [lindex $places 2]
         foreach name $inputs {
             ::draw::tiles::label $name$row \
@@ -204,6 +224,71 @@ proc ::draw::chain {cell gates inputs} {
     ::draw::tiles::label VSS [list 0 0 $right $rail] $ground ground
     ::draw::tiles::label VSS [list 0 [expr {2 * $height - $rail}] $right [expr {2 * $height}]] \
         $ground ground
+
+    ::draw::finish $cell
+}
+
+# ---------------------------------------------------------------- driver
+
+# A word-line driver: a line of gates from the NAND2 to the word-line
+# stage, each given as its instance name and gate cell, then one nwell
+# space that holds only the ground rail and the word line. The supply
+# rail and the nwell end with the last gate, so that the driver shares
+# VSS with the bitcell row that abuts it while the row's taps tie the
+# array's well to VDDA. The word line leaves the last output strap above
+# the nmos drain strap, as in the split tile, and drops to the bitcell
+# strap at the end of the gate to meet the row's strap at the right edge.
+# Each NAND2 input takes a via1 on its pad to a metal2 stub, which stops
+# short of the top and bottom edges so that stacked rows stay apart.
+proc ::draw::wldrv {cell stages} {
+    namespace upvar ::draw::array rail rail via via via_end via_end
+    namespace upvar ::draw::tiles well_space well_space bar_gate bar_gate \
+        bar_top bar_top stub_reach stub_reach
+    set plan       [::draw::array::plan]
+    set names      [lmap stage $stages {lindex $stage 0}]
+    set gates      [lmap stage $stages {lindex $stage 1}]
+    set line       [::draw::tiles::line $gates {A B}]
+    set gate_width [dict get $line width]
+    set height     [dict get $line height]
+    set right      [::draw::on_grid [expr {$gate_width + $well_space}]]
+    if {abs($height - [dict get $plan height]) > 1e-6} {
+        error "draw: the gates of $cell are not one bitcell high"
+    }
+
+    ::draw::begin $cell
+    magic::addpath $::draw::output
+
+    # gates
+    set output [::draw::tiles::wire $line $names 0 ""]
+
+    # inputs: the pad grows in y to hold the via1's metal1 overhang
+    set index 0
+    set ports [lindex [dict get $line places] 2]
+    set half  [expr {$via / 2.0}]
+    set pad   [expr {$half + $via_end}]
+    foreach name {A B} {
+        lassign [dict get $ports $name] x1 y1 x2 y2
+        set x    [expr {($x1 + $x2) / 2.0}]
+        set y    [expr {($y1 + $y2) / 2.0}]
+        set stub [list [expr {$x - $half}] [expr {$y - $half - $stub_reach}] \
+            [expr {$x + $half}] [expr {$y + $half + $stub_reach}]]
+        ::draw::rect metal1 [expr {$x - $half}] [expr {$y - $pad}] [expr {$x + $half}] [expr {$y + $pad}]
+        ::draw::rect via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+        ::draw::rect metal2 {*}$stub
+        ::draw::pin $name metal2 {*}$stub [incr index]
+    }
+
+    # word line
+    set strap_low  [dict get $plan strap_low]
+    set strap_high [dict get $plan strap_high]
+    lassign $output strap_left
+    ::draw::rect metal1 $strap_left $bar_gate $gate_width $bar_top
+    ::draw::rect metal1 $gate_width $strap_low $right $strap_high
+    ::draw::pin WL metal1 $gate_width $strap_low $right $strap_high [incr index]
+
+    # supplies: VDD over the gates, VSS to the right edge
+    ::draw::tiles::label VDD [list 0 [expr {$height - $rail}] $gate_width $height] [incr index] power
+    ::draw::tiles::label VSS [list 0 0 $right $rail] [incr index] ground
 
     ::draw::finish $cell
 }

@@ -1,0 +1,64 @@
+# ============================================================================
+# stages.tcl  word-line driver stages as SKY130 gate cells
+# ============================================================================
+
+source [file join [file dirname [file normalize [info script]]] .. .. tcl hullpath logic.tcl]
+
+namespace eval ::wldrv {
+    # type  size  other   wordline
+    variable cells {
+        nand  1     nand2   -
+        inv   1     inv1    inv1_wl
+        inv   4     inv4    inv4_wl
+        inv   16    inv16   inv16_wl
+        inv   64    -       inv64
+    }
+}
+
+# ---------------------------------------------------------------- names
+
+# A driver is named k and its chain value, with p for the point.
+proc ::wldrv::name {value} {
+    return k[string map {. p} $value]
+}
+
+# The chain value of a driver name. A name that is not the canonical
+# name of its value, such as k01 or k1p50, is refused.
+proc ::wldrv::value {name} {
+    set known [join [lmap {value sizes replaces} $::hullpath::logic::chains {name $value}] {, }]
+    if {![regexp {^k([0-9]+)(p([0-9]+))?$} $name -> whole - part]
+            || [catch {::hullpath::logic::chain_value [expr {$part eq "" ? $whole : "$whole.$part"}]} value]
+            || [name $value] ne $name} {
+        error "wldrv: unknown driver name '$name' (known: $known)"
+    }
+    return $value
+}
+
+# ---------------------------------------------------------------- stages
+
+# The gate cell of a type and size in the given pmos role.
+proc ::wldrv::cell {type size role} {
+    variable cells
+    foreach {kind multiple other wordline} $cells {
+        if {$kind eq $type && $multiple == $size} {
+            set cell [dict get [dict create other $other wordline $wordline] $role]
+            if {$cell ne "-"} {
+                return $cell
+            }
+        }
+    }
+    error "wldrv: no $type of size $size is drawn for the $role role"
+}
+
+# Level and gate cell of each stage, from the NAND2 to the stage that
+# drives the word line, which alone has the word-line pmos length.
+proc ::wldrv::stages {name} {
+    set value  [value $name]
+    set stages [list [list nand [cell nand 1 other]]]
+    foreach gate [::hullpath::logic::with_chain wl "" "" NAND $value WL wordline] {
+        set role [expr {[dict get $gate drives] eq "wordline" ? "wordline" : "other"}]
+        lappend stages [list [dict get $gate level] \
+            [cell [dict get $gate type] [dict get $gate size] $role]]
+    }
+    return $stages
+}
