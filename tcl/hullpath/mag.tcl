@@ -13,8 +13,9 @@ namespace eval ::hullpath::mag {
 
 # A .mag file as a dict: layers maps each paint layer to its rects, uses
 # lists the placed boxes of subcells and labels maps each label's text to
-# its boxes, all {x1 y1 x2 y2} in um. Instances lists each subcell's name
-# and its transform, with the offsets in um.
+# its boxes, all {x1 y1 x2 y2} in um. instances lists each subcell as a
+# dict of its cell, its instance name, its transform with the offsets in
+# um and its placed box.
 proc ::hullpath::mag::parse {path} {
     variable lambda_um
     if {[catch {open $path r} channel]} {
@@ -26,14 +27,14 @@ proc ::hullpath::mag::parse {path} {
         error "hullpath: $path is not a Magic cell file"
     }
 
-    set scale  ""
-    set layer  ""
-    set layers [dict create]
-    set labels [dict create]
-    set uses   {}
+    set scale     ""
+    set layer     ""
+    set layers    [dict create]
+    set labels    [dict create]
+    set uses      {}
     set instances {}
-    set number 0
-    set use    ""
+    set number    0
+    set use       ""
     foreach line $lines {
         incr number
         set words [regexp -all -inline {\S+} $line]
@@ -62,7 +63,10 @@ proc ::hullpath::mag::parse {path} {
                 dict lappend labels {*}[label $where $words]
             }
             use {
-                set use [lindex $words 1]
+                if {[llength $words] < 3} {
+                    error "hullpath: $where is a use line without its cell and instance names"
+                }
+                set use [lrange $words 1 2]
             }
             array {
                 error "hullpath: $where is an arrayed use, whose copies this reader does not place"
@@ -77,8 +81,9 @@ proc ::hullpath::mag::parse {path} {
                 if {$use eq "" || ![info exists transform]} {
                     error "hullpath: $where has a box outside a use"
                 }
-                lappend uses [place $transform [numbers $where [lrange $words 1 end] 4]]
-                lappend instances [list $use $transform]
+                set box [place $transform [numbers $where [lrange $words 1 end] 4]]
+                lappend uses $box
+                lappend instances [list {*}$use $transform $box]
                 unset transform
                 set use ""
             }
@@ -88,10 +93,12 @@ proc ::hullpath::mag::parse {path} {
         error "hullpath: $path has no magscale line"
     }
 
-    set instances [lmap instance $instances {
-        lassign $instance name transform
+    set instances [lmap entry $instances {
+        lassign $entry cell name transform box
         lassign $transform a b c d e f
-        list $name [list $a $b [expr {$c * $scale}] $d $e [expr {$f * $scale}]]
+        dict create cell $cell name $name \
+            transform [list $a $b [expr {$c * $scale}] $d $e [expr {$f * $scale}]] \
+            box [scale $box $scale]
     }]
     dict create layers [scaled $layers $scale] uses [lmap box $uses {scale $box $scale}] \
         labels [scaled $labels $scale] instances $instances
@@ -187,25 +194,45 @@ proc ::hullpath::mag::rects {path layer} {
     dict get $layers $layer
 }
 
-# Every rect of a cell and its subcells as a dict from layer to rects,
-# in the cell's own um. Each subcell is read from the cell's own folder,
-# as the layout build writes them all to one folder.
-proc ::hullpath::mag::flat {path {depth 0}} {
-    if {$depth > 16} {
-        error "hullpath: $path lies more than 16 subcells deep, or a cell uses itself"
+# Label boxes {x1 y1 x2 y2} in um of one text, in file order.
+proc ::hullpath::mag::labels {path name} {
+    set labels [dict get [parse $path] labels]
+    if {![dict exists $labels $name]} {
+        error "hullpath: $path has no label $name"
+    }
+    dict get $labels $name
+}
+
+# Subcells as {cell name box} in um, in file order.
+proc ::hullpath::mag::instances {path} {
+    lmap instance [dict get [parse $path] instances] {
+        list [dict get $instance cell] [dict get $instance name] [dict get $instance box]
+    }
+}
+
+# Rectangles of every paint layer of a cell and of its subcells at every
+# depth, moved into the cell's own um. A subcell is read from the cell's
+# folder. Magic's DRC halo and error layers are left out.
+proc ::hullpath::mag::flat {path {inside {}}} {
+    set name [file rootname [file tail $path]]
+    if {$name in $inside} {
+        error "hullpath: $path places itself through [join $inside { and }]"
     }
     set cell   [parse $path]
-    set layers [dict get $cell layers]
-    foreach instance [dict get $cell instances] {
-        lassign $instance name transform
-        set inner [flat [file join [file dirname $path] $name.mag] [expr {$depth + 1}]]
-        dict for {layer rects} $inner {
-            foreach box $rects {
-                dict lappend layers $layer [place $transform $box]
-            }
+    set result [dict create]
+    dict for {layer rects} [dict get $cell layers] {
+        if {$layer ne "checkpaint" && ![string match error_* $layer]} {
+            dict lappend result $layer {*}$rects
         }
     }
-    return $layers
+    foreach instance [dict get $cell instances] {
+        set child [file join [file dirname $path] [dict get $instance cell].mag]
+        set transform [dict get $instance transform]
+        dict for {layer rects} [flat $child [list {*}$inside $name]] {
+            dict lappend result $layer {*}[lmap box $rects {place $transform $box}]
+        }
+    }
+    return $result
 }
 
 # Rectangles in um of one layer of a cell and its subcells.
@@ -215,15 +242,6 @@ proc ::hullpath::mag::flat_rects {path layer} {
         return {}
     }
     dict get $layers $layer
-}
-
-# Label boxes {x1 y1 x2 y2} in um of one text, in file order.
-proc ::hullpath::mag::labels {path name} {
-    set labels [dict get [parse $path] labels]
-    if {![dict exists $labels $name]} {
-        error "hullpath: $path has no label $name"
-    }
-    dict get $labels $name
 }
 
 # ---------------------------------------------------------------- checks
