@@ -7,6 +7,7 @@ namespace import -force ::tcltest::*
 package require hullpath::kit
 package require hullpath::limits
 package require hullpath::stage
+package require hullpath::report
 
 if {![info exists ::env(PDK_ROOT)]} {
     set ::env(PDK_ROOT) /opt/pdk
@@ -131,6 +132,40 @@ test stage-scaled-short-line {a capacitor with a missing node is refused} -body 
         [list "Cw0 WL 1e-15"]] wldrv_k1p5 1 1
 } -returnCodes error -match glob -result {*line 3 is not*}
 
+test stage-stripped-capacitance {resistors join their nodes, led by the port, and capacitors stay} -body {
+    set text [stage_netlist ".subckt wldrv_k1p5 A B WL VDD VSS" [list \
+        "X0 WL__2 n1 VSS VSS sky130_fd_pr__nfet_01v8 ad=0.1 pd=1 w=1.68 l=0.15" \
+        "Rw0 WL__1 WL__2 100" "Rw1 WL__1 WL 5" "Cw0 WL__2 VSS 1e-15" "Cw1 n1 WL__1 2e-16"]]
+    lrange [split [::hullpath::stage::stripped $text wldrv_k1p5 capacitance] \n] 2 end-1
+} -result {{X0 WL n1 VSS VSS sky130_fd_pr__nfet_01v8 ad=0.1 pd=1 w=1.68 l=0.15} {Cw0 WL VSS 1e-15} {Cw1 n1 WL 2e-16}}
+
+test stage-stripped-devices {devices keeps the transistors with their junctions} -body {
+    set text [stage_netlist ".subckt wldrv_k1p5 A B WL VDD VSS" [list \
+        "X0 WL__2 n1 VSS VSS sky130_fd_pr__nfet_01v8 ad=0.1 pd=1 w=1.68 l=0.15" \
+        "Rw0 WL WL__2 100" "Cw0 WL__2 VSS 1e-15"]]
+    lrange [split [::hullpath::stage::stripped $text wldrv_k1p5 devices] \n] 2 end-1
+} -result {{X0 WL n1 VSS VSS sky130_fd_pr__nfet_01v8 ad=0.1 pd=1 w=1.68 l=0.15}}
+
+test stage-stripped-bare {bare also drops the junction areas and perimeters} -body {
+    set text [stage_netlist ".subckt wldrv_k1p5 A B WL VDD VSS" [list \
+        "X0 WL n1 VSS VSS sky130_fd_pr__nfet_01v8 ad=0.1 pd=1 AS=0.1 ps=1 w=1.68 l=0.15"]]
+    lrange [split [::hullpath::stage::stripped $text wldrv_k1p5 bare] \n] 2 end-1
+} -result {{X0 WL n1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15}}
+
+test stage-stripped-ports-joined {two ports joined by a resistor are refused} -body {
+    set text [stage_netlist ".subckt wldrv_k1p5 A B WL VDD VSS" [list "Rw0 WL n1 5" "Rw1 n1 VSS 5"]]
+    ::hullpath::stage::stripped $text wldrv_k1p5 devices
+} -returnCodes error -result {hullpath: extracted wldrv_k1p5 joins ports WL and VSS through a resistor}
+
+test stage-stripped-unknown {an unknown part is refused} -body {
+    ::hullpath::stage::stripped [stage_netlist] wldrv_k1p5 wiring
+} -returnCodes error -result {hullpath: a stripped netlist keeps capacitance, devices or bare, not 'wiring'}
+
+test stage-stripped-garbled {a garbled resistor is refused before any join} -body {
+    ::hullpath::stage::stripped [stage_netlist ".subckt wldrv_k1p5 A B WL VDD VSS" \
+        [list "Rw0 WL n1"]] wldrv_k1p5 devices
+} -returnCodes error -match glob -result {*line 3 is not 'NAME NODE NODE VALUE'*}
+
 test stage-model-k1p5 {the model of k = 1.5 is the NAND2, inv1, inv4 and inv16} -body {
     lmap line [::hullpath::stage::model $::stage_kit 1.5] {
         regexp {^X(\S+) .* W=(\S+) L=(\S+) m=(\d+)$} $line -> name w l m
@@ -162,7 +197,7 @@ test stage-load-wire-corner {the wire corner scales the strap, not the access ga
 # ---------------------------------------------------------------- decks
 
 test stage-deck-extracted {the extracted deck instantiates the cell on the load} -body {
-    set deck [::hullpath::stage::deck $::stage_kit wldrv_k1p5 [stage_condition] \
+    set deck [::hullpath::stage::deck $::stage_kit wldrv_k1p5 [stage_condition] extracted \
         [::hullpath::stage::scaled [stage_netlist] wldrv_k1p5 1 1]]
     list [regexp -line {^XDUT a b wl vdd 0 wldrv_k1p5$} $deck] \
         [regexp -line {^\.lib \S+sky130\.lib\.spice tt$} $deck] \
@@ -172,10 +207,21 @@ test stage-deck-extracted {the extracted deck instantiates the cell on the load}
 } -result {1 1 1 1 0}
 
 test stage-deck-model {the model deck holds the model's devices and no cell} -body {
-    set deck [::hullpath::stage::deck $::stage_kit wldrv_k2 [stage_condition] ""]
+    set deck [::hullpath::stage::deck $::stage_kit wldrv_k2 [stage_condition] model]
     list [regexp {XDUT} $deck] [regexp -all -line {^Xwl_wl_} $deck] \
         [regexp -line {^Xwl_wl_chain4_p wl \S+ vdd vdd \S+ W=3.840 L=0.250 m=14$} $deck]
 } -result {0 10 1}
+
+test stage-deck-schematic {the schematic deck includes the committed schematic} -body {
+    set deck [::hullpath::stage::deck $::stage_kit wldrv_k0 [stage_condition] schematic \
+        /project/cells/sky130/wldrv_k0.spice]
+    list [regexp -line {^\.include /project/cells/sky130/wldrv_k0\.spice$} $deck] \
+        [regexp -line {^XDUT a b wl vdd 0 wldrv_k0$} $deck] [regexp {Xnand_n1} $deck]
+} -result {1 1 0}
+
+test stage-deck-unknown {a deck of another form is refused} -body {
+    ::hullpath::stage::deck $::stage_kit wldrv_k0 [stage_condition] layout
+} -returnCodes error -result {hullpath: a driver deck is extracted, capacitance, devices, bare, schematic or model, not 'layout'}
 
 # ---------------------------------------------------------------- checks
 
@@ -223,6 +269,26 @@ test stage-ratio-message {a factor of two names both figures} -body {
     ::hullpath::stage::check_ratio wldrv_k0 rise_ps 2000 1000
 } -returnCodes error -result {hullpath: wldrv_k0 has rise_ps 2000 extracted against 1000 modelled, a ratio of 2.000 outside 0.667 to 1.5}
 
+test stage-match-inside {a schematic figure just inside one percent of the model passes} -body {
+    list [format %.2f [::hullpath::stage::check_match run delay_ps 100.99 100]] \
+        [format %.2f [::hullpath::stage::check_match run delay_ps 99.01 100]]
+} -result {0.99 -0.99}
+
+test stage-match-outside {a schematic figure just past one percent fails in both orders} -body {
+    list [catch {::hullpath::stage::check_match run delay_ps 101.01 100}] \
+        [catch {::hullpath::stage::check_match run delay_ps 98.99 100}] \
+        [catch {::hullpath::stage::check_match run delay_ps 100 98.99}]
+} -result {1 1 1}
+
+test stage-match-message {a deviation names both figures and its sign} -body {
+    ::hullpath::stage::check_match wldrv_k1 fall_ps 47.9 47.4
+} -returnCodes error -result {hullpath: wldrv_k1 has fall_ps 47.9 in the schematic against 47.4 modelled, +1.05%, more than 1.0%}
+
+test stage-match-garbled {a schematic figure of no number fails} -body {
+    list [catch {::hullpath::stage::check_match run delay_ps {} 100}] \
+        [catch {::hullpath::stage::check_match run delay_ps 100 0}]
+} -result {1 1}
+
 test stage-ratio-garbled {a model figure of zero or no number fails} -body {
     list [catch {::hullpath::stage::check_ratio run delay_ps 100 0}] \
         [catch {::hullpath::stage::check_ratio run delay_ps abc 100}] \
@@ -234,8 +300,15 @@ test stage-ratio-garbled {a model figure of zero or no number fails} -body {
 test stage-bench-arguments {the bench refuses no cell, an unknown option and a wrong cell} -body {
     list [catch {::wldrv::arguments {}}] [catch {::wldrv::arguments {--fast wldrv_k0}}] \
         [catch {::wldrv::arguments {inv16}}] [catch {::wldrv::arguments {--out}}] \
-        [::wldrv::arguments {--crossings --out x wldrv_k0 wldrv_k2}]
-} -result {1 1 1 1 {crossings 1 out x cells {wldrv_k0 wldrv_k2}}}
+        [catch {::wldrv::arguments {wldrv_k0 --only}}] \
+        [::wldrv::arguments {--crossings --parts --only ss_wire_low --out x wldrv_k0 wldrv_k2}]
+} -result {1 1 1 1 1 {crossings 1 parts 1 only ss_wire_low out x cells {wldrv_k0 wldrv_k2}}}
+
+test stage-bench-only {--only keeps the named condition and refuses an unknown one} -body {
+    set corners [::hullpath::stage::corners $::stage_limits]
+    list [lmap condition [::wldrv::chosen $corners ss] {dict get $condition name}] \
+        [llength [::wldrv::chosen $corners ""]] [catch {::wldrv::chosen $corners hot} message] $message
+} -result {ss 3 1 {hullpath: no condition 'hot' (known: tt, ss, ff)}}
 
 test stage-bench-no-netlist {a cell that was not extracted stops the bench} -body {
     set folder [file join $::stage_folder none]
@@ -256,9 +329,11 @@ test stage-bench-sense-fails {a run whose line never rises stops the bench} -bod
     set channel [open [file join $folder build extracted wldrv_k1p5.spice] w]
     puts $channel [stage_netlist]
     close $channel
-    file mkdir [file join $folder signoff]
+    file mkdir [file join $folder signoff] [file join $folder cells sky130]
     file copy -force [file join $::stage_root signoff rowdec6_sky130.limits.toml] \
         [file join $folder signoff]
+    file copy -force [file join $::stage_root cells sky130 wldrv_k1p5.spice] \
+        [file join $folder cells sky130]
     cd $folder
     lassign [stage_run [list PATH $::stage_fake:$::env(PATH)] --out runs wldrv_k1p5] status output
     list $status [string match {*wldrv_k1p5 at tt, 1.8 V, 27 C, extracted has the word line at 1e-10 of VDD where it should be high*} $output] \
@@ -268,5 +343,60 @@ test stage-bench-sense-fails {a run whose line never rises stops the bench} -bod
 } -cleanup {
     cd $here
 } -result {1 1 0}
+
+test stage-bench-no-schematic {a cell without its committed schematic stops the bench} -body {
+    set folder [file join $::stage_folder bare]
+    file mkdir [file join $folder build extracted] [file join $folder signoff]
+    set channel [open [file join $folder build extracted wldrv_k1p5.spice] w]
+    puts $channel [stage_netlist]
+    close $channel
+    file copy -force [file join $::stage_root signoff rowdec6_sky130.limits.toml] \
+        [file join $folder signoff]
+    cd $folder
+    lassign [stage_run {} --out runs wldrv_k1p5] status output
+    list $status [string match {hullpath: no schematic */cells/sky130/wldrv_k1p5.spice*} $output]
+} -setup {
+    set here [pwd]
+} -cleanup {
+    cd $here
+} -result {1 1}
+
+# ---------------------------------------------------------------- band
+
+# Extracts one driver and runs its bench at tt, then holds each figure of
+# the extracted cell to the ratio band around the tool's model. Returns
+# the figures outside the band.
+proc stage_band {cell} {
+    set here [pwd]
+    cd $::stage_root
+    try {
+        exec signoff extract signoff/rowdec6_sky130.toml $cell 2>@1
+        set out [file join $::stage_folder band $cell]
+        exec tclsh $::stage_bench --only tt --out $out $cell 2>@1
+        lassign [::hullpath::report::read_csv [file join $out corners.csv]] columns rows
+    } finally {
+        cd $here
+    }
+    if {[llength $rows] != 1} {
+        error "the bench of $cell gave [llength $rows] rows at tt"
+    }
+    set row [lindex $rows 0]
+    set outside {}
+    foreach name {delay_ps rise_ps fall_delay_ps fall_ps} {
+        if {[catch {::hullpath::stage::check_ratio $cell $name \
+                [dict get $row $name] [dict get $row model_$name]}]} {
+            lappend outside $name
+        }
+    }
+    return $outside
+}
+
+# The model has no wiring and no junctions, so these cases show how far
+# each drawn driver lies from it at tt.
+foreach cell {wldrv_k0 wldrv_k1 wldrv_k1p5 wldrv_k2} {
+    test stage-band-$cell "extracted $cell lies within the band of the model at tt" -body {
+        stage_band $cell
+    } -result {}
+}
 
 cleanupTests

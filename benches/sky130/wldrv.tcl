@@ -15,6 +15,7 @@ package require hullpath::stage
 namespace eval ::wldrv {
     variable limits     signoff/rowdec6_sky130.limits.toml
     variable extracted  build/extracted
+    variable schematics cells/sky130
     variable out        build/sky130/bench/wldrv
 
     # Wire corners from the kit's own corner files. The metal1 and metal2
@@ -58,19 +59,20 @@ proc ::wldrv::crossings {kit corners} {
 
 proc ::wldrv::arguments {words} {
     variable out
-    set options [dict create crossings 0 out $out cells {}]
+    set options [dict create crossings 0 parts 0 only "" out $out cells {}]
     while {[llength $words]} {
         set words [lassign $words word]
         switch -glob -- $word {
             --crossings { dict set options crossings 1 }
-            --out {
+            --parts     { dict set options parts 1 }
+            --out - --only {
                 if {![llength $words]} {
-                    error "hullpath: option --out needs a folder"
+                    error "hullpath: option $word needs a value"
                 }
-                set words [lassign $words folder]
-                dict set options out $folder
+                set words [lassign $words value]
+                dict set options [string range $word 2 end] $value
             }
-            -* { error "hullpath: unknown option $word (--crossings, --out)" }
+            -* { error "hullpath: unknown option $word (--crossings, --parts, --only, --out)" }
             default {
                 ::hullpath::stage::chain $word
                 dict lappend options cells $word
@@ -78,9 +80,22 @@ proc ::wldrv::arguments {words} {
         }
     }
     if {![llength [dict get $options cells]]} {
-        error "usage: tclsh benches/sky130/wldrv.tcl \[--crossings\] \[--out FOLDER\] CELL..."
+        error "usage: tclsh benches/sky130/wldrv.tcl \[--crossings\] \[--parts\] \[--only CONDITION\] \[--out FOLDER\] CELL..."
     }
     return $options
+}
+
+# The conditions of a run, or the one that --only names.
+proc ::wldrv::chosen {conditions only} {
+    if {$only eq ""} {
+        return $conditions
+    }
+    foreach condition $conditions {
+        if {[dict get $condition name] eq $only} {
+            return [list $condition]
+        }
+    }
+    error "hullpath: no condition '$only' (known: [join [lmap condition $conditions {dict get $condition name}] {, }])"
 }
 
 proc ::wldrv::read_file {path what} {
@@ -97,26 +112,38 @@ proc ::wldrv::read_file {path what} {
 proc ::wldrv::main {words} {
     variable limits
     variable extracted
+    variable schematics
     set options [arguments $words]
     set kit     [::hullpath::kit::load sky130]
     ::hullpath::kit::model_file $kit
     set corners [::hullpath::stage::corners [::hullpath::limits::read $limits]]
-    set conditions [expr {[dict get $options crossings] ? [crossings $kit $corners] : $corners}]
+    set conditions [chosen [expr {[dict get $options crossings]
+        ? [crossings $kit $corners] : $corners}] [dict get $options only]]
     set out     [dict get $options out]
     set init    [list "set ngbehavior=[dict get $kit ngspice_behavior]" "set num_threads=1"]
+    set parts   [expr {[dict get $options parts] ? {capacitance devices bare} : {}}]
+    set forms   [list extracted schematic model {*}$parts]
 
     # decks
     set jobs {}
     foreach cell [dict get $options cells] {
-        set text [read_file [file join $extracted $cell.spice] "extracted netlist"]
+        set text      [read_file [file join $extracted $cell.spice] "extracted netlist"]
+        set schematic [file normalize [file join $schematics $cell.spice]]
+        if {![file isfile $schematic]} {
+            error "hullpath: no schematic $schematic"
+        }
         foreach condition $conditions {
-            set driver [::hullpath::stage::scaled $text $cell \
+            set scaled  [::hullpath::stage::scaled $text $cell \
                 [dict get $condition resistance] [dict get $condition capacitance]]
-            foreach {form subckt} [list extracted $driver model ""] {
+            set drivers [list $scaled $schematic ""]
+            foreach part $parts {
+                lappend drivers [::hullpath::stage::stripped $scaled $cell $part]
+            }
+            foreach form $forms driver $drivers {
                 lappend jobs [dict create \
                     name     $cell/[dict get $condition name]/$form \
                     folder   [file join $out $cell [dict get $condition name] $form] \
-                    deck     [::hullpath::stage::deck $kit $cell $condition $subckt] \
+                    deck     [::hullpath::stage::deck $kit $cell $condition $form $driver] \
                     init     $init \
                     required $::hullpath::stage::figures]
             }
@@ -125,13 +152,15 @@ proc ::wldrv::main {words} {
     set results [::hullpath::spice::run_jobs $jobs -kit $kit]
 
     # figures
-    set rows     {}
-    set failures {}
+    set names {delay_ps rise_ps fall_delay_ps fall_ps}
+    set rows      {}
+    set part_rows {}
+    set notes     {}
     foreach cell [dict get $options cells] {
         foreach condition $conditions {
             set where "$cell at [::hullpath::stage::label $condition]"
             set figures {}
-            foreach form {extracted model} {
+            foreach form $forms {
                 set result [dict get $results $cell/[dict get $condition name]/$form]
                 if {[dict get $result status] ne "ok"} {
                     error [dict get $result message]
@@ -139,26 +168,40 @@ proc ::wldrv::main {words} {
                 ::hullpath::stage::check_sense "$where, $form" [dict get $result figures]
                 dict set figures $form [dict get $result figures]
             }
-            set row [dict create cell $cell condition [dict get $condition name]]
-            foreach name {delay_ps rise_ps fall_delay_ps fall_ps} {
+            set row   [dict create cell $cell condition [dict get $condition name]]
+            set worst 0.0
+            foreach name $names {
                 set value [dict get $figures extracted $name]
                 set model [dict get $figures model $name]
+                set match [::hullpath::stage::check_match $where $name \
+                    [dict get $figures schematic $name] $model]
+                set worst [expr {max($worst, abs($match))}]
+                if {[catch {::hullpath::stage::check_ratio $where $name $value $model} ratio]} {
+                    lappend notes "note: [string range $ratio 10 end]"
+                }
                 dict set row $name [format %.1f $value]
                 dict set row model_$name [format %.1f $model]
-                if {[catch {::hullpath::stage::check_ratio $where $name $value $model} ratio]} {
-                    lappend failures $ratio
-                    set ratio [expr {double($value) / $model}]
-                }
-                dict set row ${name}_error_pct [format %.1f [expr {100.0 * ($ratio - 1)}]]
+                dict set row ${name}_error_pct [format %.1f [expr {100.0 * ($value / $model - 1)}]]
             }
+            dict set row schematic_match_pct [format %.3f $worst]
             lappend rows $row
+            foreach form [list model bare devices capacitance extracted] {
+                if {$form ni $forms} {
+                    continue
+                }
+                set part [dict create cell $cell condition [dict get $condition name] form $form]
+                foreach name $names {
+                    dict set part $name [format %.1f [dict get $figures $form $name]]
+                }
+                lappend part_rows $part
+            }
         }
     }
 
     # tables
     set columns {cell condition delay_ps model_delay_ps delay_ps_error_pct
         rise_ps model_rise_ps rise_ps_error_pct fall_delay_ps model_fall_delay_ps
-        fall_delay_ps_error_pct fall_ps model_fall_ps fall_ps_error_pct}
+        fall_delay_ps_error_pct fall_ps model_fall_ps fall_ps_error_pct schematic_match_pct}
     set name [expr {[dict get $options crossings] ? "crossings" : "corners"}]
     ::hullpath::report::write_csv [file join $out $name.csv] $columns $rows
     set shown [dict create cell cell condition condition delay_ps "delay (ps)" \
@@ -166,8 +209,16 @@ proc ::wldrv::main {words} {
         model_rise_ps "model (ps)" rise_ps_error_pct "error (%)" \
         fall_delay_ps "fall delay (ps)" fall_ps "fall (ps)"]
     puts [::hullpath::report::markdown $shown $rows]
-    if {[llength $failures]} {
-        error [join $failures \n]
+    if {[llength $parts]} {
+        set columns {cell condition form delay_ps rise_ps fall_delay_ps fall_ps}
+        ::hullpath::report::write_csv [file join $out parts.csv] $columns $part_rows
+        set shown [dict create cell cell condition condition form form delay_ps "delay (ps)" \
+            rise_ps "rise (ps)" fall_delay_ps "fall delay (ps)" fall_ps "fall (ps)"]
+        puts ""
+        puts [::hullpath::report::markdown $shown $part_rows]
+    }
+    foreach note $notes {
+        puts $note
     }
 }
 

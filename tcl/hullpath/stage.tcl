@@ -21,6 +21,7 @@ namespace eval ::hullpath::stage {
     variable settled      0.1      ;# share of VDD that counts as low or high
     variable ratio_least  0.667    ;# extracted over model, least and
     variable ratio_most   1.5      ;# greatest, so that a factor of 2 fails
+    variable match_pct    1.0      ;# schematic against model, either way
 
     variable ports        {A B WL VDD VSS}
     variable figures      {delay_ps rise_ps fall_delay_ps fall_ps
@@ -113,6 +114,70 @@ proc ::hullpath::stage::scaled {text cell resistance capacitance} {
     join $lines \n
 }
 
+# The extracted subcircuit with part of its parasitics taken away, to
+# see what each part adds. capacitance keeps the capacitors and joins
+# the nodes of every resistor, devices keeps the transistors alone, and
+# bare also drops their junction areas and perimeters.
+proc ::hullpath::stage::stripped {text cell part} {
+    if {$part ni {capacitance devices bare}} {
+        error "hullpath: a stripped netlist keeps capacitance, devices or bare, not '$part'"
+    }
+    set lines [split [scaled $text $cell 1 1] \n]
+
+    # nodes joined by resistors, each led by a port where one is joined
+    set header [regexp -all -inline {\S+} [lsearch -inline -regexp $lines {(?i)^\.subckt\s}]]
+    set ports  [lrange $header 2 end]
+    set lead   [dict create]
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string tolower [string index [lindex $words 0] 0]] ne "r"} {
+            continue
+        }
+        set one   [root $lead [lindex $words 1]]
+        set other [root $lead [lindex $words 2]]
+        if {$one eq $other} {
+            continue
+        }
+        if {$one in $ports && $other in $ports} {
+            error "hullpath: extracted $cell joins ports $one and $other through a resistor"
+        }
+        if {$other in $ports} {
+            lassign [list $one $other] other one
+        }
+        dict set lead $other $one
+    }
+
+    # lines with the joined nodes renamed
+    set result {}
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        set kind  [string tolower [string index [lindex $words 0] 0]]
+        if {$kind eq "r" || ($kind eq "c" && $part ne "capacitance")} {
+            continue
+        }
+        if {$kind eq "c"} {
+            set line [join [list [lindex $words 0] [root $lead [lindex $words 1]] \
+                [root $lead [lindex $words 2]] [lindex $words 3]]]
+        } elseif {$kind eq "x"} {
+            set nodes [lmap node [lrange $words 1 4] {root $lead $node}]
+            set rest  [lrange $words 5 end]
+            if {$part eq "bare"} {
+                set rest [lsearch -all -inline -not -regexp $rest {(?i)^(ad|as|pd|ps)=}]
+            }
+            set line [join [list [lindex $words 0] {*}$nodes {*}$rest]]
+        }
+        lappend result $line
+    }
+    join $result \n
+}
+
+proc ::hullpath::stage::root {lead node} {
+    while {[dict exists $lead $node]} {
+        set node [dict get $lead $node]
+    }
+    return $node
+}
+
 # Kit devices of the NAND2 and chain k as the path netlist models them,
 # between nets a, b, wl and the supply vdd.
 proc ::hullpath::stage::model {kit k} {
@@ -148,8 +213,9 @@ proc ::hullpath::stage::load {kit condition} {
 # ---------------------------------------------------------------- deck
 
 # A rising and a falling step on A with B held high, driving the word
-# line. driver is the extracted subcircuit's text, or "" for the model.
-proc ::hullpath::stage::deck {kit cell condition driver} {
+# line. The driver is the extracted subcircuit's text, the schematic's
+# path, or the model's devices.
+proc ::hullpath::stage::deck {kit cell condition form {driver ""}} {
     variable up_ps
     variable down_ps
     variable ramp_ps
@@ -160,7 +226,6 @@ proc ::hullpath::stage::deck {kit cell condition driver} {
 
     set k    [chain $cell]
     set vdd  [dict get $condition vdd]
-    set form [expr {$driver eq "" ? "model" : "extracted"}]
     set lines [list \
         [format "* %s step, %s, %s" $cell $form [label $condition]] \
         ".lib [::hullpath::kit::model_path $kit] [::hullpath::kit::section $kit [dict get $condition process]]" \
@@ -172,10 +237,20 @@ proc ::hullpath::stage::deck {kit cell condition driver} {
         [format "VA a 0 pwl(0 0 %dp 0 %dp {supply} %dp {supply} %dp 0)" \
             $up_ps [expr {$up_ps + $ramp_ps}] $down_ps [expr {$down_ps + $ramp_ps}]] \
         ""]
-    if {$driver eq ""} {
-        lappend lines "* driver as the path netlist models it" {*}[model $kit $k]
-    } else {
-        lappend lines "* extracted driver" $driver "XDUT a b wl vdd 0 $cell"
+    switch -- $form {
+        extracted - capacitance - devices - bare {
+            lappend lines "* extracted driver" $driver "XDUT a b wl vdd 0 $cell"
+        }
+        schematic {
+            lappend lines "* driver schematic" ".include $driver" "XDUT a b wl vdd 0 $cell"
+        }
+        model {
+            lappend lines "* driver as the path netlist models it" {*}[model $kit $k]
+        }
+        default {
+            error "hullpath: a driver deck is extracted, capacitance, devices, bare,\
+                schematic or model, not '$form'"
+        }
     }
     lappend lines "" "* word-line load" {*}[load $kit $condition] ""
     lappend lines ".options reltol = $reltol"
@@ -243,10 +318,28 @@ proc ::hullpath::stage::check_ratio {where name extracted model} {
     }
     set ratio [expr {double($extracted) / $model}]
     if {$ratio < $ratio_least || $ratio > $ratio_most} {
-        error [format "hullpath: %s has %s %s extracted against %s modelled, a ratio of %.3f outside %s to %s" \
+        error [format "hullpath: %s has %s %.4g extracted against %.4g modelled, a ratio of %.3f outside %s to %s" \
             $where $name $extracted $model $ratio $ratio_least $ratio_most]
     }
     return $ratio
+}
+
+# The schematic's figure must equal the model's within match_pct, since
+# both hold the same devices and no wiring. Returns the deviation in
+# percent.
+proc ::hullpath::stage::check_match {where name schematic model} {
+    variable match_pct
+    foreach value [list $schematic $model] {
+        if {![::hullpath::kit::finite $value] || $value <= 0} {
+            error "hullpath: $where has $name '$value', not a positive number"
+        }
+    }
+    set deviation [expr {100.0 * ($schematic - $model) / $model}]
+    if {abs($deviation) > $match_pct} {
+        error [format "hullpath: %s has %s %.4g in the schematic against %.4g modelled, %+.2f%%, more than %s%%" \
+            $where $name $schematic $model $deviation $match_pct]
+    }
+    return $deviation
 }
 
 package provide hullpath::stage 0.1
