@@ -854,7 +854,7 @@ test layout-wldrv-unknown {the driver script refuses a chain value it has no rul
     set channel [open $log r]
     set text [read $channel]
     close $channel
-    list $code [string match {*unknown driver name 'k3'*} $text] \
+    list $code [string match {*'k3' names no chain value*} $text] \
         [llength [glob -nocomplain -directory [file join [temporaryDirectory] redraw] -tails \
             build/sky130/mag/*.mag]]
 } -result {1 1 0}
@@ -864,7 +864,7 @@ test layout-wldrv-garbled {the driver script refuses a value written with a poin
     set channel [open [file join [temporaryDirectory] redraw magic.log] r]
     set text [read $channel]
     close $channel
-    list $code [string match {*unknown driver name 'k1.5'*} $text]
+    list $code [string match {*'k1.5' names no chain value*} $text]
 } -result {1 1}
 
 test layout-wldrv-unnamed {the driver script stops when WLDRV is not set} -setup {
@@ -880,5 +880,5 @@ test layout-wldrv-unnamed {the driver script stops when WLDRV is not set} -setup
 test layout-wldrv-schematic-unknown {the schematic script refuses an unknown driver name} -body {
     set out [file join [temporaryDirectory] wldrv_k3.spice]
     list [catch {exec tclsh [file join $root cells sky130 wldrv.tcl] k3 $out} message] \
-        [string match {*unknown driver name 'k3'*} $message] [file exists $out]
+        [string match {*'k3' names no chain value*} $message] [file exists $out]
 } -result {1 1 0}

@@ -115,6 +115,23 @@ test logic-chain-trailing-zero {1.50 is read as 1.5} -body {
     list [::hullpath::logic::chain_value 1.50] [::hullpath::logic::chain 1.50]
 } -result {1.5 {sizes {1 4 16} replaces 1}}
 
+test logic-chain-names {each chain value has its name, and back} -body {
+    lmap x {0 1 1.50 2} {
+        set name [::hullpath::logic::chain_name $x]
+        list $name [::hullpath::logic::chain_of_name $name]
+    }
+} -result {{k0 0} {k1 1} {k1p5 1.5} {k2 2}}
+
+test logic-chain-names-refused {names that are not a value's own are refused} -body {
+    lmap name {k3 k1.5 k1p50 k01 k kp5 1p5 K1 {}} {
+        catch {::hullpath::logic::chain_of_name $name}
+    }
+} -result {1 1 1 1 1 1 1 1 1}
+
+test logic-chain-names-message {the refusal names the known names} -body {
+    ::hullpath::logic::chain_of_name k3
+} -returnCodes error -result {hullpath: 'k3' names no chain value (known: k0, k1, k1p5, k2)}
+
 foreach {label value} {three 3  negative -1  half 0.5  letter x  empty {}} {
     test logic-chain-refused-$label "chain value '$value' fails on one line naming it" -body {
         set code [catch {::hullpath::logic::chain $value} message]

@@ -93,7 +93,7 @@ test stage-condition-zero-factor {a wire factor of zero is refused} -body {
 } -returnCodes error -result {hullpath: condition tt has capacitance factor 0, not above zero}
 
 test stage-crossings {the crossings are the low-supply corners and the wire corners} -body {
-    lmap condition [::wldrv::crossings $::stage_kit [::hullpath::stage::corners $::stage_limits]] {
+    lmap condition [::driver::crossings $::stage_kit [::hullpath::stage::corners $::stage_limits]] {
         dict with condition {}
         list $name $process $vdd $temp $resistance $capacitance
     }
@@ -298,16 +298,16 @@ test stage-ratio-garbled {a model figure of zero or no number fails} -body {
 # ---------------------------------------------------------------- bench
 
 test stage-bench-arguments {the bench refuses no cell, an unknown option and a wrong cell} -body {
-    list [catch {::wldrv::arguments {}}] [catch {::wldrv::arguments {--fast wldrv_k0}}] \
-        [catch {::wldrv::arguments {inv16}}] [catch {::wldrv::arguments {--out}}] \
-        [catch {::wldrv::arguments {wldrv_k0 --only}}] \
-        [::wldrv::arguments {--crossings --parts --only ss_wire_low --out x wldrv_k0 wldrv_k2}]
+    list [catch {::driver::arguments {}}] [catch {::driver::arguments {--fast wldrv_k0}}] \
+        [catch {::driver::arguments {inv16}}] [catch {::driver::arguments {--out}}] \
+        [catch {::driver::arguments {wldrv_k0 --only}}] \
+        [::driver::arguments {--crossings --parts --only ss_wire_low --out x wldrv_k0 wldrv_k2}]
 } -result {1 1 1 1 1 {crossings 1 parts 1 only ss_wire_low out x cells {wldrv_k0 wldrv_k2}}}
 
 test stage-bench-only {--only keeps the named condition and refuses an unknown one} -body {
     set corners [::hullpath::stage::corners $::stage_limits]
-    list [lmap condition [::wldrv::chosen $corners ss] {dict get $condition name}] \
-        [llength [::wldrv::chosen $corners ""]] [catch {::wldrv::chosen $corners hot} message] $message
+    list [lmap condition [::driver::chosen $corners ss] {dict get $condition name}] \
+        [llength [::driver::chosen $corners ""]] [catch {::driver::chosen $corners hot} message] $message
 } -result {ss 3 1 {hullpath: no condition 'hot' (known: tt, ss, ff)}}
 
 test stage-bench-no-netlist {a cell that was not extracted stops the bench} -body {

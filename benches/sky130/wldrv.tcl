@@ -12,7 +12,7 @@ package require hullpath::spice
 package require hullpath::report
 package require hullpath::stage
 
-namespace eval ::wldrv {
+namespace eval ::driver {
     variable limits     signoff/rowdec6_sky130.limits.toml
     variable extracted  build/extracted
     variable schematics cells/sky130
@@ -34,7 +34,7 @@ namespace eval ::wldrv {
 
 # The supply and temperature crossings of the slow and fast process at
 # the low supply, and both wire corners at the slow and fast corners.
-proc ::wldrv::crossings {kit corners} {
+proc ::driver::crossings {kit corners} {
     variable wires
     set low  [dict get $kit vdd_low]
     set list [list \
@@ -57,7 +57,7 @@ proc ::wldrv::crossings {kit corners} {
 
 # ---------------------------------------------------------------- arguments
 
-proc ::wldrv::arguments {words} {
+proc ::driver::arguments {words} {
     variable out
     set options [dict create crossings 0 parts 0 only "" out $out cells {}]
     while {[llength $words]} {
@@ -86,7 +86,7 @@ proc ::wldrv::arguments {words} {
 }
 
 # The conditions of a run, or the one that --only names.
-proc ::wldrv::chosen {conditions only} {
+proc ::driver::chosen {conditions only} {
     if {$only eq ""} {
         return $conditions
     }
@@ -98,7 +98,7 @@ proc ::wldrv::chosen {conditions only} {
     error "hullpath: no condition '$only' (known: [join [lmap condition $conditions {dict get $condition name}] {, }])"
 }
 
-proc ::wldrv::read_file {path what} {
+proc ::driver::read_file {path what} {
     if {[catch {open $path r} channel]} {
         error "hullpath: cannot read $what $path; run signoff extract first"
     }
@@ -109,7 +109,7 @@ proc ::wldrv::read_file {path what} {
 
 # ---------------------------------------------------------------- main
 
-proc ::wldrv::main {words} {
+proc ::driver::main {words} {
     variable limits
     variable extracted
     variable schematics
@@ -225,7 +225,7 @@ proc ::wldrv::main {words} {
 # The tests source this file for its procedures, so it runs only when
 # tclsh is given it.
 if {[file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[catch {::wldrv::main $argv} message]} {
+    if {[catch {::driver::main $argv} message]} {
         puts stderr $message
         exit 1
     }

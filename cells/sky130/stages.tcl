@@ -15,25 +15,6 @@ namespace eval ::wldrv {
     }
 }
 
-# ---------------------------------------------------------------- names
-
-# A driver is named k and its chain value, with p for the point.
-proc ::wldrv::name {value} {
-    return k[string map {. p} $value]
-}
-
-# The chain value of a driver name. A name that is not the canonical
-# name of its value, such as k01 or k1p50, is refused.
-proc ::wldrv::value {name} {
-    set known [join [lmap {value sizes replaces} $::hullpath::logic::chains {name $value}] {, }]
-    if {![regexp {^k([0-9]+)(p([0-9]+))?$} $name -> whole - part]
-            || [catch {::hullpath::logic::chain_value [expr {$part eq "" ? $whole : "$whole.$part"}]} value]
-            || [name $value] ne $name} {
-        error "wldrv: unknown driver name '$name' (known: $known)"
-    }
-    return $value
-}
-
 # ---------------------------------------------------------------- stages
 
 # The gate cell of a type and size in the given pmos role.
@@ -53,7 +34,7 @@ proc ::wldrv::cell {type size role} {
 # Level and gate cell of each stage, from the NAND2 to the stage that
 # drives the word line, which alone has the word-line pmos length.
 proc ::wldrv::stages {name} {
-    set value  [value $name]
+    set value  [::hullpath::logic::chain_of_name $name]
     set stages [list [list nand [cell nand 1 other]]]
     foreach gate [::hullpath::logic::with_chain wl "" "" NAND $value WL wordline] {
         set role [expr {[dict get $gate drives] eq "wordline" ? "wordline" : "other"}]

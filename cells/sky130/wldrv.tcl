@@ -11,7 +11,7 @@ if {[llength $argv] != 2} {
 lassign $argv name out
 
 if {[catch {
-    set value  [::wldrv::value $name]
+    set value  [::hullpath::logic::chain_of_name $name]
     set stages [::wldrv::stages $name]
 } message]} {
     puts stderr $message

@@ -40,6 +40,25 @@ proc ::hullpath::logic::chain {x} {
     }
 }
 
+# A chain value in a cell name: k and the value with p for its point,
+# such as k1p5. The word-line driver of chain k is the cell wldrv_k1p5.
+proc ::hullpath::logic::chain_name {x} {
+    string cat k [string map {. p} [chain_value $x]]
+}
+
+# The chain value of such a name. A name that is not the one its value
+# is given, such as k01 or k1p50, is refused.
+proc ::hullpath::logic::chain_of_name {name} {
+    variable chains
+    if {![regexp {^k([0-9]+)(p([0-9]+))?$} $name -> whole - part]
+            || [catch {chain_value [expr {$part eq "" ? $whole : "$whole.$part"}]} value]
+            || [chain_name $value] ne $name} {
+        set known [lmap {value sizes replaces} $chains {chain_name $value}]
+        error "hullpath: '$name' names no chain value (known: [join $known {, }])"
+    }
+    return $value
+}
+
 # ---------------------------------------------------------------- building
 
 # Gates are dicts: name, type (inv, nand, and, nor, or), inputs (nets in

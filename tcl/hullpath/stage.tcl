@@ -32,18 +32,14 @@ namespace eval ::hullpath::stage {
 
 # Cell name of the driver with chain k, such as wldrv_k1p5 for k = 1.5.
 proc ::hullpath::stage::cell {k} {
-    string cat wldrv_k [string map {. p} [::hullpath::logic::chain_value $k]]
+    string cat wldrv_ [::hullpath::logic::chain_name $k]
 }
 
 proc ::hullpath::stage::chain {cell} {
-    if {![regexp {^wldrv_k([0-9]+(?:p[0-9]+)?)$} $cell -> digits]} {
+    if {![string match wldrv_* $cell]} {
         error "hullpath: '$cell' is not a word-line driver cell (wldrv_k0, wldrv_k1, wldrv_k1p5, wldrv_k2)"
     }
-    set k [string map {p .} $digits]
-    if {[catch {::hullpath::logic::chain_value $k} value] || [cell $value] ne $cell} {
-        error "hullpath: '$cell' is not a word-line driver cell (wldrv_k0, wldrv_k1, wldrv_k1p5, wldrv_k2)"
-    }
-    return $value
+    ::hullpath::logic::chain_of_name [string range $cell 6 end]
 }
 
 # ---------------------------------------------------------------- conditions
