@@ -14,13 +14,14 @@ WORDLINE_sky130 = inv1_wl inv4_wl inv16_wl
 DRIVERS_sky130  = wldrv_k0 wldrv_k1 wldrv_k1p5 wldrv_k2
 CELLS_sky130    = $(GATES_sky130) $(WORDLINE_sky130) bitcell welltap bitcell_tile \
                   $(addsuffix _stack,$(GATES_sky130)) split_tile nand2_chain \
-                  $(DRIVERS_sky130) row32
-TYPED_sky130    = inv64 $(WORDLINE_sky130) $(DRIVERS_sky130) row32
+                  $(DRIVERS_sky130) row32 driver_row
+TYPED_sky130    = inv64 $(WORDLINE_sky130) $(DRIVERS_sky130) row32 driver_row
 SUBCELLS_bitcell_tile = bitcell welltap
 SUBCELLS_split_tile   = inv16 welltap bitcell
 SUBCELLS_nand2_chain  = nand2 inv1 inv4 inv16
 SUBCELLS_wldrv        = $(GATES_sky130) $(WORDLINE_sky130)
 SUBCELLS_row32        = bitcell welltap
+SUBCELLS_driver_row   = $(DRIVERS_sky130) row32
 
 # ---------------------------------------------------------------- tools
 
@@ -113,10 +114,17 @@ $(NET_DIR)/row32.spice: cells/$(KIT)/row32.tcl kits/$(KIT).kit tcl/hullpath/kit.
 	@mkdir -p $(NET_DIR)
 	@tclsh cells/$(KIT)/row32.tcl row32 $@
 
+$(NET_DIR)/driver_row.spice: cells/$(KIT)/driver_row.tcl designs/rowdec6_$(KIT).tcl \
+        kits/$(KIT).kit $(wildcard tcl/hullpath/*.tcl)
+	@mkdir -p $(NET_DIR)
+	@tclsh cells/$(KIT)/driver_row.tcl driver_row designs/rowdec6_$(KIT).tcl $@
+
 $(MAG_DIR)/bitcell_tile.mag: $(foreach cell,$(SUBCELLS_bitcell_tile),$(MAG_DIR)/$(cell).mag)
 $(MAG_DIR)/split_tile.mag: $(foreach cell,$(SUBCELLS_split_tile),$(MAG_DIR)/$(cell).mag)
 $(MAG_DIR)/nand2_chain.mag: $(foreach cell,$(SUBCELLS_nand2_chain),$(MAG_DIR)/$(cell).mag)
 $(MAG_DIR)/row32.mag: $(foreach cell,$(SUBCELLS_row32),$(MAG_DIR)/$(cell).mag)
+$(MAG_DIR)/driver_row.mag: $(foreach cell,$(SUBCELLS_driver_row),$(MAG_DIR)/$(cell).mag) \
+        designs/rowdec6_$(KIT).tcl
 $(foreach cell,$(DRIVERS_$(KIT)),$(MAG_DIR)/$(cell).mag): \
     $(foreach cell,$(SUBCELLS_wldrv),$(MAG_DIR)/$(cell).mag)
 $(foreach gate,$(GATES_$(KIT)),$(eval $(MAG_DIR)/$(gate)_stack.mag: $(MAG_DIR)/$(gate).mag))

@@ -882,3 +882,29 @@ test layout-wldrv-schematic-unknown {the schematic script refuses an unknown dri
     list [catch {exec tclsh [file join $root cells sky130 wldrv.tcl] k3 $out} message] \
         [string match {*'k3' names no chain value*} $message] [file exists $out]
 } -result {1 1 0}
+
+# ---------------------------------------------------------------- driver row
+
+package require hullpath::design
+set picked wldrv_[::hullpath::logic::chain_name \
+    [dict get [::hullpath::design::load [file join $root designs rowdec6_sky130.tcl]] k]]
+
+test layout-driver-row-pick {the tile holds the picked driver beside row32 in three rows} -body {
+    set path  [file join $built driver_row.mag]
+    set width [lindex [::hullpath::mag::bbox [file join $built $picked.mag]] 2]
+    set order [lsort -real -index {2 1} [lsort -real -index {2 0} [::hullpath::mag::instances $path]]]
+    lmap instance $order {
+        lassign $instance cell name box
+        lassign $box x1 y1
+        list $cell [format %.3f [expr {$x1 - ($cell eq "row32" ? $width : 0)}]] [format %.2f $y1]
+    }
+} -result [list [list $picked 0.000 0.00] {row32 0.000 0.00} [list $picked 0.000 2.72] \
+    {row32 0.000 2.72} [list $picked 0.000 5.44] {row32 0.000 5.44}]
+
+test layout-driver-row-schematic {the tile's schematic names the picked driver} -body {
+    set channel [open [file join $root cells sky130 driver_row.spice] r]
+    set text [read $channel]
+    close $channel
+    list [regexp -all -line "^XD\[0-2\] A\[0-2\] B\[0-2\] WL\[0-2\] VDD VSS $picked\$" $text] \
+        [regexp -line "^\\.include $picked\\.spice\$" $text]
+} -result {3 1}

@@ -21,10 +21,10 @@ proc ::draw::tiles::moved {box x y turn height} {
     list [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]
 }
 
-# A port label on metal1 painted over the instance's own.
-proc ::draw::tiles::label {name box index {use signal}} {
-    ::draw::rect metal1 {*}$box
-    ::draw::pin $name metal1 {*}$box $index $use
+# A port label on metal painted over the instance's own.
+proc ::draw::tiles::label {name box index {use signal} {layer metal1}} {
+    ::draw::rect $layer {*}$box
+    ::draw::pin $name $layer {*}$box $index $use
 }
 
 # ---------------------------------------------------------------- stack
@@ -292,6 +292,72 @@ proc ::draw::wldrv {cell stages} {
     # supplies: VDD over the gates, VSS to the right edge
     ::draw::tiles::label VDD [list 0 [expr {$height - $rail}] $gate_width $height] [incr index] power
     ::draw::tiles::label VSS [list 0 0 $right $rail] [incr index] ground
+
+    ::draw::finish $cell
+}
+
+# ---------------------------------------------------------------- driver row
+
+# Three rows of a word-line driver abutted to a bitcell row, the middle
+# row mirrored in y, as the array stacks them. Each row's driver inputs
+# and word line are ports with the row's number. The bit lines run
+# through all three rows and are labelled once. The driver's VDD and the
+# row's VDDA share the rail heights but stay one nwell space apart, and
+# each is in two pieces that the level above joins. VSS is one net
+# through the well taps' ground straps.
+proc ::draw::driver_row {cell driver row} {
+    namespace upvar ::draw::array rail rail
+    set lines {}
+    for {set column 0} {$column < [::draw::kit array_cells_per_line]} {incr column} {
+        lappend lines BL$column BLB$column
+    }
+    set drivers [::draw::ports $driver {A B WL VDD}]
+    set bits    [::draw::ports $row [list {*}$lines WL VDDA]]
+    lassign [dict get $drivers size] left height
+    lassign [dict get $bits size] width row_height
+    if {abs($height - $row_height) > 1e-6} {
+        error "draw: $driver and $row are not of one height"
+    }
+    set right [expr {$left + $width}]
+
+    ::draw::begin $cell
+    magic::addpath $::draw::output
+
+    # rows
+    set index 0
+    foreach number {0 1 2} turn {"" v ""} {
+        set y [expr {$number * $height}]
+        ::draw::place $driver driver$number 0 $y $turn
+        ::draw::array::place $row row$number $left $y $turn $width $height
+        foreach name {A B} {
+            ::draw::tiles::label $name$number \
+                [::draw::tiles::moved [dict get $drivers $name] 0 $y $turn $height] \
+                [incr index] signal metal2
+        }
+        ::draw::tiles::label WL$number \
+            [::draw::tiles::moved [dict get $drivers WL] 0 $y $turn $height] [incr index]
+    }
+
+    # bit lines
+    foreach name $lines {
+        ::draw::tiles::label $name [::draw::tiles::moved [dict get $bits $name] $left 0 "" $height] \
+            [incr index] signal metal2
+    }
+
+    # supplies: VDD and VDDA at the first and third rail, VSS between
+    lassign [dict get $drivers VDD] - - supply_right
+    set supply [incr index]
+    set array  [incr index]
+    foreach y [list $height [expr {3 * $height}]] {
+        set low  [expr {$y - $rail}]
+        set high [expr {min($y + $rail, 3 * $height)}]
+        ::draw::tiles::label VDD  [list 0 $low $supply_right $high] $supply power
+        ::draw::tiles::label VDDA [list $left $low $right $high] $array power
+    }
+    set ground [incr index]
+    ::draw::tiles::label VSS [list 0 0 $right $rail] $ground ground
+    ::draw::tiles::label VSS [list 0 [expr {2 * $height - $rail}] $right [expr {2 * $height + $rail}]] \
+        $ground ground
 
     ::draw::finish $cell
 }
