@@ -11,7 +11,7 @@ Two commands do all the set-up on a fresh machine. Both first run `make deps`, w
 | `make` | builds every layout from source and runs sign-off on SKY130 |
 | `make test` | builds every layout and runs the tcltest suites, ending in a line `N passed, N failed, N skipped` |
 
-The parts can also be run alone with `make deps`, `make layout KIT=sky130` and `make signoff KIT=sky130`. `make memory KIT=sky130` runs one transient of the extracted inv16 and prints its peak memory. Built files go to `build/` and are never committed.
+The parts can also be run alone with `make deps`, `make layout KIT=sky130` and `make signoff KIT=sky130`. `make memory KIT=sky130` runs one transient of the extracted inv16 and prints its peak memory. `make benches KIT=sky130` extracts the four word-line drivers and runs `benches/sky130/wldrv.tcl` on them at the specification's corners, and `make crossings KIT=sky130` runs the same bench at the corner crossings, which CI leaves out. Built files go to `build/` and are never committed.
 
 The sizing tool is `bin/hullpath`, run from the project's root with `PDK_ROOT` set. Its commands are listed below, and `bin/hullpath --help` prints their usage.
 
@@ -56,12 +56,12 @@ The folders follow the flow, with a subfolder per kit wherever cells, layout or 
 | `tcl/hullpath/` | the Tcl package, one file per concern |
 | `kits/` | one kit file per kit: devices, channel length per role, bitcell pitch, drawn array, pick margin |
 | `designs/` | design files of the drawn arrays, each made by `hullpath pick` |
-| `cells/KIT/` | SPICE schematics of the leaf cells and tiles, written apart from the layout, and the script that types out the regular ones |
-| `layout/KIT/` | Magic Tcl, one script per leaf cell and per abutment tile |
+| `cells/KIT/` | SPICE schematics of the leaf cells and tiles, written apart from the layout, and the scripts that type out the regular ones |
+| `layout/KIT/` | Magic Tcl, one script per leaf cell and per abutment tile, and one for the word-line drivers of every chain value |
 | `benches/KIT/` | ngspice decks and command benches run on extracted cells |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | tcltest suites, with inputs written here in `tests/cases/`, known misses in `tests/misses` and allowed skips in `tests/skips` |
 | `doc/` | the project's record of the design review |
 | `reports/` | short measured reports, each naming its command and commit |
 
-CI runs `.ci/run`, which installs, builds every layout from source, runs `make test`, runs sign-off, prints the pending list and fails when sign-off fails.
+CI runs `.ci/run`, which installs, builds every layout from source, runs `make test`, runs the word-line driver bench, runs sign-off, prints the pending list and fails when sign-off fails.
