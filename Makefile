@@ -98,23 +98,23 @@ $(MAG_DIR)/wldrv_%.mag: layout/$(KIT)/wldrv.tcl $(DRAW_DEPS) cells/$(KIT)/stages
 
 # Schematics typed out by a script; sign-off compares each with its
 # committed copy in cells/.
-$(NET_DIR)/inv64.spice: cells/$(KIT)/inverter.tcl kits/$(KIT).kit tcl/hullpath/kit.tcl
+$(NET_DIR)/inv64.spice: cells/$(KIT)/inverter.tcl cells/$(KIT)/typed.tcl kits/$(KIT).kit tcl/hullpath/kit.tcl
 	@mkdir -p $(NET_DIR)
 	@tclsh cells/$(KIT)/inverter.tcl inv64 64 wordline $@
 
-$(NET_DIR)/inv%_wl.spice: cells/$(KIT)/inverter.tcl kits/$(KIT).kit tcl/hullpath/kit.tcl
+$(NET_DIR)/inv%_wl.spice: cells/$(KIT)/inverter.tcl cells/$(KIT)/typed.tcl kits/$(KIT).kit tcl/hullpath/kit.tcl
 	@mkdir -p $(NET_DIR)
 	@tclsh cells/$(KIT)/inverter.tcl inv$*_wl $* wordline $@
 
-$(NET_DIR)/wldrv_%.spice: cells/$(KIT)/wldrv.tcl cells/$(KIT)/stages.tcl tcl/hullpath/logic.tcl
+$(NET_DIR)/wldrv_%.spice: cells/$(KIT)/wldrv.tcl cells/$(KIT)/typed.tcl cells/$(KIT)/stages.tcl tcl/hullpath/logic.tcl
 	@mkdir -p $(NET_DIR)
 	@tclsh cells/$(KIT)/wldrv.tcl $* $@
 
-$(NET_DIR)/row32.spice: cells/$(KIT)/row32.tcl kits/$(KIT).kit tcl/hullpath/kit.tcl
+$(NET_DIR)/row32.spice: cells/$(KIT)/row32.tcl cells/$(KIT)/typed.tcl kits/$(KIT).kit tcl/hullpath/kit.tcl
 	@mkdir -p $(NET_DIR)
 	@tclsh cells/$(KIT)/row32.tcl row32 $@
 
-$(NET_DIR)/driver_row.spice: cells/$(KIT)/driver_row.tcl designs/rowdec6_$(KIT).tcl \
+$(NET_DIR)/driver_row.spice: cells/$(KIT)/driver_row.tcl cells/$(KIT)/typed.tcl designs/rowdec6_$(KIT).tcl \
         kits/$(KIT).kit $(wildcard tcl/hullpath/*.tcl)
 	@mkdir -p $(NET_DIR)
 	@tclsh cells/$(KIT)/driver_row.tcl driver_row designs/rowdec6_$(KIT).tcl $@
