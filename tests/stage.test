@@ -8,6 +8,7 @@ package require hullpath::kit
 package require hullpath::limits
 package require hullpath::stage
 package require hullpath::report
+package require hullpath::spice
 
 if {![info exists ::env(PDK_ROOT)]} {
     set ::env(PDK_ROOT) /opt/pdk
@@ -222,6 +223,35 @@ test stage-deck-schematic {the schematic deck includes the committed schematic} 
 test stage-deck-unknown {a deck of another form is refused} -body {
     ::hullpath::stage::deck $::stage_kit wldrv_k0 [stage_condition] layout
 } -returnCodes error -result {hullpath: a driver deck is extracted, capacitance, devices, bare, schematic or model, not 'layout'}
+
+# Hand calculation: a 100 ps ramp through 10 kohm into 100 fF, tau = 1 ns.
+# The output crosses half the supply tau * ln(2 (tau/T) (exp(T/tau) - 1))
+# = 743.6 ps after the ramp starts, 693.6 ps after the input's half way,
+# and takes tau * ln 9 = 2197.2 ps from 10 to 90 percent. The fall starts
+# 5 tau later from 1 - 1.0517 exp(-5) of the supply, so its half way comes
+# at tau * ln(2 * 1.0517 (1 - exp(-5))) = 736.8 ps, a delay of 686.8 ps.
+test stage-measures-hand {the bench's measures give the RC line's delay and rise} -body {
+    set folder [file join $::stage_folder hand]
+    file mkdir $folder
+    set deck [join [list "* RC line for the bench's measures" ".param supply = 1.8" \
+        [::hullpath::stage::step] "R1 a wl_far 10k" "C1 wl_far 0 100f" \
+        {*}[::hullpath::stage::measures 1.8]] \n]
+    set channel [open [file join $folder deck.sp] w]
+    puts $channel $deck
+    close $channel
+    set here [pwd]
+    cd $folder
+    try {
+        set log [exec ngspice -b deck.sp 2>@1]
+    } finally {
+        cd $here
+    }
+    set figures [::hullpath::spice::parse_log $log deck.sp $::hullpath::stage::figures]
+    ::hullpath::stage::check_sense rc $figures
+    lmap {name hand} {delay_ps 693.6 rise_ps 2197.2 fall_delay_ps 686.8 fall_ps 2197.2} {
+        expr {abs([dict get $figures $name] / $hand - 1) < 0.002}
+    }
+} -result {1 1 1 1}
 
 # ---------------------------------------------------------------- checks
 

@@ -212,16 +212,8 @@ proc ::hullpath::stage::load {kit condition} {
 # line. The driver is the extracted subcircuit's text, the schematic's
 # path, or the model's devices.
 proc ::hullpath::stage::deck {kit cell condition form {driver ""}} {
-    variable up_ps
-    variable down_ps
-    variable ramp_ps
-    variable stop_ps
-    variable print_ps
-    variable max_step_ps
-    variable reltol
-
-    set k    [chain $cell]
-    set vdd  [dict get $condition vdd]
+    set k     [chain $cell]
+    set vdd   [dict get $condition vdd]
     set lines [list \
         [format "* %s step, %s, %s" $cell $form [label $condition]] \
         ".lib [::hullpath::kit::model_path $kit] [::hullpath::kit::section $kit [dict get $condition process]]" \
@@ -230,8 +222,7 @@ proc ::hullpath::stage::deck {kit cell condition form {driver ""}} {
         "" \
         "VDD vdd 0 {supply}" \
         "VB b 0 {supply}" \
-        [format "VA a 0 pwl(0 0 %dp 0 %dp {supply} %dp {supply} %dp 0)" \
-            $up_ps [expr {$up_ps + $ramp_ps}] $down_ps [expr {$down_ps + $ramp_ps}]] \
+        [step] \
         ""]
     switch -- $form {
         extracted - capacitance - devices - bare {
@@ -249,13 +240,36 @@ proc ::hullpath::stage::deck {kit cell condition form {driver ""}} {
         }
     }
     lappend lines "" "* word-line load" {*}[load $kit $condition] ""
-    lappend lines ".options reltol = $reltol"
-    lappend lines [format ".tran %dp %dp 0 %dp" $print_ps $stop_ps $max_step_ps]
+    lappend lines {*}[measures $vdd]
+    join $lines \n
+}
+
+# The input A, up and down again.
+proc ::hullpath::stage::step {} {
+    variable up_ps
+    variable down_ps
+    variable ramp_ps
+    format "VA a 0 pwl(0 0 %dp 0 %dp {supply} %dp {supply} %dp 0)" \
+        $up_ps [expr {$up_ps + $ramp_ps}] $down_ps [expr {$down_ps + $ramp_ps}]
+}
+
+# The transient and its measures on the far end of the word line, for
+# a step on A from 0 to vdd and back.
+proc ::hullpath::stage::measures {vdd} {
+    variable up_ps
+    variable down_ps
+    variable stop_ps
+    variable print_ps
+    variable max_step_ps
+    variable reltol
 
     set half [::hullpath::netlist::number [expr {$vdd / 2.0}]]
     set low  [::hullpath::netlist::number [expr {0.1 * $vdd}]]
     set high [::hullpath::netlist::number [expr {0.9 * $vdd}]]
-    lappend lines "" ".control" "run" \
+    list \
+        ".options reltol = $reltol" \
+        [format ".tran %dp %dp 0 %dp" $print_ps $stop_ps $max_step_ps] \
+        "" ".control" "run" \
         "meas tran input_up when v(a)=$half rise=1" \
         "meas tran line_up when v(wl_far)=$half rise=1" \
         "meas tran input_down when v(a)=$half fall=1" \
@@ -274,7 +288,6 @@ proc ::hullpath::stage::deck {kit cell condition form {driver ""}} {
         "let end_share = end_v / $vdd" \
         "print delay_ps rise_ps fall_delay_ps fall_ps start_share high_share end_share" \
         ".endc" ".end"
-    join $lines \n
 }
 
 proc ::hullpath::stage::label {condition} {
