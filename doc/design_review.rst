@@ -169,9 +169,11 @@ The findings on run time, memory and leakage budgets are listed below.
      - The device count and peak memory of one access run, measured and
        reported when the bench lands.
      - The leaf cells are drawn this way, and inv16 is 8 devices. The
-       sweep's worker count is capped by the kit's memory figure per run,
-       800 MB after a measured peak of 748 MB for the largest path netlist.
-       The measured access run comes with the benches.
+       word-line drivers of k = 0, 1, 1.5 and 2 are 6, 10, 16 and 46
+       devices, and the picked k = 1.5 driver beside three rows of 32
+       bitcells is 624. The sweep's worker count is capped by the kit's
+       memory figure per run, 800 MB after a measured peak of 748 MB for the
+       largest path netlist. The measured access run comes with the benches.
    * - B3
      - CI on SKY130 alone came to about 69 minutes at 2 minutes a run. It held
        54 sign-off runs, 36 fault runs, 48 acceptance runs and RC extraction of
@@ -291,10 +293,13 @@ The findings on ordinary operation are listed below.
        a cut splits it. The fault names ``lvs`` (architecture, sections 5.1
        Leaf cells and 6.4 Faults).
      - The strap_open fault entry.
-     - The bitcell follows the rule. Its poly word line is contacted to the
-       metal1 strap in the middle of the cell and stops 0.865 um inside both
-       side edges, and the bitcell tile passes LVS with one word line per
-       row. row32 and the strap_open fault are not built yet.
+     - Covered. The bitcell's poly word line is contacted to the metal1
+       strap in the middle of the cell and stops 0.865 um inside both side
+       edges, and the bitcell's own strap now stops 0.07 um short of them.
+       ``row32`` draws one strap over its 32 cells. The fault
+       ``strap_open`` cuts it between two cells of a group, Magic's DRC
+       passes the cut, and sign-off's LVS of row32 and of ``driver_row``
+       catches it.
    * - O5
      - The 4, 2, 1 weight check did not match the tool's own structure. The
        plan's r = 4 decoder of a 3-bit and a 1-bit predecoder has rising
@@ -388,10 +393,12 @@ are not yet recorded here.
        tile shows the split.
      - LVS of the abutment tile, and of ``rowdec6_array`` with a VDDA pin.
      - The tile ``split_tile`` holds two mirrored rows of inv16 beside a
-       well tap and a bitcell. The rows share VSS, and the gate's VDD rail
-       and nwell stop 1.27 um before the tap, whose nwell and rail carry
-       VDDA. Sign-off's DRC and LVS pass it against a schematic with VDD and
-       VDDA apart. ``rowdec6_array`` is not built.
+       well tap and a bitcell, and ``driver_row`` three rows of the picked
+       word-line driver beside ``row32``, the middle row mirrored. In both
+       the rows share VSS, and the driver's VDD rail and nwell stop 1.27 um
+       before the row's leading tap, whose nwell and rail carry VDDA.
+       Sign-off's DRC and LVS pass both against schematics with VDD and VDDA
+       apart. ``rowdec6_array`` is not built.
 
 2.6 Review of the decoder block work
 ------------------------------------
@@ -468,16 +475,20 @@ The parts named in the last column are listed below with their state.
      - Not built
    * - Decoder layout
      - predec3to8, wldrv, row32, rowdec6 and rowdec6_array
-     - Not built
+     - wldrv for every chain value, row32 and the tile of the picked driver
+       beside row32 are built. predec3to8, rowdec6 and rowdec6_array are
+       not built.
    * - Benches
      - access and leak benches with the specification rows
-     - Not built
+     - Not built. The bench of the word-line drivers on their extracted
+       cells is built and runs in CI.
    * - Faults
      - kchain_1x, strap_open, source_coupled and poly_diff_space, and the
        project's own nand2_input_joined
-     - poly_diff_space is built on nand2 and caught by the sign-off DRC, and
-       nand2_input_joined on nand2_chain and caught by its LVS. The other
-       three are not built.
+     - poly_diff_space is built on nand2 and caught by the sign-off DRC,
+       nand2_input_joined on nand2_chain and caught by its LVS, and
+       strap_open on row32 and caught by LVS. kchain_1x and source_coupled
+       are not built.
    * - Wire calibration
      - per-length wire values from drawn test wires
      - Not built
