@@ -299,6 +299,15 @@ test stage-ratio-message {a factor of two names both figures} -body {
     ::hullpath::stage::check_ratio wldrv_k0 rise_ps 2000 1000
 } -returnCodes error -result {hullpath: wldrv_k0 has rise_ps 2000 extracted against 1000 modelled, a ratio of 2.000 outside 0.667 to 1.5}
 
+test stage-outside-band {the band's reason is empty inside it and names the figures outside} -body {
+    list [::hullpath::stage::outside run delay_ps 1499 1000] \
+        [::hullpath::stage::outside run delay_ps 1000 1501]
+} -result {{} {run has delay_ps 1000 extracted against 1501 modelled, a ratio of 0.666 outside 0.667 to 1.5}}
+
+test stage-outside-garbled {a figure that is not positive fails instead of giving a note} -body {
+    list [catch {::hullpath::stage::outside run delay_ps -3 100} message] $message
+} -result {1 {hullpath: run has delay_ps '-3', not a positive number}}
+
 test stage-match-inside {a schematic figure just inside one percent of the model passes} -body {
     list [format %.2f [::hullpath::stage::check_match run delay_ps 100.99 100]] \
         [format %.2f [::hullpath::stage::check_match run delay_ps 99.01 100]]

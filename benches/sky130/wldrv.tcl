@@ -176,19 +176,21 @@ proc ::driver::main {words} {
                 set match [::hullpath::stage::check_match $where $name \
                     [dict get $figures schematic $name] $model]
                 set worst [expr {max($worst, abs($match))}]
-                if {[catch {::hullpath::stage::check_ratio $where $name $value $model} ratio]} {
-                    lappend notes "note: [string range $ratio 10 end]"
+                set ratio [::hullpath::stage::ratio $where $name $value $model]
+                set why   [::hullpath::stage::outside $where $name $value $model]
+                if {$why ne ""} {
+                    lappend notes "note: $why"
                 }
                 dict set row $name [format %.1f $value]
                 dict set row model_$name [format %.1f $model]
-                dict set row ${name}_error_pct [format %.1f [expr {100.0 * ($value / $model - 1)}]]
+                dict set row ${name}_error_pct [format %.1f [expr {100.0 * ($ratio - 1)}]]
             }
             dict set row schematic_match_pct [format %.3f $worst]
             lappend rows $row
+            if {![llength $parts]} {
+                continue
+            }
             foreach form [list model bare devices capacitance extracted] {
-                if {$form ni $forms} {
-                    continue
-                }
                 set part [dict create cell $cell condition [dict get $condition name] form $form]
                 foreach name $names {
                     dict set part $name [format %.1f [dict get $figures $form $name]]

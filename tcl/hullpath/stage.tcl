@@ -316,21 +316,35 @@ proc ::hullpath::stage::check_sense {where figures} {
     }
 }
 
-# The extracted figure over the model's must lie within the ratio band.
-proc ::hullpath::stage::check_ratio {where name extracted model} {
-    variable ratio_least
-    variable ratio_most
+# The extracted figure over the model's. Both must be positive numbers.
+proc ::hullpath::stage::ratio {where name extracted model} {
     foreach value [list $extracted $model] {
         if {![::hullpath::kit::finite $value] || $value <= 0} {
             error "hullpath: $where has $name '$value', not a positive number"
         }
     }
-    set ratio [expr {double($extracted) / $model}]
-    if {$ratio < $ratio_least || $ratio > $ratio_most} {
-        error [format "hullpath: %s has %s %.4g extracted against %.4g modelled, a ratio of %.3f outside %s to %s" \
-            $where $name $extracted $model $ratio $ratio_least $ratio_most]
+    expr {double($extracted) / $model}
+}
+
+# Why the ratio lies outside its band, or nothing when it lies inside.
+proc ::hullpath::stage::outside {where name extracted model} {
+    variable ratio_least
+    variable ratio_most
+    set ratio [ratio $where $name $extracted $model]
+    if {$ratio >= $ratio_least && $ratio <= $ratio_most} {
+        return ""
     }
-    return $ratio
+    format "%s has %s %.4g extracted against %.4g modelled, a ratio of %.3f outside %s to %s" \
+        $where $name $extracted $model $ratio $ratio_least $ratio_most
+}
+
+# The ratio, which must lie within its band.
+proc ::hullpath::stage::check_ratio {where name extracted model} {
+    set why [outside $where $name $extracted $model]
+    if {$why ne ""} {
+        error "hullpath: $why"
+    }
+    ratio $where $name $extracted $model
 }
 
 # The schematic's figure must equal the model's within match_pct, since
