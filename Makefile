@@ -45,7 +45,11 @@ CELL_NETS  = $(foreach cell,$(TYPED_$(KIT)),$(NET_DIR)/$(cell).spice)
 DRAW_DEPS  = $(wildcard layout/$(KIT)/*.tcl) layout/build.tcl \
              kits/$(KIT).kit tcl/hullpath/kit.tcl
 
-.PHONY: all deps layout test signoff memory benches crossings clean
+.PHONY: all deps layout parallel compare test signoff memory benches crossings clean
+
+# A recipe that fails removes its target, so that no part-written file
+# counts as built.
+.DELETE_ON_ERROR:
 
 all: layout signoff
 
@@ -129,6 +133,41 @@ $(foreach cell,$(DRIVERS_$(KIT)),$(MAG_DIR)/$(cell).mag): \
     $(foreach cell,$(SUBCELLS_wldrv),$(MAG_DIR)/$(cell).mag)
 $(foreach gate,$(GATES_$(KIT)),$(eval $(MAG_DIR)/$(gate)_stack.mag: $(MAG_DIR)/$(gate).mag))
 
+# ---------------------------------------------------------------- parallel
+
+# Builds the layout again on a clean tree with eight jobs, however many
+# cores there are, and compares it with the serial build. Eight Magic
+# runs at once on two cores still meet on shared subcells.
+SERIAL_DIR = build/$(KIT)/serial
+
+parallel: deps layout
+	@rm -rf $(SERIAL_DIR)
+	@mkdir -p $(SERIAL_DIR)
+	@mv $(MAG_DIR) $(NET_DIR) $(SERIAL_DIR)/
+	@rm -rf $(LOG_DIR)
+	@$(MAKE) --no-print-directory -j8 layout KIT=$(KIT)
+	@$(MAKE) --no-print-directory compare KIT=$(KIT) FIRST=$(SERIAL_DIR) SECOND=build/$(KIT)
+
+# Compares two builds of the kit's cells, FIRST and SECOND, each holding
+# mag/ and cells/. Magic writes a new timestamp on every save, so lines
+# of timestamps alone may differ.
+compare:
+	@for cell in $(CELLS_$(KIT)); do \
+	    for folder in "$(FIRST)" "$(SECOND)"; do \
+	        test -s "$$folder/mag/$$cell.mag" || { echo "compare: no $$folder/mag/$$cell.mag"; exit 1; }; \
+	    done; \
+	done
+	@for cell in $(TYPED_$(KIT)); do \
+	    for folder in "$(FIRST)" "$(SECOND)"; do \
+	        test -s "$$folder/cells/$$cell.spice" || { echo "compare: no $$folder/cells/$$cell.spice"; exit 1; }; \
+	    done; \
+	done
+	@diff -r -I '^timestamp ' "$(FIRST)/mag" "$(SECOND)/mag" \
+	    || { echo "compare: the layouts in $(FIRST) and $(SECOND) differ"; exit 1; }
+	@diff -r "$(FIRST)/cells" "$(SECOND)/cells" \
+	    || { echo "compare: the schematics in $(FIRST) and $(SECOND) differ"; exit 1; }
+	@echo "compare: $(words $(CELLS_$(KIT))) cells and $(words $(TYPED_$(KIT))) schematics agree"
+
 # ---------------------------------------------------------------- tests
 
 test: deps layout
@@ -142,6 +181,18 @@ signoff: deps layout
 clean:
 	rm -rf build
 
+# ---------------------------------------------------------------- extraction
+
+# One extraction serves the memory run and both bench targets, so that a
+# parallel make never starts two sign-off runs in the same folder.
+EXTRACT_DIR      = build/extracted
+EXTRACTED_sky130 = inv16 $(DRIVERS_sky130)
+EXTRACTED_NETS   = $(foreach cell,$(EXTRACTED_$(KIT)),$(EXTRACT_DIR)/$(cell).spice)
+
+$(EXTRACTED_NETS) &: $(CELL_MAGS) $(CELL_NETS) signoff/rowdec6_$(KIT).toml \
+        $(wildcard cells/$(KIT)/*.spice)
+	signoff extract signoff/rowdec6_$(KIT).toml $(EXTRACTED_$(KIT))
+
 # ---------------------------------------------------------------- memory
 
 # One ngspice run of the extracted inv16, for the peak memory in the CI
@@ -149,8 +200,7 @@ clean:
 # in the run folder's .spiceinit.
 MEMORY_DIR = build/$(KIT)/memory
 
-memory: deps layout
-	signoff extract signoff/rowdec6_$(KIT).toml inv16
+memory: deps layout $(EXTRACTED_NETS)
 	@mkdir -p $(MEMORY_DIR)
 	@echo "set ngbehavior=hsa" > $(MEMORY_DIR)/.spiceinit
 	@printf '%s\n' "* inv16 step, models and extracted cell" \
@@ -171,10 +221,8 @@ memory: deps layout
 
 # The word-line drivers on the extracted cells at the kit's corners, and
 # once outside CI at the corner crossings.
-benches: deps layout
-	signoff extract signoff/rowdec6_$(KIT).toml $(DRIVERS_$(KIT))
+benches: deps layout $(EXTRACTED_NETS)
 	tclsh benches/$(KIT)/wldrv.tcl $(DRIVERS_$(KIT))
 
-crossings: deps layout
-	signoff extract signoff/rowdec6_$(KIT).toml $(DRIVERS_$(KIT))
+crossings: deps layout $(EXTRACTED_NETS)
 	tclsh benches/$(KIT)/wldrv.tcl --crossings $(DRIVERS_$(KIT))
