@@ -185,7 +185,7 @@ test layout-taps-measure-missing {a missing cell fails} -body {
 test layout-taps-measure-garbled {a garbled diffusion rect fails} -body {
     set path [reach_case reach_garbled {{0 0 1O0 10}} {{1000 0 1100 10}}]
     farthest $path ndiff psubdiff
-} -returnCodes error -match glob -result {*reach_garbled.mag line 5 has '1O0' where an integer belongs}
+} -returnCodes error -match glob -result {hullpath: *reach_garbled.mag line 5: '1O0' is not a plain decimal integer}
 
 test layout-taps-measure-untapped {a cell without taps fails} -body {
     set path [reach_case reach_untapped {{0 0 100 10}} {}]
@@ -757,7 +757,7 @@ test layout-wldrv-measure-gap-missing {a cell without the layer fails} -body {
 
 test layout-wldrv-measure-gap-garbled {a garbled cell fails} -body {
     edge_gap [case_mag gap "<< nwell >>\nrect 0 272 17x5 544"] nwell 0 2.72
-} -returnCodes error -match glob -result {*'17x5' where an integer belongs}
+} -returnCodes error -match glob -result {hullpath: *gap.mag line 6: '17x5' is not a plain decimal integer}
 
 test layout-wldrv-measure-spans {touching rects at the edge merge, a rect one step short does not count} -body {
     edge_spans [case_mag spans "<< metal1 >>\nrect 0 0 2000 48\nrect 1500 195 2000 210\nrect 1000 210 2000 241\nrect 1000 300 1999 340"] metal1
@@ -773,7 +773,7 @@ test layout-wldrv-measure-spans-missing {a cell without the layer fails} -body {
 
 test layout-wldrv-measure-spans-garbled {a garbled cell fails} -body {
     edge_spans [case_mag spans "<< metal1 >>\nrect 0 0 2000 4.8"] metal1
-} -returnCodes error -match glob -result {*'4.8' where an integer belongs}
+} -returnCodes error -match glob -result {hullpath: *spans.mag line 6: '4.8' is not a plain decimal integer}
 
 # A stub cut by its via1, labelled on its lower piece, 0.07 um (14 steps)
 # or 0.065 um (13 steps) from the bottom edge of a cell 2.72 um high.
@@ -803,7 +803,7 @@ test layout-wldrv-measure-stub-unlabelled {a missing port label fails} -body {
 
 test layout-wldrv-measure-stub-garbled {a garbled cell fails} -body {
     stub_clearance [case_mag stub "<< metal2 >>\nrect 100 1O0 152 200\n<< labels >>\nrlabel metal2 100 100 152 200 0 A"] A
-} -returnCodes error -match glob -result {*'1O0' where an integer belongs}
+} -returnCodes error -match glob -result {hullpath: *stub.mag line 6: '1O0' is not a plain decimal integer}
 
 foreach {name stages} $drivers {
     set path [file join $built wldrv_$name.mag]

@@ -7,6 +7,13 @@ package require Tcl 8.6
 namespace eval ::hullpath::mag {
     # Magic's sky130A and sg13g2 techs both use a lambda of 10 nm.
     variable lambda_um 0.01
+
+    # lines that may follow each line of a use
+    variable use_order {
+        use        {array timestamp transform}
+        timestamp  transform
+        transform  box
+    }
 }
 
 # ---------------------------------------------------------------- reading
@@ -15,82 +22,192 @@ namespace eval ::hullpath::mag {
 # lists the placed boxes of subcells and labels maps each label's text to
 # its boxes, all {x1 y1 x2 y2} in um. instances lists each subcell as a
 # dict of its cell, its instance name, its transform with the offsets in
-# um and its placed box.
+# um and its placed box. A line the reader does not know fails, as does
+# a file that stops before its << end >> line. Lines after << end >> are
+# not read, since Magic ignores them too.
 proc ::hullpath::mag::parse {path} {
     variable lambda_um
+    variable use_order
     if {[catch {open $path r} channel]} {
         error "hullpath: cannot read layout $path"
     }
     set lines [split [read $channel] \n]
     close $channel
     if {[lindex $lines 0] ne "magic"} {
-        error "hullpath: $path is not a Magic cell file"
+        error "hullpath: $path line 1: not a Magic cell file, whose first line is magic"
     }
 
-    set scale     ""
-    set layer     ""
-    set layers    [dict create]
-    set labels    [dict create]
-    set uses      {}
-    set instances {}
-    set number    0
-    set use       ""
-    foreach line $lines {
+    set scale      ""
+    set scale_line 0
+    set section    header
+    set layers     [dict create]
+    set labels     [dict create]
+    set uses       {}
+    set instances  {}
+    set use        ""
+    set ended      0
+    set number     1
+    foreach line [lrange $lines 1 end] {
         incr number
-        set words [regexp -all -inline {\S+} $line]
         set where "$path line $number"
-
-        if {[regexp {^<< (\S+) >>$} $line -> layer]} {
-            set use ""
+        set words [regexp -all -inline {\S+} $line]
+        set keyword [lindex $words 0]
+        if {![llength $words] || [string index $line 0] eq "#"} {
             continue
         }
-        switch -- [lindex $words 0] {
-            magscale {
-                lassign [numbers $where [lrange $words 1 end] 2] top bottom
-                if {$top <= 0 || $bottom <= 0} {
-                    error "hullpath: $where has a scale that is not positive"
+
+        # open use
+        if {$use ne ""} {
+            set step [dict get $use step]
+            if {$keyword eq "box" && $step ne "transform"} {
+                error "hullpath: $where: box before the transform of the use of line [dict get $use line]"
+            }
+            if {$keyword ni [dict get $use_order $step]} {
+                if {$keyword in {array timestamp transform}} {
+                    error "hullpath: $where: $keyword out of the order use, array, timestamp, transform, box"
                 }
-                set scale [expr {$lambda_um * $top / $bottom}]
+                error "hullpath: $where: the use of line [dict get $use line] ends before its box"
+            }
+        }
+
+        # section header
+        if {[string match <<* $line]} {
+            if {![regexp {^<< ([^\s<>]+) >>$} $line -> name]} {
+                error "hullpath: $where: '$line' is not a section header << name >>"
+            }
+            if {$scale eq ""} {
+                error "hullpath: $where: the header ends and has no magscale line"
+            }
+            if {$name eq "end"} {
+                set ended 1
+                break
+            }
+            set section $name
+            continue
+        }
+
+        switch -- $keyword {
+            tech {
+                if {$section ne "header"} {
+                    error "hullpath: $where: tech after the header"
+                }
+            }
+            magscale {
+                if {$scale ne ""} {
+                    error "hullpath: $where: a second magscale line, after the one of line $scale_line"
+                }
+                lassign [numbers $where $keyword [lrange $words 1 end] 2] top bottom
+                if {$top <= 0 || $bottom <= 0} {
+                    error "hullpath: $where: a scale that is not positive"
+                }
+                set scale      [expr {$lambda_um * $top / $bottom}]
+                set scale_line $number
+            }
+            timestamp {
+                numbers $where $keyword [lrange $words 1 end] 1
+                if {$use ne ""} {
+                    dict set use step timestamp
+                } elseif {$section ne "header"} {
+                    error "hullpath: $where: timestamp outside the header and a use"
+                }
             }
             rect {
-                if {$layer in {"" labels properties end}} {
-                    error "hullpath: $where has a rect outside a paint layer"
+                if {$section in {"" header labels properties elements}} {
+                    error "hullpath: $where: rect outside a paint layer"
                 }
-                dict lappend layers $layer [numbers $where [lrange $words 1 end] 4]
+                set box [numbers $where $keyword [lrange $words 1 end] 4]
+                lassign $box x1 y1 x2 y2
+                if {$x1 >= $x2 || $y1 >= $y2} {
+                    error "hullpath: $where: rect of no area, whose corners are not lower left and upper right"
+                }
+                dict lappend layers $section $box
+            }
+            tri {
+                error "hullpath: $where: a triangle, which this reader does not place"
             }
             rlabel -
             flabel {
+                if {$section ne "labels"} {
+                    error "hullpath: $where: $keyword outside the labels section"
+                }
                 dict lappend labels {*}[label $where $words]
             }
-            use {
-                if {[llength $words] < 3} {
-                    error "hullpath: $where is a use line without its cell and instance names"
+            port {
+                if {$section ne "labels"} {
+                    error "hullpath: $where: port outside the labels section"
                 }
-                set use [lrange $words 1 2]
+                numbers $where $keyword [lrange $words 1 1] 1
+            }
+            string {
+                if {$section ne "properties"} {
+                    error "hullpath: $where: string outside the properties section"
+                }
+            }
+            use {
+                if {$scale eq ""} {
+                    error "hullpath: $where: the header ends and has no magscale line"
+                }
+                if {[llength $words] < 3} {
+                    error "hullpath: $where: a use line without its cell and instance names"
+                }
+                if {[llength $words] > 4} {
+                    error "hullpath: $where: a use line of [llength $words] words, which this reader does not know"
+                }
+                set use [dict create line $number step use cell [lindex $words 1] name [lindex $words 2]]
+                set section ""
             }
             array {
-                error "hullpath: $where is an arrayed use, whose copies this reader does not place"
+                if {$use eq ""} {
+                    error "hullpath: $where: array outside a use"
+                }
+                error "hullpath: $where: an arrayed use, whose copies this reader does not place"
             }
             transform {
                 if {$use eq ""} {
-                    error "hullpath: $where has a transform outside a use"
+                    error "hullpath: $where: transform outside a use"
                 }
-                set transform [numbers $where [lrange $words 1 end] 6]
+                # Magic reads only the eight turns and mirrors, whose
+                # matrix holds one entry of 1 or -1 in each row.
+                set transform [numbers $where $keyword [lrange $words 1 end] 6]
+                lassign $transform a b - d e -
+                if {!($a == 0 && $e == 0 && abs($b) == 1 && abs($d) == 1)
+                        && !($b == 0 && $d == 0 && abs($a) == 1 && abs($e) == 1)} {
+                    error "hullpath: $where: a transform that is not a Magic orientation"
+                }
+                dict set use step transform
+                dict set use transform $transform
             }
             box {
-                if {$use eq "" || ![info exists transform]} {
-                    error "hullpath: $where has a box outside a use"
+                if {$use eq ""} {
+                    error "hullpath: $where: box outside a use"
                 }
-                set box [place $transform [numbers $where [lrange $words 1 end] 4]]
+                set box [numbers $where $keyword [lrange $words 1 end] 4]
+                lassign $box x1 y1 x2 y2
+                if {$x1 > $x2 || $y1 > $y2} {
+                    error "hullpath: $where: box whose corners are not lower left and upper right"
+                }
+                set box [place [dict get $use transform] $box]
                 lappend uses $box
-                lappend instances [list {*}$use $transform $box]
-                unset transform
+                lappend instances [list [dict get $use cell] [dict get $use name] \
+                    [dict get $use transform] $box]
                 set use ""
+            }
+            default {
+                if {$section ni {properties elements}} {
+                    error "hullpath: $where: '$keyword', a line this reader does not know"
+                }
             }
         }
     }
-    if {$scale eq ""} {
-        error "hullpath: $path has no magscale line"
+    if {$use ne ""} {
+        error "hullpath: $path line [dict get $use line]: the use ends with the file, before its box"
+    }
+    if {!$ended} {
+        set last [llength $lines]
+        if {[lindex $lines end] eq "" && $last > 1} {
+            incr last -1
+        }
+        error "hullpath: $path line $last: the file ends without its << end >> line"
     }
 
     set instances [lmap entry $instances {
@@ -115,32 +232,45 @@ proc ::hullpath::mag::scaled {boxes factor} {
 # y1 x2 y2 position text" and "flabel layer [s] x1 y1 x2 y2 position font
 # size rotation dx dy text".
 proc ::hullpath::mag::label {where words} {
-    set fields [lrange $words 2 end]
+    set keyword [lindex $words 0]
+    set fields  [lrange $words 2 end]
     if {[lindex $fields 0] eq "s"} {
         set fields [lrange $fields 1 end]
     }
-    set count [expr {[lindex $words 0] eq "rlabel" ? 5 : 10}]
+    set count [expr {$keyword eq "rlabel" ? 5 : 10}]
     if {[llength $fields] != $count + 1} {
-        error "hullpath: $where is a label line of [llength $words] words, which this reader does not know"
+        error "hullpath: $where: a label line of [llength $words] words, which this reader does not know"
     }
-    list [lindex $fields end] [numbers $where $fields 4]
+    set box [numbers $where $keyword [lrange $fields 0 3] 4]
+    numbers $where $keyword [lrange $fields 4 4] 1
+    if {$keyword eq "flabel"} {
+        numbers $where $keyword [lrange $fields 6 9] 4
+    }
+    lassign $box x1 y1 x2 y2
+    if {$x1 > $x2 || $y1 > $y2} {
+        error "hullpath: $where: label whose corners are not lower left and upper right"
+    }
+    list [lindex $fields end] $box
 }
 
 proc ::hullpath::mag::scale {box factor} {
     lmap value $box {expr {$value * $factor}}
 }
 
-proc ::hullpath::mag::numbers {where words count} {
-    if {[llength $words] < $count} {
-        error "hullpath: $where has [llength $words] numbers, $count needed"
+# Exactly count numbers, each written as Magic writes an integer, which
+# is 0 or an optional minus and a first digit other than 0. Tcl would
+# read 010 as octal 8 and would take 0x10 and +5, none of which Magic
+# writes.
+proc ::hullpath::mag::numbers {where keyword words count} {
+    if {[llength $words] != $count} {
+        error "hullpath: $where: $keyword has [llength $words] numbers, $count needed"
     }
-    set values [lrange $words 0 [expr {$count - 1}]]
-    foreach value $values {
-        if {![string is entier -strict $value]} {
-            error "hullpath: $where has '$value' where an integer belongs"
+    foreach value $words {
+        if {![regexp {^(0|-?[1-9][0-9]*)$} $value]} {
+            error "hullpath: $where: '$value' is not a plain decimal integer"
         }
     }
-    return $values
+    return $words
 }
 
 # A subcell's box moved by its transform a b c d e f, where

@@ -1,0 +1,6 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 1700000000
+<< nwell >>
+rect 0 272 400 544
