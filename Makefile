@@ -170,7 +170,7 @@ compare:
 
 # ---------------------------------------------------------------- tests
 
-test: deps layout
+test: deps layout $(EXTRACTED_NETS)
 	tclsh tests/all.tcl
 
 # ---------------------------------------------------------------- sign-off
@@ -183,8 +183,9 @@ clean:
 
 # ---------------------------------------------------------------- extraction
 
-# One extraction serves the memory run and both bench targets, so that a
-# parallel make never starts two sign-off runs in the same folder.
+# One extraction serves the tests, the memory run and both bench targets,
+# so that a parallel make never starts two sign-off runs in the same
+# folder or writes one netlist twice at once.
 EXTRACT_DIR      = build/extracted
 EXTRACTED_sky130 = inv16 $(DRIVERS_sky130)
 EXTRACTED_NETS   = $(foreach cell,$(EXTRACTED_$(KIT)),$(EXTRACT_DIR)/$(cell).spice)

@@ -60,8 +60,8 @@ proc compare_run {folder args} {
 
 # ---------------------------------------------------------------- extraction
 
-test make-extract-once {memory, benches and crossings share one extraction} -body {
-    llength [dry_lines {^signoff extract } -j8 memory benches crossings KIT=sky130]
+test make-extract-once {tests, memory, benches and crossings share one extraction} -body {
+    llength [dry_lines {^signoff extract } -j8 test memory benches crossings KIT=sky130]
 } -result 1
 
 test make-extract-alone {benches alone still extract} -body {

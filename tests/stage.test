@@ -402,14 +402,15 @@ test stage-bench-no-schematic {a cell without its committed schematic stops the 
 
 # ---------------------------------------------------------------- band
 
-# Extracts one driver and runs its bench at tt, then holds each figure of
+# Runs the bench of one extracted driver at tt, then holds each figure of
 # the extracted cell to the ratio band around the tool's model. Returns
-# the figures outside the band.
+# the figures outside the band. make test extracts the drivers before
+# the suites run, once for every target that reads them, since two
+# extractions of one cell at once would write the same netlist.
 proc stage_band {cell} {
     set here [pwd]
     cd $::stage_root
     try {
-        exec signoff extract signoff/rowdec6_sky130.toml $cell 2>@1
         set out [file join $::stage_folder band $cell]
         exec tclsh $::stage_bench --only tt --out $out $cell 2>@1
         lassign [::hullpath::report::read_csv [file join $out corners.csv]] columns rows

@@ -11,7 +11,7 @@ Two commands do all the set-up on a fresh machine. Both first run `make deps`, w
 | `make` | builds every layout from source and runs sign-off on SKY130 |
 | `make test` | builds every layout and runs the tcltest suites, ending in a line `N passed, N failed, N skipped` |
 
-The parts can also be run alone with `make deps`, `make layout KIT=sky130` and `make signoff KIT=sky130`. `make memory KIT=sky130` runs one transient of the extracted inv16 and prints its peak memory. `make benches KIT=sky130` extracts the four word-line drivers and runs `benches/sky130/wldrv.tcl` on them at the specification's corners, and `make crossings KIT=sky130` runs the same bench at the corner crossings, which CI leaves out. These three targets share one extraction, so they may run in one parallel make. Every target may be run with `-j`. `make parallel KIT=sky130` moves the serial build aside, builds the layout again with eight jobs and compares the two builds cell by cell, ignoring Magic's timestamps, and CI runs it after the serial layout. Built files go to `build/` and are never committed.
+The parts can also be run alone with `make deps`, `make layout KIT=sky130` and `make signoff KIT=sky130`. `make memory KIT=sky130` runs one transient of the extracted inv16 and prints its peak memory. `make benches KIT=sky130` extracts the four word-line drivers and runs `benches/sky130/wldrv.tcl` on them at the specification's corners, and `make crossings KIT=sky130` runs the same bench at the corner crossings, which CI leaves out. `make test` and these three targets share one extraction, so they may run in one parallel make. Every target may be run with `-j`. `make parallel KIT=sky130` moves the serial build aside, builds the layout again with eight jobs and compares the two builds cell by cell, ignoring Magic's timestamps, and CI runs it after the serial layout. Built files go to `build/` and are never committed.
 
 The sizing tool is `bin/hullpath`, run from the project's root with `PDK_ROOT` set. Its commands are listed below, and `bin/hullpath --help` prints their usage.
 
