@@ -370,3 +370,93 @@ test kit-condition-garbled {a supply that is not a finite number fails} -body {
 test kit-condition-unknown {an unknown condition fails} -body {
     ::hullpath::kit::check_condition [::hullpath::kit::load sky130] pressure 1 here
 } -returnCodes error -result {hullpath: unknown condition 'pressure' (vdd, temp)}
+
+# ---------------------------------------------------------------- kit conditions
+
+# Loads a copy of the SKY130 kit named nokit, with the given values
+# changed, from a folder under the test folder that is removed again.
+proc kit_variant {changes} {
+    set channel [open [file join $::root kits sky130.kit] r]
+    set text [read $channel]
+    close $channel
+
+    dict set changes name nokit
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp {^(dict set kit (\S+)\s+)(\S+)(.*)$} $line -> head key value tail]
+                && [dict exists $changes $key]} {
+            set line $head[dict get $changes $key]$tail
+            dict unset changes $key
+        }
+        lappend lines $line
+    }
+    if {[dict size $changes]} {
+        error "kit.test: kits/sky130.kit has no line for [join [dict keys $changes] {, }]"
+    }
+
+    set folder [makeDirectory kit_variant]
+    set channel [open [file join $folder nokit.kit] w]
+    puts -nonewline $channel [join $lines \n]
+    close $channel
+    try {
+        ::hullpath::kit::load nokit $folder
+    } finally {
+        removeDirectory kit_variant
+    }
+}
+
+test kit-nominal-vdd-low {a nominal supply just below the low supply fails} -body {
+    kit_variant {vdd_nominal 1.599}
+} -returnCodes error -match line -result {hullpath: */nokit.kit line 8 gives vdd_nominal 1.599 V, outside kit nokit's range of 1.6 to 1.95 V}
+
+test kit-nominal-vdd-high {a nominal supply just above the high supply fails} -body {
+    kit_variant {vdd_nominal 1.951}
+} -returnCodes error -match line -result {hullpath: */nokit.kit line 8 gives vdd_nominal 1.951 V, outside kit nokit's range of 1.6 to 1.95 V}
+
+test kit-nominal-vdd-ends {a nominal supply at either end is read} -body {
+    list [dict get [kit_variant {vdd_nominal 1.6}] vdd_nominal] \
+        [dict get [kit_variant {vdd_nominal 1.95}] vdd_nominal]
+} -result {1.6 1.95}
+
+test kit-nominal-temp-cold {a nominal temperature just below the cold end fails} -body {
+    kit_variant {temp_nominal -40.1}
+} -returnCodes error -match line -result {hullpath: */nokit.kit line 49 gives temp_nominal -40.1 C, outside kit nokit's range of -40 to 125 C}
+
+test kit-nominal-temp-hot {a nominal temperature just above the hot end fails} -body {
+    kit_variant {temp_nominal 125.1}
+} -returnCodes error -match line -result {hullpath: */nokit.kit line 49 gives temp_nominal 125.1 C, outside kit nokit's range of -40 to 125 C}
+
+test kit-nominal-temp-ends {a nominal temperature at either end is read} -body {
+    list [dict get [kit_variant {temp_nominal -40}] temp_nominal] \
+        [dict get [kit_variant {temp_nominal 125}] temp_nominal]
+} -result {-40 125}
+
+test kit-vdd-ends-swapped {a low supply just above the high supply fails} -body {
+    kit_variant {vdd_low 1.951}
+} -returnCodes error -match line -result {hullpath: */nokit.kit line 47 gives vdd_low 1.951 V, above vdd_high 1.95 V of line 48}
+
+test kit-vdd-ends-equal {a low supply equal to the high and nominal supply is read} -body {
+    set kit [kit_variant {vdd_low 1.8 vdd_high 1.8}]
+    list [dict get $kit vdd_low] [dict get $kit vdd_nominal] [dict get $kit vdd_high]
+} -result {1.8 1.8 1.8}
+
+test kit-temp-ends-swapped {a cold end just above the hot end fails} -body {
+    kit_variant {temp_cold 125.1}
+} -returnCodes error -match line -result {hullpath: */nokit.kit line 50 gives temp_cold 125.1 C, above temp_hot 125 C of line 51}
+
+test kit-temp-ends-equal {a cold end equal to the hot end and the nominal is read} -body {
+    set kit [kit_variant {temp_cold 27 temp_hot 27}]
+    list [dict get $kit temp_cold] [dict get $kit temp_nominal] [dict get $kit temp_hot]
+} -result {27 27 27}
+
+test kit-temp-absolute-zero {a cold end at absolute zero fails} -body {
+    kit_variant {temp_cold -273.15}
+} -returnCodes error -match line -result {hullpath: */nokit.kit line 50 gives temp_cold -273.15 C, at or below absolute zero (-273.15 C)}
+
+test kit-temp-above-absolute-zero {a cold end just above absolute zero is read} -body {
+    dict get [kit_variant {temp_cold -273.14}] temp_cold
+} -result -273.14
+
+test kit-nominal-garbled {a nominal supply that is not a number fails} -body {
+    kit_variant {vdd_nominal 1.8V}
+} -returnCodes error -match line -result {hullpath: */nokit.kit line 8 gives vdd_nominal '1.8V', not a positive number}

@@ -79,7 +79,8 @@ namespace eval ::hullpath::kit {
     # hex, binary and values beyond the double range, and expr reads a
     # whole number with a leading zero as octal, so these are refused.
     variable decimal {^-?((0|[1-9][0-9]*)(\.[0-9]*)?|\.[0-9]+)([eE][-+]?[0-9]+)?$}
-    variable largest 1.7976931348623157e308   ;# largest finite double
+    variable largest        1.7976931348623157e308   ;# largest finite double
+    variable absolute_zero  -273.15                  ;# in C
 }
 
 # ---------------------------------------------------------------- reading
@@ -138,6 +139,7 @@ proc ::hullpath::kit::settings {path name keys what {lines_name ""}} {
 proc ::hullpath::kit::parse {path} {
     variable keys
     variable metals
+    variable absolute_zero
     set kit [settings $path kit $keys "kit file" lines]
 
     # corners of the three roles
@@ -158,6 +160,29 @@ proc ::hullpath::kit::parse {path} {
         if {$corner ni [dict get $kit corners]} {
             error "hullpath: $where, which maps '$corner', not one of its corners\
                 ([join [dict get $kit corners] {, }])"
+        }
+    }
+
+    # ends of the supply and temperature range
+    foreach key {vdd temp} {
+        lassign [range $key] low high unit
+        if {[dict get $kit $low] > [dict get $kit $high]} {
+            error "hullpath: $path line [dict get $lines $low] gives $low [dict get $kit $low] $unit,\
+                above $high [dict get $kit $high] $unit of line [dict get $lines $high]"
+        }
+    }
+    if {[dict get $kit temp_cold] <= $absolute_zero} {
+        error "hullpath: $path line [dict get $lines temp_cold] gives temp_cold\
+            [dict get $kit temp_cold] C, at or below absolute zero ($absolute_zero C)"
+    }
+
+    # nominal conditions inside the range
+    foreach {key nominal} {vdd vdd_nominal temp temp_nominal} {
+        lassign [range $key] low high unit
+        if {![inside $kit $key [dict get $kit $nominal]]} {
+            error "hullpath: $path line [dict get $lines $nominal] gives $nominal\
+                [dict get $kit $nominal] $unit, outside kit [dict get $kit name]'s range of\
+                [dict get $kit $low] to [dict get $kit $high] $unit"
         }
     }
 
@@ -380,18 +405,27 @@ proc ::hullpath::kit::model_file {kit} {
 # range is the kit's own, from its low to its high supply and from its
 # cold to its hot temperature.
 proc ::hullpath::kit::check_condition {kit key value where} {
-    switch -- $key {
-        vdd  { lassign [list vdd_low vdd_high V supply] low high unit name }
-        temp { lassign [list temp_cold temp_hot C temperature] low high unit name }
-        default { error "hullpath: unknown condition '$key' (vdd, temp)" }
-    }
-    set low  [dict get $kit $low]
-    set high [dict get $kit $high]
-    if {![finite $value] || !($value >= $low && $value <= $high)} {
+    lassign [range $key] low high unit name
+    if {![inside $kit $key $value]} {
         error "hullpath: $where gives $name $value $unit, outside kit [dict get $kit name]'s\
-            range of $low to $high $unit"
+            range of [dict get $kit $low] to [dict get $kit $high] $unit"
     }
     return $value
+}
+
+# Keys of the low and high end, unit and name of a condition.
+proc ::hullpath::kit::range {key} {
+    switch -- $key {
+        vdd     { list vdd_low vdd_high V supply }
+        temp    { list temp_cold temp_hot C temperature }
+        default { error "hullpath: unknown condition '$key' (vdd, temp)" }
+    }
+}
+
+proc ::hullpath::kit::inside {kit key value} {
+    lassign [range $key] low high
+    expr {[finite $value]
+          && $value >= [dict get $kit $low] && $value <= [dict get $kit $high]}
 }
 
 # ---------------------------------------------------------------- islands
