@@ -460,3 +460,55 @@ test kit-temp-above-absolute-zero {a cold end just above absolute zero is read} 
 test kit-nominal-garbled {a nominal supply that is not a number fails} -body {
     kit_variant {vdd_nominal 1.8V}
 } -returnCodes error -match line -result {hullpath: */nokit.kit line 8 gives vdd_nominal '1.8V', not a positive number}
+
+# ---------------------------------------------------------------- white space in paths
+
+test kit-model-space-root {a PDK_ROOT holding a space fails before any deck} -setup {
+    set pdk_root $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) [kit_model_root "kit pdk root" ".lib tt\n.endl\n.lib ss\n.endl\n.lib ff\n.endl\n"]
+} -body {
+    ::hullpath::kit::model_file [::hullpath::kit::load sky130]
+} -cleanup {
+    set ::env(PDK_ROOT) $pdk_root
+    removeDirectory "kit pdk root"
+} -returnCodes error -match line -result {hullpath: kit sky130 names model file '*/kit pdk root/sky130A/libs.tech/combined/sky130.lib.spice', which holds white space that ngspice cannot read in a deck}
+
+test kit-model-tab-root {a PDK_ROOT holding a tab fails} -setup {
+    set pdk_root $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) [kit_model_root "kit\tpdk" ".lib tt\n.endl\n.lib ss\n.endl\n.lib ff\n.endl\n"]
+} -body {
+    ::hullpath::kit::model_path [::hullpath::kit::load sky130]
+} -cleanup {
+    set ::env(PDK_ROOT) $pdk_root
+    removeDirectory "kit\tpdk"
+} -returnCodes error -match line -result "hullpath: kit sky130 names model file '*/kit\tpdk/sky130A/*', which holds white space that ngspice cannot read in a deck"
+
+test kit-model-punctuated-root {a PDK_ROOT with punctuation but no space passes} -setup {
+    set pdk_root $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) [kit_model_root "kit_pdk-root,1" ".lib tt\n.endl\n.lib ss\n.endl\n.lib ff\n.endl\n"]
+} -body {
+    set path [::hullpath::kit::model_file [::hullpath::kit::load sky130]]
+    string match */kit_pdk-root,1/sky130A/libs.tech/combined/sky130.lib.spice $path
+} -cleanup {
+    set ::env(PDK_ROOT) $pdk_root
+    removeDirectory "kit_pdk-root,1"
+} -result 1
+
+test kit-model-space-caller {a relative PDK_ROOT inside a folder holding a space fails} -setup {
+    set pdk_root $::env(PDK_ROOT)
+    set here [pwd]
+    set caller [makeDirectory "kit caller"]
+    file mkdir [file join $caller pdk sky130A]
+    cd $caller
+    set ::env(PDK_ROOT) pdk
+} -body {
+    ::hullpath::kit::model_path [::hullpath::kit::load sky130]
+} -cleanup {
+    cd $here
+    set ::env(PDK_ROOT) $pdk_root
+    removeDirectory "kit caller"
+} -returnCodes error -match line -result {hullpath: kit sky130 names model file '*/kit caller/pdk/sky130A/*', which holds white space that ngspice cannot read in a deck}
+
+test kit-deck-path {a path without white space is given back} -body {
+    ::hullpath::kit::deck_path /opt/pdk/sky130A/x.spice "the deck names"
+} -result /opt/pdk/sky130A/x.spice

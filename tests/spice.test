@@ -136,6 +136,50 @@ test spice-failed-meas {a meas that finds no crossing fails} -body {
     list [dict get $result status] [dict get $result message]
 } -match glob -result {error {hullpath: ngspice failed on */failed_meas/deck.sp: Error: measure  delay_s  when(WHEN) : out of interval}}
 
+# ---------------------------------------------------------------- white space in paths
+
+# Runs the divider with its resistance read through the given line, in
+# which @FOLDER@ stands for a new folder of the given name that holds
+# copies of divider.lib and divider.param.
+proc spice_divider {name folder line} {
+    set folder [makeDirectory $folder]
+    foreach file {divider.lib divider.param} {
+        file copy -force [file join $::spice_cases $file] $folder
+    }
+    set deck [string map [list @MODELS@ [string map [list @FOLDER@ $folder] $line]] \
+        [spice_case lib_divider.sp]]
+    try {
+        set result [dict get [::hullpath::spice::run_jobs \
+            [list [spice_job $name $deck {half_v}]] -workers 1] $name]
+    } finally {
+        removeDirectory [file tail $folder]
+    }
+    if {[dict get $result status] eq "ok"} {
+        return [list ok [expr {double([dict get $result figures half_v])}]]
+    }
+    list [dict get $result status] [dict get $result message]
+}
+
+test spice-lib-space {ngspice ends a quoted .lib path at a space} -body {
+    spice_divider lib_space "spice lib root" {.lib "@FOLDER@/divider.lib" tt}
+} -match glob -result {error {hullpath: ngspice failed on */lib_space/deck.sp: *Could not find library file */spice*}}
+
+test spice-lib-no-space {ngspice reads a quoted .lib path without a space} -body {
+    spice_divider lib_plain "spice_lib_root" {.lib "@FOLDER@/divider.lib" tt}
+} -result {ok 0.5}
+
+test spice-include-space {ngspice reads a quoted .include path holding a space} -body {
+    spice_divider include_space "spice include root" {.include "@FOLDER@/divider.param"}
+} -result {ok 0.5}
+
+test spice-run-folder-space {a run folder whose name holds a space runs} -body {
+    set job [spice_job rc_space [spice_case rc_step.sp] {delay_s} {{set hullpath_flag = 7}}]
+    dict set job folder [file join $spice_runs "rc step space"]
+    set result [dict get [::hullpath::spice::run_jobs [list $job] -workers 1] rc_space]
+    list [dict get $result status] [dict get $result message] \
+        [dict exists $result figures delay_s]
+} -result {ok {} 1}
+
 # ---------------------------------------------------------------- figures
 
 test spice-figures {figures are read with blanks around them} -body {

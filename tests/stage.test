@@ -220,6 +220,11 @@ test stage-deck-schematic {the schematic deck includes the committed schematic} 
         [regexp -line {^XDUT a b wl vdd 0 wldrv_k0$} $deck] [regexp {Xnand_n1} $deck]
 } -result {1 1 0}
 
+test stage-deck-schematic-space {a schematic path holding a space is refused} -body {
+    ::hullpath::stage::deck $::stage_kit wldrv_k0 [stage_condition] schematic \
+        {/project copy/cells/sky130/wldrv_k0.spice}
+} -returnCodes error -result {hullpath: the wldrv_k0 deck includes schematic '/project copy/cells/sky130/wldrv_k0.spice', which holds white space that ngspice cannot read in a deck}
+
 test stage-deck-unknown {a deck of another form is refused} -body {
     ::hullpath::stage::deck $::stage_kit wldrv_k0 [stage_condition] layout
 } -returnCodes error -result {hullpath: a driver deck is extracted, capacitance, devices, bare, schematic or model, not 'layout'}

@@ -285,6 +285,8 @@ proc ::bitcell::main {} {
 
     set kit     [::hullpath::kit::load sky130]
     set library [file join $pdk_root [dict get $kit pdk] [dict get $kit model_lib]]
+    ::hullpath::kit::deck_path $library "the bitcell bench reads model file"
+    ::hullpath::kit::deck_path $netlist "the bitcell bench includes netlist"
     set models  [dict create [dict get $kit nmos_model] nmos [dict get $kit pmos_model] pmos]
     set header  [read_file $header_path "sign-off header"]
     set open    [::hullpath::margin::open_loops [read_file $netlist "sign-off netlist"] \

@@ -353,6 +353,16 @@ proc ::hullpath::kit::section {kit corner} {
     dict get $kit corner_sections $corner
 }
 
+# A path that a deck names. ngspice 45 ends the path of a .lib line at
+# the first white space, with or without quotes, so a path that holds any
+# is refused before a deck is written.
+proc ::hullpath::kit::deck_path {path what} {
+    if {[regexp {\s} $path]} {
+        error "hullpath: $what '$path', which holds white space that ngspice cannot read in a deck"
+    }
+    return $path
+}
+
 # The model file as an absolute path. Each deck runs inside its own run
 # folder, so a PDK_ROOT given relative to the caller's folder is made
 # absolute here.
@@ -360,7 +370,8 @@ proc ::hullpath::kit::model_path {kit} {
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
         error "hullpath: PDK_ROOT is not set"
     }
-    file normalize [file join $::env(PDK_ROOT) [dict get $kit pdk] [dict get $kit model_lib]]
+    set path [file normalize [file join $::env(PDK_ROOT) [dict get $kit pdk] [dict get $kit model_lib]]]
+    deck_path $path "kit [dict get $kit name] names model file"
 }
 
 # The model file, once it is known to be a readable regular file that

@@ -229,6 +229,7 @@ proc ::hullpath::stage::deck {kit cell condition form {driver ""}} {
             lappend lines "* extracted driver" $driver "XDUT a b wl vdd 0 $cell"
         }
         schematic {
+            ::hullpath::kit::deck_path $driver "the $cell deck includes schematic"
             lappend lines "* driver schematic" ".include $driver" "XDUT a b wl vdd 0 $cell"
         }
         model {

@@ -26,7 +26,7 @@ The sweep takes `--corners`, `--jobs` and `--out` as well. The worker count of `
 
 The pick screens delay and rise at ss at the low supply and at both temperature ends, energy at tt at the high supply and at both ends, and leakage at ff, 125 C and the high supply. Each figure must stay under its limit in the locked limits file less the margin `pick_margin_pct` of the kit file. The pick is the passing candidate of least energy, with delay breaking a tie, and the pick fails and names the closest candidate when none passes. It writes `screens.csv` and `screens.json` under `build/runs/pick-KIT-BITS-WORD-rR_cC/` and the design file `designs/rowdecR_KIT.tcl`, whose first lines name the command that made it. The design files of the drawn array are committed. Predict refuses a design whose shape is not the drawn array of the kit file or whose devices differ from the kit's, so that its figures and the extracted benches carry the same load.
 
-Each command checks its inputs before the first deck is written. The kit file gives the range of supply and temperature in which its models are used, 1.6 to 1.95 V and -40 to 125 C on SKY130. Predict refuses a condition outside that range, and the pick refuses a limits row that reaches outside it. A kit file is refused when its low supply lies above its high supply, when its cold end lies above its hot end or at absolute zero, and when its nominal supply or temperature, at which the sweep runs, lies outside the range. The model file must be a regular file under `$PDK_ROOT` that holds the section which the kit file's `corner_sections` names for each corner, and the decks name it by its absolute path. The limits file is read with Python's `tomllib`, and a bound that is not a finite number, a maximum below its minimum, and a maximum of zero or less on a row without a negative minimum are refused. The out folder, the design path, ngspice, setpriv and gnuplot are checked as well. A sweep or pick holds its out folder, and predict its run folder, through the lock file `hullpath.lock` while it runs, and a second run into a held folder is refused. A lock left by a process that has ended is taken over. When every candidate is an error, the last good tables and plot are kept and the command exits non-zero. Each ngspice run is started through `setpriv --pdeathsig KILL`, so that the kernel ends the runs of a sweep or pick that is stopped by a signal. The tables of both commands name the model file and PDK folder in their JSON.
+Each command checks its inputs before the first deck is written. The kit file gives the range of supply and temperature in which its models are used, 1.6 to 1.95 V and -40 to 125 C on SKY130. Predict refuses a condition outside that range, and the pick refuses a limits row that reaches outside it. A kit file is refused when its low supply lies above its high supply, when its cold end lies above its hot end or at absolute zero, and when its nominal supply or temperature, at which the sweep runs, lies outside the range. The model file must be a regular file under `$PDK_ROOT` that holds the section which the kit file's `corner_sections` names for each corner, and the decks name it by its absolute path. Since ngspice 45 ends the path of a `.lib` line at the first white space, quoted or not, a model file or included netlist whose absolute path holds white space is refused as well. The limits file is read with Python's `tomllib`, and a bound that is not a finite number, a maximum below its minimum, and a maximum of zero or less on a row without a negative minimum are refused. The out folder, the design path, ngspice, setpriv and gnuplot are checked as well. A sweep or pick holds its out folder, and predict its run folder, through the lock file `hullpath.lock` while it runs, and a second run into a held folder is refused. A lock left by a process that has ended is taken over. When every candidate is an error, the last good tables and plot are kept and the command exits non-zero. Each ngspice run is started through `setpriv --pdeathsig KILL`, so that the kernel ends the runs of a sweep or pick that is stopped by a signal. The tables of both commands name the model file and PDK folder in their JSON.
 
 ## 2. Tools
 
