@@ -30,13 +30,17 @@ proc plot_head {path} {
     return $head
 }
 
-# Code and message of a plot with PATH set to SEARCH. PATH is restored
-# before the result is checked, so a failed case leaves the next intact.
-proc plot_with_path {search fake} {
+# Code and message of a plot in FOLDER with PATH set to SEARCH. PATH is
+# restored before the result is checked, so a failed case leaves the
+# next intact.
+proc plot_with_path {search fake {folder ""}} {
+    if {$folder eq ""} {
+        set folder $::plot_folder
+    }
     set saved $::env(PATH)
     set ::env(PATH) $search
     set ::env(HULLPATH_FAKE_GNUPLOT) $fake
-    set code [catch {::hullpath::plot::hull $::plot_folder $::plot_rows energy_pj_tt \
+    set code [catch {::hullpath::plot::hull $folder $::plot_rows energy_pj_tt \
         delay_ns_ss $::plot_hull "fake $fake"} message]
     set ::env(PATH) $saved
     unset ::env(HULLPATH_FAKE_GNUPLOT)
@@ -44,8 +48,17 @@ proc plot_with_path {search fake} {
 }
 
 # The stand-in runs sed, so the real PATH stays behind it.
-proc plot_fake {fake} {
-    plot_with_path $::plot_fake:$::env(PATH) $fake
+proc plot_fake {fake {folder ""}} {
+    plot_with_path $::plot_fake:$::env(PATH) $fake $folder
+}
+
+# A folder of its own that holds the plot of an earlier sweep.
+proc plot_old {name} {
+    set folder [makeDirectory $name]
+    set channel [open [file join $folder hull.png] wb]
+    puts -nonewline $channel "old plot\n"
+    close $channel
+    return $folder
 }
 
 # ---------------------------------------------------------------- good plot
@@ -99,9 +112,38 @@ test plot-not-png {a picture without the PNG signature fails and is removed} -bo
     list {*}$result [llength [glob -nocomplain -directory $plot_folder *.partial]]
 } -match glob -result {1 {hullpath: gnuplot *hull.gp wrote *hull.png.partial, which does not start with the PNG signature} 0}
 
-test plot-keeps-last {a failed plot leaves the last good one} -body {
-    expr {[plot_head [file join $plot_folder hull.png]] eq "\x89PNG\r\n\x1a\n"}
-} -result 1
+test plot-failed-none {the failed plots above leave no plot beside their data} -body {
+    list [file exists [file join $plot_folder hull.png]] \
+        [file exists [file join $plot_folder hull.dat]]
+} -result {0 1}
+
+# ---------------------------------------------------------------- old plot
+
+test plot-old-exit {an old plot is removed when gnuplot then fails} -body {
+    set folder [plot_old plot_old_exit]
+    list {*}[plot_fake exit $folder] [file exists [file join $folder hull.png]]
+} -match glob -result {1 {hullpath: gnuplot *hull.gp exits with status 1: *} 0}
+
+test plot-old-not-png {an old plot is removed when gnuplot writes no PNG} -body {
+    set folder [plot_old plot_old_text]
+    list [lindex [plot_fake text $folder] 0] [file exists [file join $folder hull.png]] \
+        [glob -nocomplain -directory $folder *.partial]
+} -result {1 0 {}}
+
+test plot-old-garbled {an old plot is removed when a row is garbled} -body {
+    set folder [plot_old plot_old_garbled]
+    list [catch {::hullpath::plot::hull $folder [list [plot_row 6 0 1 1 0.7p 1.1]] \
+        energy_pj_tt delay_ns_ss [list [plot_row 6 0 1 1 0.7p 1.1]] "garbled"}] \
+        [file exists [file join $folder hull.png]]
+} -result {1 0}
+
+test plot-old-replaced {with gnuplot working a new plot takes the old one's place} -body {
+    set folder [plot_old plot_old_replaced]
+    set png [::hullpath::plot::hull $folder $plot_rows energy_pj_tt delay_ns_ss \
+        $plot_hull "sky130, over an old plot"]
+    list [expr {$png eq [file join $folder hull.png]}] \
+        [expr {[plot_head $png] eq "\x89PNG\r\n\x1a\n"}]
+} -result {1 1}
 
 test plot-empty {an empty row list fails} -body {
     ::hullpath::plot::hull $plot_folder {} energy_pj_tt delay_ns_ss {} "no rows"
@@ -127,4 +169,9 @@ test plot-data-folder {plot data over a folder fails naming the data file} -body
 removeDirectory plot_empty_bin
 removeDirectory plot_data_folder
 removeDirectory plot_all_on_hull
+removeDirectory plot_old_exit
+removeDirectory plot_old_text
+removeDirectory plot_old_garbled
+removeDirectory plot_old_replaced
+file delete -force $plot_folder
 cleanupTests

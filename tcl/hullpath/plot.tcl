@@ -58,7 +58,8 @@ proc ::hullpath::plot::data_lines {rows x_key y_key} {
 # ---------------------------------------------------------------- plot
 
 # Writes hull.dat, hull.gp and hull.png in FOLDER. Every row is a labelled
-# point and the hull rows are joined by a line.
+# point and the hull rows are joined by a line. A plot that fails leaves
+# no hull.png.
 proc ::hullpath::plot::hull {folder rows x_key y_key hull title} {
     variable png_signature
     variable width
@@ -85,6 +86,13 @@ proc ::hullpath::plot::hull {folder rows x_key y_key hull title} {
     }
     if {[file isdirectory $png]} {
         error "hullpath: cannot write $png: it is a folder"
+    }
+
+    # old plot
+    # The new tables stand by now, so the old plot is removed before the
+    # data is written and gnuplot runs, and a plot that fails leaves none.
+    if {[catch {file delete $png} message]} {
+        error "hullpath: cannot remove the old plot $png: [string map {\n { }} $message]"
     }
     set program [check_gnuplot]
 
