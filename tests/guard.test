@@ -410,6 +410,75 @@ test guard-lock-predict-released {a prediction releases the lock of its run fold
     list [dict exists $figures delay_ns] [file exists [file join $folder hullpath.lock]]
 } -result {1 0}
 
+# ---------------------------------------------------------------- design lock
+
+test guard-design-lock-held {a design file locked by a live process refuses the pick before any run} -body {
+    set folder [guard_path design_held]
+    set design [guard_path design_held.tcl]
+    set lock   $design.lock
+    guard_put $lock "[pid] [guard_start [pid]]\n"
+    list {*}[guard_failure [guard_pick {} $folder $design]] \
+        [expr {[guard_text $lock] eq "[pid] [guard_start [pid]]\n"}] \
+        [file exists $folder] [file exists $design]
+} -match glob -result [list 1 1 "hullpath: design file */guard/design_held.tcl is in use by process [pid] (tclsh*), whose lock is */guard/design_held.tcl.lock" 1 0 0]
+
+test guard-design-lock-stale {the design lock of a process that has gone is taken over and released} -body {
+    set sleeper [guard_sleeper]
+    lassign $sleeper pipe pid start
+    guard_stop_sleeper $sleeper
+    set folder [guard_path design_stale]
+    set design [guard_path design_stale.tcl]
+    guard_put $design.lock "$pid $start\n"
+    lassign [guard_pick {} $folder $design] status out err
+    list $status $err [file exists $design] [file exists $design.lock] \
+        [file exists [file join $folder hullpath.lock]]
+} -result {0 {} 1 0 0}
+
+test guard-design-lock-released-error {a pick that fails releases its design lock} -body {
+    set folder [guard_path design_error]
+    set design [guard_path design_error.tcl]
+    lassign [guard_pick {HULLPATH_FAKE_FAIL *} $folder $design] status
+    list $status [file exists [file join $folder runs]] [file exists $design] \
+        [file exists $design.lock]
+} -result {1 1 0 0}
+
+# The second pick has an out folder of its own, so that only the design
+# lock can stop it.
+test guard-design-lock-running {a running pick holds its design file against a second pick} -setup {
+    set design [guard_path design_running.tcl]
+    guard_with {HULLPATH_FAKE_SLEEP 60} {
+        set pipe [open |[list [info nameofexecutable] $::guard_program pick --bits 256 \
+            --word 32 --shape 3,0 --kit sky130 --limits $::guard_limits --design $design \
+            --jobs 2 --out [guard_path design_running_first] 2>@1] r]
+    }
+    set tool   [pid $pipe]
+    set start  [guard_start $tool]
+    set sleepers {}
+} -body {
+    set sleepers [guard_sleepers $tool 2]
+    set second [guard_path design_running_second]
+    lassign [guard_failure [guard_pick {} $second $design]] status lines err
+    exec kill -TERM $tool
+    list $status $lines [string map [list "process $tool (" "process PID ("] $err] \
+        [file exists $second] [guard_wait $pipe]
+} -cleanup {
+    guard_end_sweep $tool $start $sleepers
+    catch {close $pipe}
+} -match glob -result {1 1 {hullpath: design file */guard/design_running.tcl is in use by process PID (tclsh*), whose lock is */guard/design_running.tcl.lock} 0 {CHILDKILLED SIGTERM}}
+
+test guard-take-file {a file's lock lies beside it and refuses a second holder} -body {
+    set design [guard_path take_file.tcl]
+    set lock   [::hullpath::guard::take_file $design "design file"]
+    try {
+        set code [catch {::hullpath::guard::take_file $design "design file"} message]
+        set text [guard_text $design.lock]
+    } finally {
+        ::hullpath::guard::release $lock
+    }
+    list $code $message [expr {$text eq "[pid] [guard_start [pid]]\n"}] \
+        [file exists $design.lock]
+} -match glob -result [list 1 "hullpath: design file */guard/take_file.tcl is in use by process [pid] (tclsh*), whose lock is */guard/take_file.tcl.lock" 1 0]
+
 # ---------------------------------------------------------------- process table
 
 # The stand-in process table holds a process whose name has blanks and
@@ -588,6 +657,96 @@ test guard-design-under-file {a design path under a file fails before any deck} 
     list {*}[guard_failure [guard_pick {} $folder [file join $file design.tcl]]] \
         [file exists [file join $folder runs]]
 } -match glob -result {1 1 {hullpath: cannot write design file */guard/design_file/plain/design.tcl, since */guard/design_file/plain is not a folder} 0}
+
+# ---------------------------------------------------------------- output files
+
+test guard-table-folder {a folder named candidates.csv refuses the sweep before any run} -body {
+    set folder [guard_path table_folder]
+    file mkdir [file join $folder candidates.csv]
+    list {*}[guard_failure [guard_sweep {} $folder]] \
+        [file isdirectory [file join $folder candidates.csv]] \
+        [file exists [file join $folder runs]] [file exists [file join $folder hullpath.lock]]
+} -match glob -result {1 1 {hullpath: cannot write candidate table */guard/table_folder/candidates.csv: it is a folder} 1 0 0}
+
+test guard-table-stale {a candidates.csv left by an earlier sweep is written over} -body {
+    set folder [guard_path table_stale]
+    guard_seed $folder candidates.csv
+    lassign [guard_sweep {} $folder] status out err
+    lassign [::hullpath::report::read_csv [file join $folder candidates.csv]] columns rows
+    list $status $err [guard_seeded $folder candidates.csv] [llength $rows]
+} -result {0 {} 0 4}
+
+test guard-table-partial-folder {a folder under a table's temporary name refuses the sweep before any run} -body {
+    set folder [guard_path partial_folder]
+    file mkdir [file join $folder candidates.json.partial]
+    list {*}[guard_failure [guard_sweep {} $folder]] [file exists [file join $folder runs]]
+} -match glob -result {1 1 {hullpath: cannot write candidate table */guard/partial_folder/candidates.json.partial: it is a folder} 0}
+
+test guard-table-partial-stale {a table's temporary file left by a stopped sweep is written over} -body {
+    set folder [guard_path partial_stale]
+    guard_seed $folder {candidates.csv.partial candidates.json.partial}
+    lassign [guard_sweep {} $folder] status out err
+    list $status $err [glob -nocomplain -tails -directory $folder *.partial] \
+        [file exists [file join $folder candidates.json]]
+} -result {0 {} {} 1}
+
+# A sweep without a hull removes the plot files, so a folder in their
+# place would go with everything in it.
+test guard-plot-folder {a folder named hull.png refuses a sweep that draws no hull, and stays} -body {
+    set folder [guard_path plot_folder]
+    guard_put [file join $folder hull.png kept] "kept\n"
+    list {*}[guard_failure [guard_sweep {} $folder --corners tt]] \
+        [file exists [file join $folder hull.png kept]] [file exists [file join $folder runs]]
+} -match glob -result {1 1 {hullpath: cannot write hull plot */guard/plot_folder/hull.png: it is a folder} 1 0}
+
+test guard-plot-partial-folder {a folder under the plot's temporary name refuses the sweep before any run} -body {
+    set folder [guard_path plot_partial]
+    file mkdir [file join $folder hull.png.partial]
+    list {*}[guard_failure [guard_sweep {} $folder]] [file exists [file join $folder runs]]
+} -match glob -result {1 1 {hullpath: cannot write hull plot */guard/plot_partial/hull.png.partial: it is a folder} 0}
+
+test guard-screens-folder {a folder named screens.csv refuses the pick before any run} -body {
+    set folder [guard_path screens_folder]
+    set design [guard_path screens_folder.tcl]
+    file mkdir [file join $folder screens.csv]
+    list {*}[guard_failure [guard_pick {} $folder $design]] \
+        [file exists [file join $folder runs]] [file exists $design] [file exists $design.lock]
+} -match glob -result {1 1 {hullpath: cannot write screen table */guard/screens_folder/screens.csv: it is a folder} 0 0 0}
+
+test guard-screens-partial-folder {a folder under a screen table's temporary name refuses the pick} -body {
+    set folder [guard_path screens_partial]
+    file mkdir [file join $folder screens.json.partial]
+    list {*}[guard_failure [guard_pick {} $folder [guard_path screens_partial.tcl]]] \
+        [file exists [file join $folder runs]]
+} -match glob -result {1 1 {hullpath: cannot write screen table */guard/screens_partial/screens.json.partial: it is a folder} 0}
+
+test guard-screens-stale {screen tables left by an earlier pick are written over} -body {
+    set folder [guard_path screens_stale]
+    guard_seed $folder {screens.csv screens.json.partial}
+    lassign [guard_pick {} $folder [guard_path screens_stale.tcl]] status out err
+    list $status $err [guard_seeded $folder screens.csv] \
+        [file exists [file join $folder screens.json.partial]] \
+        [file exists [file join $folder screens.json]]
+} -result {0 {} 0 0 1}
+
+test guard-design-partial-folder {a folder under the design file's temporary name refuses the pick} -body {
+    set folder [guard_path design_partial]
+    set design [guard_path design_partial.tcl]
+    file mkdir $design.partial
+    list {*}[guard_failure [guard_pick {} $folder $design]] [file exists $folder]
+} -match glob -result {1 1 {hullpath: cannot write design file */guard/design_partial.tcl.partial: it is a folder} 0}
+
+test guard-check-outputs-pipe {a named pipe under a temporary name is refused, which would hold the write} -body {
+    set folder [guard_path outputs_pipe]
+    file mkdir $folder
+    exec mkfifo [file join $folder candidates.csv.partial]
+    list [catch {::hullpath::guard::check_outputs $folder $::hullpath::sweep::outputs} message] \
+        $message
+} -result [list 1 "hullpath: cannot write candidate table [file join $guard_folder outputs_pipe candidates.csv.partial]: it is a fifo, not a regular file"]
+
+test guard-check-outputs-absent {absent outputs in a folder not yet made pass} -body {
+    ::hullpath::guard::check_outputs [guard_path outputs_absent] $::hullpath::sweep::outputs
+} -result {}
 
 # ---------------------------------------------------------------- models
 

@@ -1,5 +1,5 @@
 # ============================================================================
-# guard.tcl  output paths checked before runs, and folder locks
+# guard.tcl  output paths checked before runs, folder and file locks
 # ============================================================================
 
 package require Tcl 8.6
@@ -46,6 +46,23 @@ proc ::hullpath::guard::check_file {path what} {
         error "hullpath: cannot write $what $path: it is not writable"
     }
     check_place $path $what
+}
+
+# A file that is written to PATH.partial and renamed onto PATH once it
+# is complete. Both names are checked, since a folder under either one
+# would fail the write only after every run, and a named pipe would hold
+# it for good.
+proc ::hullpath::guard::check_output {path what} {
+    check_file $path $what
+    check_file $path.partial $what
+}
+
+# The files that a run writes in FOLDER, given as pairs of name and what
+# the file is called in messages.
+proc ::hullpath::guard::check_outputs {folder files} {
+    foreach {name what} $files {
+        check_output [file join $folder $name] $what
+    }
 }
 
 proc ::hullpath::guard::make_out {folder} {
@@ -106,16 +123,26 @@ proc ::hullpath::guard::alive {process start} {
 # ---------------------------------------------------------------- lock
 
 # Takes the lock of FOLDER and returns it, or fails naming the holder.
-# The lock file is made with O_EXCL and holds the process id and start
-# time of its holder. A lock whose holder has gone, however it ended, is
-# stale and is taken over.
 proc ::hullpath::guard::take {folder} {
     variable lock_name
+    take_lock [file join $folder $lock_name] $folder "out folder"
+}
+
+# Takes the lock of the file PATH, which lies beside it under its name
+# with .lock added, so that two runs never write the same file at once.
+proc ::hullpath::guard::take_file {path what} {
+    take_lock $path.lock $path $what
+}
+
+# Takes the lock file PATH of TARGET, a KIND such as an out folder. The
+# lock file is made with O_EXCL and holds the process id and start time
+# of its holder. A lock whose holder has gone, however it ended, is stale
+# and is taken over.
+proc ::hullpath::guard::take_lock {path target kind} {
     variable attempts
-    set path [file join $folder $lock_name]
     set self [process [pid]]
     if {![dict size $self]} {
-        error "hullpath: cannot find this process [pid] to lock $folder"
+        error "hullpath: cannot find this process [pid] to lock $target"
     }
     set text "[pid] [dict get $self start]\n"
 
@@ -146,11 +173,11 @@ proc ::hullpath::guard::take {folder} {
         }
         if {![regexp {^([1-9][0-9]*) ([0-9]+)\n$} $found -> pid start]} {
             error "hullpath: lock file $path holds '[string range [one_line $found] 0 39]',\
-                not a process id and start time; remove it once no sweep or pick writes to $folder"
+                not a process id and start time; remove it once no sweep or pick writes to $target"
         }
         set holder [process $pid]
         if {[alive $holder $start]} {
-            error "hullpath: out folder $folder is in use by process $pid\
+            error "hullpath: $kind $target is in use by process $pid\
                 ([dict get $holder name]), whose lock is $path"
         }
 

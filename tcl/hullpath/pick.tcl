@@ -33,6 +33,12 @@ namespace eval ::hullpath::pick {
     }
 
     variable digits 4   ;# significant digits in tables and design files
+
+    # file         called
+    variable outputs {
+        screens.csv   "screen table"
+        screens.json  "screen table"
+    }
 }
 
 # ---------------------------------------------------------------- conditions
@@ -278,8 +284,10 @@ proc ::hullpath::pick::miss_text {miss margin maxima} {
 # Screens every candidate of one shape, writes the screen tables, and
 # writes the design file of the pick. Returns the picked row. Every
 # program and path is checked before the first deck is written, and the
-# out folder is held by its lock until the pick ends.
+# design file and the out folder are each held by a lock until the pick
+# ends.
 proc ::hullpath::pick::run {options} {
+    variable outputs
     set kit     [dict get $options kit]
     set out     [dict get $options out]
     set shape   [::hullpath::shapes::check [dict get $options bits] [dict get $options word] \
@@ -291,14 +299,30 @@ proc ::hullpath::pick::run {options} {
     set limits  [::hullpath::limits::read [dict get $options limits]]
     set maxima  [maxima $kit $limits]
     ::hullpath::sweep::check_setup $kit
-    ::hullpath::guard::check_file [dict get $options design] "design file"
-    ::hullpath::guard::make_out $out
 
-    set lock [::hullpath::guard::take $out]
+    # design file
+    # Its folder is made here, since the design's lock lies beside it.
+    set design [dict get $options design]
+    ::hullpath::guard::check_output $design "design file"
+    if {[catch {file mkdir [file dirname $design]} message]} {
+        error "hullpath: cannot make the folder of design file $design:\
+            [::hullpath::guard::one_line $message]"
+    }
+
+    # Two picks of other sizes or out folders may name the same design
+    # file, so it is held by a lock of its own as well as the out folder.
+    set design_lock [::hullpath::guard::take_file $design "design file"]
     try {
-        return [screen_shape $options $shape $margin $maxima]
+        ::hullpath::guard::make_out $out
+        set lock [::hullpath::guard::take $out]
+        try {
+            ::hullpath::guard::check_outputs $out $outputs
+            return [screen_shape $options $shape $margin $maxima]
+        } finally {
+            ::hullpath::guard::release $lock
+        }
     } finally {
-        ::hullpath::guard::release $lock
+        ::hullpath::guard::release $design_lock
     }
 }
 
@@ -417,7 +441,6 @@ proc ::hullpath::pick::screen_shape {options shape margin maxima} {
         dict set design $figure [dict get $picked $figure]
     }
     set file [dict get $options design]
-    file mkdir [file dirname $file]
     ::hullpath::report::write_whole $file [::hullpath::design::text [file tail $file] \
         "picked row decoder of kit [dict get $kit name]" $command $design]\n "design file"
     puts "pick: $chosen, written to $file"

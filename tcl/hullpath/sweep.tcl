@@ -16,6 +16,15 @@ package require hullpath::guard
 
 namespace eval ::hullpath::sweep {
     variable chain_values {0 1 1.5 2}
+
+    # file           called
+    variable outputs {
+        candidates.csv   "candidate table"
+        candidates.json  "candidate table"
+        hull.png         "hull plot"
+        hull.dat         "plot data"
+        hull.gp          "plot script"
+    }
 }
 
 # ---------------------------------------------------------------- candidates
@@ -295,6 +304,7 @@ proc ::hullpath::sweep::run_largest_first {kit sized jobs_option what candidates
 # checked before the first deck is written, and the out folder is held
 # by its lock until the sweep ends.
 proc ::hullpath::sweep::run {options} {
+    variable outputs
     set kit     [dict get $options kit]
     set corners [dict get $options corners]
     set out     [dict get $options out]
@@ -314,6 +324,7 @@ proc ::hullpath::sweep::run {options} {
 
     set lock [::hullpath::guard::take $out]
     try {
+        ::hullpath::guard::check_outputs $out $outputs
         return [simulate $options]
     } finally {
         ::hullpath::guard::release $lock

@@ -26,7 +26,7 @@ The sweep takes `--corners`, `--jobs` and `--out` as well. The worker count of `
 
 The pick screens delay and rise at ss at the low supply and at both temperature ends, energy at tt at the high supply and at both ends, and leakage at ff, 125 C and the high supply. Each figure must stay under its limit in the locked limits file less the margin `pick_margin_pct` of the kit file. The pick is the passing candidate of least energy, with delay breaking a tie, and the pick fails and names the closest candidate when none passes. It writes `screens.csv` and `screens.json` under `build/runs/pick-KIT-BITS-WORD-rR_cC/` and the design file `designs/rowdecR_KIT.tcl`, whose first lines name the command that made it. The design files of the drawn array are committed. Predict refuses a design whose shape is not the drawn array of the kit file or whose devices differ from the kit's, so that its figures and the extracted benches carry the same load.
 
-Each command checks its inputs before the first deck is written. The kit file gives the range of supply and temperature in which its models are used, 1.6 to 1.95 V and -40 to 125 C on SKY130. Predict refuses a condition outside that range, and the pick refuses a limits row that reaches outside it. The model file must be a regular file under `$PDK_ROOT` that holds the section which the kit file's `corner_sections` names for each corner, and the decks name it by its absolute path. The limits file is read with Python's `tomllib`, and a bound that is not a finite number, a maximum below its minimum, and a maximum of zero or less on a row without a negative minimum are refused. The out folder, the design path, ngspice, setpriv and gnuplot are checked as well. A sweep or pick holds its out folder, and predict its run folder, through the lock file `hullpath.lock` while it runs, and a second run into a held folder is refused. A lock left by a process that has ended is taken over. When every candidate is an error, the last good tables and plot are kept and the command exits non-zero. Each ngspice run is started through `setpriv --pdeathsig KILL`, so that the kernel ends the runs of a sweep or pick that is stopped by a signal. The tables of both commands name the model file and PDK folder in their JSON.
+Each command checks its inputs before the first deck is written. The kit file gives the range of supply and temperature in which its models are used, 1.6 to 1.95 V and -40 to 125 C on SKY130. Predict refuses a condition outside that range, and the pick refuses a limits row that reaches outside it. The model file must be a regular file under `$PDK_ROOT` that holds the section which the kit file's `corner_sections` names for each corner, and the decks name it by its absolute path. The limits file is read with Python's `tomllib`, and a bound that is not a finite number, a maximum below its minimum, and a maximum of zero or less on a row without a negative minimum are refused. The out folder, the design path, ngspice, setpriv and gnuplot are checked as well. Each table, plot and design file that a command writes must be absent or a regular file that can be written, both under its own name and under the name with `.partial` added that it is first written to, and a folder or any other file in its place is refused before the first run. A sweep or pick holds its out folder, and predict its run folder, through the lock file `hullpath.lock` while it runs, and a second run into a held folder is refused. A pick also holds its design file, from before its first run until the file is in place, through a lock file beside it whose name is the design file's with `.lock` added, so that a second pick of the same design file is refused. A lock left by a process that has ended is taken over. When every candidate is an error, the last good tables and plot are kept and the command exits non-zero. The sweep removes the old `hull.png` before gnuplot runs, so that a plot that fails leaves no plot beside the new tables. Each ngspice run is started through `setpriv --pdeathsig KILL`, so that the kernel ends the runs of a sweep or pick that is stopped by a signal. The tables of both commands name the model file and PDK folder in their JSON.
 
 ## 2. Tools
 
