@@ -400,3 +400,5 @@ test command-no-trace {a failure prints no Tcl stack trace} -body {
     lassign [command_run sweep --bits 16384 --word 32 --kit nokit] status out err
     list $status [string match {*while executing*} $err] [string match {*invoked from*} $err]
 } -result {1 0 0}
+
+file delete -force $command_folder

@@ -9,6 +9,10 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl hullpath kit.tcl]
 source [file join $root tcl hullpath mag.tcl]
 
+set layout_folder [file join [temporaryDirectory] layout]
+file delete -force $layout_folder
+file mkdir $layout_folder
+
 # Channel lengths and widths of one device layer, rounded to the grid.
 # Gates run along the row, so a channel's length is its rect's height.
 proc channels {path layer} {
@@ -44,7 +48,7 @@ proc change_kit {copy changes} {
 # Draws one cell in a copy of the layout scripts with a changed kit. The
 # script runs with the given environment settings added.
 proc draw_with {cell changes {settings {}}} {
-    set copy [file join [temporaryDirectory] redraw]
+    set copy [file join $::layout_folder redraw]
     file delete -force $copy
     file mkdir [file join $copy tcl] [file join $copy layout] [file join $copy cells]
     file copy [file join $::root tcl hullpath] [file join $copy tcl hullpath]
@@ -129,7 +133,7 @@ test layout-taps-inv64 {inv64 needs tap columns inside the cell} -body {
 } -match regexp -result {^([4-9]|[1-9][0-9]+)$}
 
 test layout-taps-measure {the reach measure sees a tap on either side} -body {
-    set path [file join [temporaryDirectory] reach.mag]
+    set path [file join $::layout_folder reach.mag]
     set channel [open $path w]
     puts $channel "magic\ntech sky130A\nmagscale 1 2\n<< ndiff >>\nrect 3000 0 3100 10\nrect 0 0 100 10\n<< psubdiff >>\nrect 1000 0 1100 10\n<< end >>"
     close $channel
@@ -140,7 +144,7 @@ test layout-taps-measure {the reach measure sees a tap on either side} -body {
 
 # A cell file of ndiff and psubdiff rects, given in Magic's 5 nm units.
 proc reach_case {name ndiff psubdiff} {
-    set path [file join [temporaryDirectory] $name.mag]
+    set path [file join $::layout_folder $name.mag]
     set lines [list magic "tech sky130A" "magscale 1 2"]
     foreach {layer boxes} [list ndiff $ndiff psubdiff $psubdiff] {
         lappend lines "<< $layer >>"
@@ -179,7 +183,7 @@ test layout-taps-measure-past {a diffusion 15.005 um right of its tap is out of 
 } -result {15.005 0}
 
 test layout-taps-measure-missing {a missing cell fails} -body {
-    farthest [file join [temporaryDirectory] absent.mag] ndiff psubdiff
+    farthest [file join $::layout_folder absent.mag] ndiff psubdiff
 } -returnCodes error -match glob -result {hullpath: cannot read layout *absent.mag}
 
 test layout-taps-measure-garbled {a garbled diffusion rect fails} -body {
@@ -279,7 +283,7 @@ test layout-redraw-nand2 {a wider nand2 redraws clean and keeps its output clear
 
 test layout-redraw-refused {a nand2 too wide for one island stops with a status} -body {
     set code [catch {draw_with nand2 {pmos_width_um 4.2}}]
-    set channel [open [file join [temporaryDirectory] redraw magic.log] r]
+    set channel [open [file join $::layout_folder redraw magic.log] r]
     set log [read $channel]
     close $channel
     list $code [string match {*nand2 of size 1 needs islands*} $log]
@@ -449,7 +453,7 @@ test layout-row32-left-edge {only the rails, the strap and the tap's nwell touch
 # supply rail and at the ground rail.
 test layout-row32-abutment {row32 over its mirror over row32 is clean in Magic's DRC} -body {
     set step   [expr {round([dict get $kit bitcell_height_um] * 200)}]
-    set script [file join [temporaryDirectory] row32_stack.tcl]
+    set script [file join $::layout_folder row32_stack.tcl]
     set channel [open $script w]
     set places [list low 0 "" middle $step v high [expr {2 * $step}] ""]
     puts $channel [string map [list @BUILT@ $built @PLACES@ $places] {
@@ -487,7 +491,7 @@ test layout-row32-abutment {row32 over its mirror over row32 is clean in Magic's
 # Runs the row's schematic script in a copy of the project with a changed
 # kit. Returns its exit status, its messages and the written netlist.
 proc type_row {changes arguments} {
-    set copy [file join [temporaryDirectory] retype]
+    set copy [file join $::layout_folder retype]
     file delete -force $copy
     file mkdir [file join $copy tcl] [file join $copy cells]
     file copy [file join $::root tcl hullpath] [file join $copy tcl hullpath]
@@ -589,7 +593,7 @@ set drivers {
 
 # A hand-written cell in the temporary folder, from its layer sections.
 proc case_mag {name body} {
-    set path [file join [temporaryDirectory] $name.mag]
+    set path [file join $::layout_folder $name.mag]
     set channel [open $path w]
     puts $channel "magic\ntech sky130A\nmagscale 1 2\ntimestamp 1700000000\n$body\n<< end >>"
     close $channel
@@ -850,18 +854,18 @@ foreach {name stages} $drivers {
 
 test layout-wldrv-unknown {the driver script refuses a chain value it has no rule for} -body {
     set code [catch {draw_with wldrv {} {WLDRV k3}}]
-    set log [file join [temporaryDirectory] redraw magic.log]
+    set log [file join $::layout_folder redraw magic.log]
     set channel [open $log r]
     set text [read $channel]
     close $channel
     list $code [string match {*'k3' names no chain value*} $text] \
-        [llength [glob -nocomplain -directory [file join [temporaryDirectory] redraw] -tails \
+        [llength [glob -nocomplain -directory [file join $::layout_folder redraw] -tails \
             build/sky130/mag/*.mag]]
 } -result {1 1 0}
 
 test layout-wldrv-garbled {the driver script refuses a value written with a point} -body {
     set code [catch {draw_with wldrv {} {WLDRV k1.5}}]
-    set channel [open [file join [temporaryDirectory] redraw magic.log] r]
+    set channel [open [file join $::layout_folder redraw magic.log] r]
     set text [read $channel]
     close $channel
     list $code [string match {*'k1.5' names no chain value*} $text]
@@ -871,14 +875,14 @@ test layout-wldrv-unnamed {the driver script stops when WLDRV is not set} -setup
     unset -nocomplain ::env(WLDRV)
 } -body {
     set code [catch {draw_with wldrv {}}]
-    set channel [open [file join [temporaryDirectory] redraw magic.log] r]
+    set channel [open [file join $::layout_folder redraw magic.log] r]
     set text [read $channel]
     close $channel
     list $code [string match {*WLDRV is not set*} $text]
 } -result {1 1}
 
 test layout-wldrv-schematic-unknown {the schematic script refuses an unknown driver name} -body {
-    set out [file join [temporaryDirectory] wldrv_k3.spice]
+    set out [file join $::layout_folder wldrv_k3.spice]
     list [catch {exec tclsh [file join $root cells sky130 wldrv.tcl] k3 $out} message] \
         [string match {*'k3' names no chain value*} $message] [file exists $out]
 } -result {1 1 0}
@@ -908,3 +912,5 @@ test layout-driver-row-schematic {the tile's schematic names the picked driver} 
     list [regexp -all -line "^XD\[0-2\] A\[0-2\] B\[0-2\] WL\[0-2\] VDD VSS $picked\$" $text] \
         [regexp -line "^\\.include $picked\\.spice\$" $text]
 } -result {3 1}
+
+file delete -force $layout_folder

@@ -11,7 +11,7 @@ if {![info exists ::env(PDK_ROOT)]} {
 }
 set path_root  [file dirname [file dirname [file normalize [info script]]]]
 set path_cases [file join $path_root tests cases path]
-set path_runs  [file join $path_root build tests path]
+set path_runs  [file join [temporaryDirectory] path]
 set path_kit   [::hullpath::kit::load sky130]
 set path_init  [list "set ngbehavior=[dict get $path_kit ngspice_behavior]" "set num_threads=1"]
 file delete -force $path_runs
@@ -193,4 +193,5 @@ test path-sweep-keeps-table {a sweep that cannot run leaves the last good table}
     list $code $message [expr {$after eq $before}]
 } -result {1 {hullpath: ngspice is not on PATH} 1}
 
+file delete -force $path_runs
 cleanupTests

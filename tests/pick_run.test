@@ -12,7 +12,7 @@ if {![info exists ::env(PDK_ROOT)]} {
 }
 set run_root    [file dirname [file dirname [file normalize [info script]]]]
 set run_program [file join $run_root bin hullpath]
-set run_folder  [file join $run_root build tests pick_run]
+set run_folder  [file join [temporaryDirectory] pick_run]
 set run_kit     [::hullpath::kit::load sky130]
 set run_design  [file join $run_root designs rowdec6_sky130.tcl]
 set run_limits  [file join $run_root signoff rowdec6_sky130.limits.toml]
@@ -139,3 +139,5 @@ test pick-run-predict-typical {predict at tt, 1.8 V, 27 C is faster than at the 
     regexp -line {^delay_ns = (\S+)$} $out -> delay
     list $status $err [expr {$delay > 0 && $delay < [dict get $design delay_ns]}]
 } -result {0 {} 1}
+
+file delete -force $run_folder

@@ -127,4 +127,5 @@ test plot-data-folder {plot data over a folder fails naming the data file} -body
 removeDirectory plot_empty_bin
 removeDirectory plot_data_folder
 removeDirectory plot_all_on_hull
+file delete -force $plot_folder
 cleanupTests

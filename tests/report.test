@@ -305,3 +305,5 @@ test report-markdown-missing {a row without a shown column fails} -body {
 test report-markdown-empty {a table without columns fails} -body {
     ::hullpath::report::markdown {} {}
 } -returnCodes error -result {hullpath: a Markdown table needs at least one column}
+
+file delete -force $report_folder

@@ -438,4 +438,5 @@ foreach cell {wldrv_k0 wldrv_k1 wldrv_k1p5 wldrv_k2} {
     } -result {}
 }
 
+file delete -force $stage_folder
 cleanupTests
