@@ -117,7 +117,80 @@ test runner-folder-value {--folder without a folder fails} -body {
 
 test runner-unknown-option {an unknown option fails} -body {
     runner_child --fast pass
-} -result {1 {} {hullpath: unknown option --fast (known: --folder)}}
+} -result {1 {} {hullpath: unknown option --fast (known: --folder, --tmpdir)}}
+
+# ---------------------------------------------------------------- files left
+
+set runner_samples [file join $runner_cases left]
+set runner_scratch [file join $runner_folder scratch]
+
+# Exit status and the runner's own lines on the sample suites that write
+# files. Each run gets a fresh scratch folder that already holds the
+# file kept.txt and the folder kept, and which reads TMP.
+proc runner_left {args} {
+    file delete -force $::runner_scratch
+    file mkdir [file join $::runner_scratch kept]
+    close [open [file join $::runner_scratch kept.txt] w]
+    lassign [runner_child --folder $::runner_samples --tmpdir $::runner_scratch {*}$args] status out err
+    set lines [lsearch -all -inline -regexp [split $out \n] {^(hullpath:|failed:|\d+ )}]
+    list $status [string map [list $::runner_scratch TMP] $lines] $err
+}
+
+test runner-left-one {a suite that leaves one file is named with it and fails the run} -body {
+    runner_left one
+} -result {1 {{hullpath: one.test left 1 file in TMP: one.txt} {failed: one.test} {1 passed, 1 failed, 0 skipped}} {}}
+
+test runner-left-none {a suite that removes the file it wrote passes} -body {
+    runner_left none
+} -result {0 {{1 passed, 0 failed, 0 skipped}} {}}
+
+test runner-left-five {five files left are all named, in sorted order} -body {
+    runner_left five
+} -result {1 {{hullpath: five.test left 5 files in TMP: five_a.txt, five_b.txt, five_c.txt, five_d.txt, five_e.txt} {failed: five.test} {1 passed, 1 failed, 0 skipped}} {}}
+
+test runner-left-six {of six files left the first five are named and the rest counted} -body {
+    runner_left six
+} -result {1 {{hullpath: six.test left 6 files in TMP: six_a.txt, six_b.txt, six_c.txt, six_d.txt, six_e.txt and 1 more} {failed: six.test} {1 passed, 1 failed, 0 skipped}} {}}
+
+test runner-left-folder {a folder left is named once for everything in it} -body {
+    runner_left folder
+} -result {1 {{hullpath: folder.test left 1 file in TMP: folder/} {failed: folder.test} {1 passed, 1 failed, 0 skipped}} {}}
+
+test runner-left-kept {a file that was there before the suite ran is not its own} -body {
+    runner_left kept
+} -result {0 {{1 passed, 0 failed, 0 skipped}} {}}
+
+test runner-left-inside {a new file in a folder that was there before is named} -body {
+    runner_left inside
+} -result {1 {{hullpath: inside.test left 1 file in TMP: kept/inside.txt} {failed: inside.test} {1 passed, 1 failed, 0 skipped}} {}}
+
+test runner-left-by-suite {a file is named under the suite that wrote it and no later suite} -body {
+    runner_left one quiet
+} -result {1 {{hullpath: one.test left 1 file in TMP: one.txt} {failed: one.test} {2 passed, 1 failed, 0 skipped}} {}}
+
+test runner-left-odd {a hidden file, a dangling link and a tilde name are named} -body {
+    runner_left odd
+} -result {1 {{hullpath: odd.test left 3 files in TMP: .hidden, dangling, ~tilde} {failed: odd.test} {1 passed, 1 failed, 0 skipped}} {}}
+
+test runner-left-stops {a suite that stops and leaves a file is named for both and fails once} -body {
+    runner_left stops
+} -result {1 {{hullpath: stops.test line 12 stopped: sample suite stops here} {hullpath: stops.test left 1 file in TMP: stops.txt} {failed: stops.test} {1 passed, 1 failed, 0 skipped}} {}}
+
+test runner-left-gone {a scratch folder that a suite removed fails that suite and the next} -body {
+    runner_left gone quiet
+} -result {1 {{hullpath: cannot list files left by gone.test: no folder TMP} {hullpath: cannot list files left by quiet.test: no folder TMP} {failed: gone.test} {failed: quiet.test} {2 passed, 2 failed, 0 skipped}} {}}
+
+test runner-scratch-file {a scratch folder that is a file stops the run before any suite} -body {
+    set path [file join $::runner_folder scratch_file]
+    close [open $path w]
+    string map [list $path TMP] [runner_child --folder $::runner_samples --tmpdir $path quiet]
+} -cleanup {
+    file delete $path
+} -result {1 {} {hullpath: cannot make scratch folder TMP}}
+
+test runner-tmpdir-value {--tmpdir without a folder fails} -body {
+    runner_child --tmpdir
+} -result {1 {} {hullpath: option --tmpdir needs a value}}
 
 # ---------------------------------------------------------------- project lists
 
@@ -127,3 +200,5 @@ test runner-project-lists {the project's misses and skips files are read} -body 
     lassign [runner_child absent] status out err
     list $status [lindex [split $out \n] end] $err
 } -result {1 {0 passed, 1 failed, 0 skipped} {}}
+
+file delete -force $runner_folder
