@@ -168,19 +168,6 @@ compare:
 	    || { echo "compare: the schematics in $(FIRST) and $(SECOND) differ"; exit 1; }
 	@echo "compare: $(words $(CELLS_$(KIT))) cells and $(words $(TYPED_$(KIT))) schematics agree"
 
-# ---------------------------------------------------------------- tests
-
-test: deps layout $(EXTRACTED_NETS)
-	tclsh tests/all.tcl
-
-# ---------------------------------------------------------------- sign-off
-
-signoff: deps layout
-	signoff run signoff/rowdec6_$(KIT).toml -j $(SIGNOFF_JOBS)
-
-clean:
-	rm -rf build
-
 # ---------------------------------------------------------------- extraction
 
 # One extraction serves the tests, the memory run and both bench targets,
@@ -193,6 +180,19 @@ EXTRACTED_NETS   = $(foreach cell,$(EXTRACTED_$(KIT)),$(EXTRACT_DIR)/$(cell).spi
 $(EXTRACTED_NETS) &: $(CELL_MAGS) $(CELL_NETS) signoff/rowdec6_$(KIT).toml \
         $(wildcard cells/$(KIT)/*.spice)
 	signoff extract signoff/rowdec6_$(KIT).toml $(EXTRACTED_$(KIT))
+
+# ---------------------------------------------------------------- tests
+
+test: deps layout $(EXTRACTED_NETS)
+	tclsh tests/all.tcl
+
+# ---------------------------------------------------------------- sign-off
+
+signoff: deps layout
+	signoff run signoff/rowdec6_$(KIT).toml -j $(SIGNOFF_JOBS)
+
+clean:
+	rm -rf build
 
 # ---------------------------------------------------------------- memory
 

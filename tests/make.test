@@ -68,6 +68,11 @@ test make-extract-alone {benches alone still extract} -body {
     llength [dry_lines {^signoff extract } benches KIT=sky130]
 } -result 1
 
+test make-extract-test {the tests read the drivers extracted before them} -body {
+    set lines [dry_lines {^(signoff extract |tclsh tests/all.tcl)} test KIT=sky130]
+    lmap line $lines {lindex $line 0}
+} -result {signoff tclsh}
+
 test make-extract-cells {the extraction names inv16 and every driver} -body {
     lrange [lindex [dry_lines {^signoff extract } memory KIT=sky130] 0] 3 end
 } -result {inv16 wldrv_k0 wldrv_k1 wldrv_k1p5 wldrv_k2}
