@@ -47,10 +47,6 @@ DRAW_DEPS  = $(wildcard layout/$(KIT)/*.tcl) layout/build.tcl \
 
 .PHONY: all deps layout parallel compare test signoff memory benches crossings clean
 
-# A recipe that fails removes its target, so that no part-written file
-# counts as built.
-.DELETE_ON_ERROR:
-
 all: layout signoff
 
 # ---------------------------------------------------------------- deps
@@ -172,14 +168,16 @@ compare:
 
 # One extraction serves the tests, the memory run and both bench targets,
 # so that a parallel make never starts two sign-off runs in the same
-# folder or writes one netlist twice at once.
+# folder or writes one netlist twice at once. A failed extraction leaves
+# no netlist that make would take as built.
 EXTRACT_DIR      = build/extracted
 EXTRACTED_sky130 = inv16 $(DRIVERS_sky130)
 EXTRACTED_NETS   = $(foreach cell,$(EXTRACTED_$(KIT)),$(EXTRACT_DIR)/$(cell).spice)
 
 $(EXTRACTED_NETS) &: $(CELL_MAGS) $(CELL_NETS) signoff/rowdec6_$(KIT).toml \
         $(wildcard cells/$(KIT)/*.spice)
-	signoff extract signoff/rowdec6_$(KIT).toml $(EXTRACTED_$(KIT))
+	signoff extract signoff/rowdec6_$(KIT).toml $(EXTRACTED_$(KIT)) \
+	    || { rm -f $(EXTRACTED_NETS); exit 1; }
 
 # ---------------------------------------------------------------- tests
 
