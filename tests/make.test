@@ -74,7 +74,11 @@ test make-extract-test {the tests read the drivers extracted before them} -body 
 } -result {signoff tclsh}
 
 test make-extract-cells {the extraction names inv16 and every driver} -body {
-    lrange [lindex [dry_lines {^signoff extract } memory KIT=sky130] 0] 3 end
+    set line [lindex [dry_lines {^signoff extract } memory KIT=sky130] 0]
+    if {![regexp {^signoff extract \S+ ([^\\|]+)} $line -> cells]} {
+        error "no cells in '$line'"
+    }
+    string trim $cells
 } -result {inv16 wldrv_k0 wldrv_k1 wldrv_k1p5 wldrv_k2}
 
 # ---------------------------------------------------------------- compare
