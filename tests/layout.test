@@ -490,22 +490,24 @@ test layout-row32-abutment {row32 over its mirror over row32 is clean in Magic's
 
 # Runs the row's schematic script in a copy of the project with a changed
 # kit. Returns its exit status, its messages and the written netlist.
-proc type_row {changes arguments} {
+proc type_row {changes arguments {script row32.tcl}} {
     set copy [file join $::layout_folder retype]
     file delete -force $copy
     file mkdir [file join $copy tcl] [file join $copy cells]
     file copy [file join $::root tcl hullpath] [file join $copy tcl hullpath]
     file copy [file join $::root kits] [file join $copy kits]
     file copy [file join $::root cells sky130] [file join $copy cells sky130]
+    file copy [file join $::root designs] [file join $copy designs]
     change_kit $copy $changes
 
     set out [file join $copy row.spice]
     set status 0
-    if {[catch {exec tclsh [file join $copy cells sky130 row32.tcl] \
-            {*}[string map [list OUT $out] $arguments] 2>@1} message options]} {
+    set design [file join $copy designs rowdec6_sky130.tcl]
+    if {[catch {exec tclsh [file join $copy cells sky130 $script] \
+            {*}[string map [list OUT $out DESIGN $design] $arguments] 2>@1} message options]} {
         lassign [dict get $options -errorcode] kind - status
         if {$kind ne "CHILDSTATUS"} {
-            error "row32.tcl did not run: $message"
+            error "$script did not run: $message"
         }
         regsub {\n?child process exited abnormally$} $message {} message
     }
@@ -562,6 +564,15 @@ test layout-row32-schematic-count {a kit line of 12 cells types 12 bitcells} -bo
 test layout-row32-schematic-fraction {a count that is not whole is refused} -body {
     lrange [type_row {array_cells_per_line 32.5} {row32 OUT}] 0 1
 } -result {1 {hullpath: array_cells_per_line is '32.5', not a positive whole number}}
+
+test layout-driver-row-count-fraction {the driver row refuses a fractional cell count} -body {
+    lrange [type_row {array_cells_per_line 32.5} {driver_row DESIGN OUT} driver_row.tcl] 0 1
+} -result {1 {hullpath: array_cells_per_line is '32.5', not a positive whole number}}
+
+test layout-driver-row-count-twelve {the driver row types twelve bit line pairs} -body {
+    lassign [type_row {array_cells_per_line 12} {driver_row DESIGN OUT} driver_row.tcl] status message netlist
+    list $status [regexp {BLB11 } $netlist] [regexp {BL12 } $netlist]
+} -result {0 1 0}
 
 test layout-row32-schematic-garbled {a garbled count is refused by the kit reader} -body {
     lassign [type_row {array_cells_per_line 3x2} {row32 OUT}] status message netlist

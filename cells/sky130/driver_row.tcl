@@ -19,7 +19,7 @@ if {[catch {
     set kit    [::hullpath::kit::load sky130]
     set design [::hullpath::design::load $design_path]
     set driver wldrv_[::hullpath::logic::chain_name [dict get $design k]]
-    set count  [dict get $kit array_cells_per_line]
+    set count  [::typed::row_cells $kit]
 } message]} {
     puts stderr $message
     exit 1
@@ -27,10 +27,7 @@ if {[catch {
 
 # ---------------------------------------------------------------- netlist
 
-set lines {}
-for {set column 0} {$column < $count} {incr column} {
-    lappend lines BL$column BLB$column
-}
+set lines [::typed::bitlines $count]
 set ports {}
 foreach row {0 1 2} {
     lappend ports A$row B$row WL$row

@@ -14,10 +14,7 @@ lassign $argv cell out
 
 if {[catch {
     set kit   [::hullpath::kit::load sky130]
-    set count [dict get $kit array_cells_per_line]
-    if {![string is entier -strict $count] || $count < 1} {
-        error "hullpath: array_cells_per_line is '$count', not a positive whole number"
-    }
+    set count [::typed::row_cells $kit]
 } message]} {
     puts stderr $message
     exit 1
@@ -25,11 +22,7 @@ if {[catch {
 
 # ---------------------------------------------------------------- netlist
 
-set ports {}
-for {set column 0} {$column < $count} {incr column} {
-    lappend ports BL$column BLB$column
-}
-lappend ports WL VDDA VSS
+set ports [list {*}[::typed::bitlines $count] WL VDDA VSS]
 
 set lines [list \
     {*}[::typed::header cells/sky130/row32.tcl $argv $cell "$count bitcells on one word line"] \

@@ -25,6 +25,24 @@ proc ::typed::wrapped {first names} {
     return $result
 }
 
+# Cells on one word line, from the kit file.
+proc ::typed::row_cells {kit} {
+    set count [dict get $kit array_cells_per_line]
+    if {![string is entier -strict $count] || $count < 1} {
+        error "hullpath: array_cells_per_line is '$count', not a positive whole number"
+    }
+    return $count
+}
+
+# Bit line pairs of one row, BL0 BLB0 to the last column.
+proc ::typed::bitlines {count} {
+    set names {}
+    for {set column 0} {$column < $count} {incr column} {
+        lappend names BL$column BLB$column
+    }
+    return $names
+}
+
 # The schematic goes to OUT.new and is renamed onto OUT once whole, so
 # that a script that stops leaves no half file.
 proc ::typed::write {out lines} {
