@@ -10,7 +10,7 @@ export PDK_ROOT
 
 PDK_sky130      = sky130A
 GATES_sky130    = inv1 inv4 inv16 inv64 nand2
-WORDLINE_sky130 = inv1_wl inv4_wl inv16_wl
+WORDLINE_sky130 = inv1_wl inv4_wl inv16_wl inv64_wl
 DRIVERS_sky130  = wldrv_k0 wldrv_k1 wldrv_k1p5 wldrv_k2
 CELLS_sky130    = $(GATES_sky130) $(WORDLINE_sky130) bitcell welltap bitcell_tile \
                   $(addsuffix _stack,$(GATES_sky130)) split_tile nand2_chain \
@@ -100,7 +100,7 @@ $(MAG_DIR)/wldrv_%.mag: layout/$(KIT)/wldrv.tcl $(DRAW_DEPS) cells/$(KIT)/stages
 # committed copy in cells/.
 $(NET_DIR)/inv64.spice: cells/$(KIT)/inverter.tcl cells/$(KIT)/typed.tcl kits/$(KIT).kit tcl/hullpath/kit.tcl
 	@mkdir -p $(NET_DIR)
-	@tclsh cells/$(KIT)/inverter.tcl inv64 64 wordline $@
+	@tclsh cells/$(KIT)/inverter.tcl inv64 64 other $@
 
 $(NET_DIR)/inv%_wl.spice: cells/$(KIT)/inverter.tcl cells/$(KIT)/typed.tcl kits/$(KIT).kit tcl/hullpath/kit.tcl
 	@mkdir -p $(NET_DIR)

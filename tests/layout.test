@@ -84,9 +84,14 @@ test layout-inv16-islands {inv16 is four islands within the finger limit} -body 
     list [llength [::hullpath::mag::rects [file join $built inv16.mag] pmos]] $widths
 } -result {4 3.360}
 
-test layout-inv64-islands {inv64 is fourteen word-line islands} -body {
+test layout-inv64-islands {inv64 is fourteen islands at the other pmos length} -body {
     lassign [channels [file join $built inv64.mag] pmos] lengths widths
     list [llength [::hullpath::mag::rects [file join $built inv64.mag] pmos]] $lengths $widths
+} -result [list 14 [format %.3f [dict get $kit pmos_length_other_um]] 3.840]
+
+test layout-inv64-wl-islands {inv64_wl is fourteen word-line islands} -body {
+    lassign [channels [file join $built inv64_wl.mag] pmos] lengths widths
+    list [llength [::hullpath::mag::rects [file join $built inv64_wl.mag] pmos]] $lengths $widths
 } -result [list 14 [format %.3f [dict get $kit pmos_length_wordline_um]] 3.840]
 
 # ---------------------------------------------------------------- taps and rails
@@ -599,7 +604,7 @@ set drivers {
     k0      {nand2 inv1_wl}
     k1      {nand2 inv1 inv1 inv4_wl}
     k1p5    {nand2 inv1 inv4 inv16_wl}
-    k2      {nand2 inv1 inv1 inv4 inv16 inv64}
+    k2      {nand2 inv1 inv1 inv4 inv16 inv64_wl}
 }
 
 # A hand-written cell in the temporary folder, from its layer sections.

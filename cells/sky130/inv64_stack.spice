@@ -1,5 +1,5 @@
 * ============================================================================
-* inv64_stack.spice  word-line inverter at 64 times minimum over its mirror, three rows
+* inv64_stack.spice  inverter at 64 times minimum over its mirror, three rows
 * ============================================================================
 
 .include inv64.spice

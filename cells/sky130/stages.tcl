@@ -11,7 +11,7 @@ namespace eval ::wldrv {
         inv   1     inv1    inv1_wl
         inv   4     inv4    inv4_wl
         inv   16    inv16   inv16_wl
-        inv   64    -       inv64
+        inv   64    inv64   inv64_wl
     }
 }
 

@@ -1,5 +1,5 @@
 # ============================================================================
-# inv64_stack.tcl  word-line inverter at 64 times minimum over its mirror, three rows
+# inv64_stack.tcl  inverter at 64 times minimum over its mirror, three rows
 # ============================================================================
 
 source [file join [file dirname [info script]] tiles.tcl]

@@ -10,7 +10,7 @@ The earlier NAND2 put B's spine after the B pair, so that B's pad (x = 3.395 to 
 
 The tile `nand2_chain` shows the wiring. Each of its two rows is a NAND2 abutted in x to inv1, inv4 and inv16, which are the gates of a chain of value 1.5, and each output is wired to the next input at bus level. The upper row is the mirror of the lower one and shares its VDD rail. The tile's schematic `cells/sky130/nand2_chain.spice` is written apart from the layout and joins each output to the next gate's input and each B to its own port only. Its word-line stage is the existing inv16, whose pmos has the length of the other stages, so the tile is the start of the word-line driver and not the driver itself.
 
-The word-line stage of a driver has its pmos at the kit file's word-line length of 0.25 um, against 0.18 um in every other pmos. The cells `inv1_wl`, `inv4_wl` and `inv16_wl` are inv1, inv4 and inv16 drawn by the same `::draw::inverter` at that length, and the existing `inv64` is already drawn at it. Their schematics are typed out by `cells/sky130/inverter.tcl`.
+The word-line stage of a driver has its pmos at the kit file's word-line length of 0.25 um, against 0.18 um in every other pmos. The cells `inv1_wl`, `inv4_wl`, `inv16_wl` and `inv64_wl` are inv1, inv4, inv16 and inv64 drawn by the same `::draw::inverter` at that length. The predecoder's chains need a 64x inverter at the other length, so `inv64` is drawn at 0.18 um and the driver of k = 2 ends in `inv64_wl`. The schematics of inv64 and the four word-line cells are typed out by `cells/sky130/inverter.tcl`.
 
 The word-line driver `wldrv_kK` is a NAND2 and the k chain of the chain rule, abutted in x and wired output to input at bus level. One script, `layout/sky130/wldrv.tcl`, draws all four, and a make rule passes it the name. The stages of each cell are listed below, left to right. Only the last stage, which drives the word line, has the word-line length.
 
@@ -19,7 +19,7 @@ The word-line driver `wldrv_kK` is a NAND2 and the k chain of the chain rule, ab
 | `wldrv_k0` | 0 | nand2, inv1_wl |
 | `wldrv_k1` | 1 | nand2, inv1, inv1, inv4_wl |
 | `wldrv_k1p5` | 1.5 | nand2, inv1, inv4, inv16_wl |
-| `wldrv_k2` | 2 | nand2, inv1, inv1, inv4, inv16, inv64 |
+| `wldrv_k2` | 2 | nand2, inv1, inv1, inv4, inv16, inv64_wl |
 
 The driver's VDD rail and n-well end with its last gate, and the cell goes on for the n-well spacing of 1.27 um with only the VSS rail and the word line in it. So a driver abuts the bitcell row on its right, shares VSS with it, and keeps VDD one n-well space from the row's VDDA. The word line leaves the last output strap at y = 1.05 to 1.35 um and drops to the bitcell strap's height, y = 0.975 to 1.205 um, before the right edge. The NAND2's inputs A and B each take a via1 on their pad, grown to 0.32 um in y for the via's metal1 overhang, up to a vertical metal2 stub of 0.26 by 1.26 um. The stubs are the ports that the decoder's tiling script will reach from the predecode wires, and they stop 0.715 um from the bottom edge and 0.745 um from the top, so that stacked rows stay apart. The ports are A, B, WL, VDD and VSS.
 
