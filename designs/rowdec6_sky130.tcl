@@ -25,7 +25,7 @@ dict set design pmos_length_other_um     0.18
 
 # ---------------------------------------------------------------- screens
 dict set design margin_pct               20
-dict set design delay_ns                 0.9857
-dict set design rise_ps                  136.2
-dict set design energy_pj                0.9944
+dict set design delay_ns                 0.9922
+dict set design rise_ps                  130
+dict set design energy_pj                1.005
 dict set design leakage_ua               1.173

@@ -94,7 +94,7 @@ test kit-sky130-conditions {the kit gives its corners, supplies, temperatures an
     list [dict get $kit corners] [dict get $kit corner_slow] [dict get $kit vdd_low] \
         [dict get $kit vdd_high] [dict get $kit temp_cold] [dict get $kit predecode_layer] \
         [dict get $kit wordline_layer]
-} -result {{tt ss ff} ss 1.6 1.95 -40 metal2 metal1}
+} -result {{tt ss ff} ss 1.6 1.95 -40 metal3 metal1}
 
 test kit-garbled-temp {a temperature with a unit glued on fails} -body {
     case garbled_temp
