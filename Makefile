@@ -12,10 +12,11 @@ PDK_sky130      = sky130A
 GATES_sky130    = inv1 inv4 inv16 inv64 nand2
 WORDLINE_sky130 = inv1_wl inv4_wl inv16_wl inv64_wl
 DRIVERS_sky130  = wldrv_k0 wldrv_k1 wldrv_k1p5 wldrv_k2
+PREDECS_sky130  = predec3to8_n0 predec3to8_n1 predec3to8_n1p5 predec3to8_n2
 CELLS_sky130    = $(GATES_sky130) $(WORDLINE_sky130) bitcell welltap bitcell_tile \
                   $(addsuffix _stack,$(GATES_sky130)) split_tile nand2_chain \
                   $(DRIVERS_sky130) row32 driver_row
-TYPED_sky130    = inv64 $(WORDLINE_sky130) $(DRIVERS_sky130) row32 driver_row
+TYPED_sky130    = inv64 $(WORDLINE_sky130) $(DRIVERS_sky130) $(PREDECS_sky130) row32 driver_row
 SUBCELLS_bitcell_tile = bitcell welltap
 SUBCELLS_split_tile   = inv16 welltap bitcell
 SUBCELLS_nand2_chain  = nand2 inv1 inv4 inv16
@@ -109,6 +110,10 @@ $(NET_DIR)/inv%_wl.spice: cells/$(KIT)/inverter.tcl cells/$(KIT)/typed.tcl kits/
 $(NET_DIR)/wldrv_%.spice: cells/$(KIT)/wldrv.tcl cells/$(KIT)/typed.tcl cells/$(KIT)/stages.tcl tcl/hullpath/logic.tcl
 	@mkdir -p $(NET_DIR)
 	@tclsh cells/$(KIT)/wldrv.tcl $* $@
+
+$(NET_DIR)/predec3to8_%.spice: cells/$(KIT)/predec.tcl cells/$(KIT)/typed.tcl cells/$(KIT)/stages.tcl tcl/hullpath/logic.tcl
+	@mkdir -p $(NET_DIR)
+	@tclsh cells/$(KIT)/predec.tcl $* $@
 
 $(NET_DIR)/row32.spice: cells/$(KIT)/row32.tcl cells/$(KIT)/typed.tcl kits/$(KIT).kit tcl/hullpath/kit.tcl
 	@mkdir -p $(NET_DIR)

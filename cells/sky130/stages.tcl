@@ -1,5 +1,5 @@
 # ============================================================================
-# stages.tcl  word-line driver stages as SKY130 gate cells
+# stages.tcl  driver and predecoder stages as SKY130 gate cells
 # ============================================================================
 
 source [file join [file dirname [file normalize [info script]]] .. .. tcl hullpath logic.tcl]
@@ -42,4 +42,31 @@ proc ::wldrv::stages {name} {
             [cell [dict get $gate type] [dict get $gate size] $role]]
     }
     return $stages
+}
+
+# ---------------------------------------------------------------- predecoder
+
+namespace eval ::predec {}
+
+proc ::predec::net {net} {
+    string toupper [string map {g0. "" .out_ _ . _} $net]
+}
+
+# Gates of the 3-to-8 predecoder with chain n, as group 0 of the tool's
+# six-bit decoder: instance name, gate cell, input nets and output net.
+# No predecoder stage drives a word line, so every cell has the other
+# pmos length.
+proc ::predec::gates {n} {
+    set decoder [::hullpath::logic::decoder 6 $n 0]
+    set result  {}
+    foreach gate [dict get $decoder gates] {
+        set name [dict get $gate name]
+        if {![string match g0.* $name]} {
+            continue
+        }
+        lappend result [list [net $name] \
+            [::wldrv::cell [dict get $gate type] [dict get $gate size] other] \
+            [lmap input [dict get $gate inputs] {net $input}] [net [dict get $gate output]]]
+    }
+    return $result
 }
