@@ -73,9 +73,11 @@ proc ::hullpath::stage::corners {limits} {
 # ---------------------------------------------------------------- netlists
 
 # The extracted cell's subcircuit with every resistance and capacitance
-# scaled. Its port list must be the driver's.
-proc ::hullpath::stage::scaled {text cell resistance capacitance} {
-    variable ports
+# scaled. Its port list must be the given one, the driver's by default.
+proc ::hullpath::stage::scaled {text cell resistance capacitance {ports ""}} {
+    if {![llength $ports]} {
+        set ports $::hullpath::stage::ports
+    }
     set lines  {}
     set header ""
     set ended  0
