@@ -15,7 +15,7 @@ DRIVERS_sky130  = wldrv_k0 wldrv_k1 wldrv_k1p5 wldrv_k2
 PREDECS_sky130  = predec3to8_n0 predec3to8_n1 predec3to8_n1p5 predec3to8_n2
 CELLS_sky130    = $(GATES_sky130) $(WORDLINE_sky130) bitcell welltap bitcell_tile \
                   $(addsuffix _stack,$(GATES_sky130)) split_tile nand2_chain \
-                  $(DRIVERS_sky130) row32 driver_row
+                  $(DRIVERS_sky130) $(PREDECS_sky130) row32 driver_row
 TYPED_sky130    = inv64 $(WORDLINE_sky130) $(DRIVERS_sky130) $(PREDECS_sky130) row32 driver_row
 SUBCELLS_bitcell_tile = bitcell welltap
 SUBCELLS_split_tile   = inv16 welltap bitcell
@@ -97,6 +97,12 @@ $(MAG_DIR)/wldrv_%.mag: layout/$(KIT)/wldrv.tcl $(DRAW_DEPS) cells/$(KIT)/stages
                         tcl/hullpath/logic.tcl
 	$(call draw,wldrv_$*,WLDRV=$*)
 
+# Every predecoder comes from one script, which draws the n chain that
+# PREDEC names.
+$(MAG_DIR)/predec3to8_%.mag: layout/$(KIT)/predec.tcl $(DRAW_DEPS) cells/$(KIT)/stages.tcl \
+                             tcl/hullpath/logic.tcl
+	$(call draw,predec3to8_$*,PREDEC=$*)
+
 # Schematics typed out by a script; sign-off compares each with its
 # committed copy in cells/.
 $(NET_DIR)/inv64.spice: cells/$(KIT)/inverter.tcl cells/$(KIT)/typed.tcl kits/$(KIT).kit tcl/hullpath/kit.tcl
@@ -132,6 +138,8 @@ $(MAG_DIR)/driver_row.mag: $(foreach cell,$(SUBCELLS_driver_row),$(MAG_DIR)/$(ce
         designs/rowdec6_$(KIT).tcl
 $(foreach cell,$(DRIVERS_$(KIT)),$(MAG_DIR)/$(cell).mag): \
     $(foreach cell,$(SUBCELLS_wldrv),$(MAG_DIR)/$(cell).mag)
+$(foreach cell,$(PREDECS_$(KIT)),$(MAG_DIR)/$(cell).mag): \
+    $(foreach cell,$(GATES_$(KIT)),$(MAG_DIR)/$(cell).mag)
 $(foreach gate,$(GATES_$(KIT)),$(eval $(MAG_DIR)/$(gate)_stack.mag: $(MAG_DIR)/$(gate).mag))
 
 # ---------------------------------------------------------------- parallel
@@ -176,7 +184,7 @@ compare:
 # folder or writes one netlist twice at once. A failed extraction leaves
 # no netlist that make would take as built.
 EXTRACT_DIR      = build/extracted
-EXTRACTED_sky130 = inv16 $(DRIVERS_sky130)
+EXTRACTED_sky130 = inv16 $(DRIVERS_sky130) $(PREDECS_sky130)
 EXTRACTED_NETS   = $(foreach cell,$(EXTRACTED_$(KIT)),$(EXTRACT_DIR)/$(cell).spice)
 
 $(EXTRACTED_NETS) &: $(CELL_MAGS) $(CELL_NETS) signoff/rowdec6_$(KIT).toml \

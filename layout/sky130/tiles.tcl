@@ -173,13 +173,14 @@ proc ::draw::tiles::line {gates inputs} {
 }
 
 # One line of gates placed at y, turned as Magic names it, under the
-# given instance names. Each output is wired to the next gate's input by
-# a metal1 bar at bus level from the output strap to the input pad, as a
-# driver joins its stages. Returns the last output's box.
-proc ::draw::tiles::wire {line names y turn} {
+# given instance names, from x = left. Each output is wired to the next
+# gate's input by a metal1 bar at bus level from the output strap to the
+# input pad, as a driver joins its stages. Returns the last output's box.
+proc ::draw::tiles::wire {line names y turn {left 0}} {
     set height [dict get $line height]
     set output ""
     foreach {gate x ports} [dict get $line places] name $names {
+        set x [expr {$left + $x}]
         ::draw::place $gate $name $x $y $turn
         if {$output ne ""} {
             lassign $output x1 y1
