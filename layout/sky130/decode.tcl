@@ -20,16 +20,16 @@ source [file join $::draw::root cells sky130 stages.tcl]
 # jogs of a row share a height, so a jog crosses the other tracks alone.
 # The eight outputs leave at bus level to the right, each onto its own
 # metal3 track, which runs the cell's full height at the predecode wire's
-# width and pitch so that the tiling carries it on along the drivers.
+# width and pitch from the kit file, so that the tiling carries it on
+# along the drivers. Every track has the wire's width and spacing, and
+# widens only around its via2.
 
 namespace eval ::draw::decode {
     # rule                value    label
-    variable track        0.33   ;# metal3 track, holds a via2 inline
     variable via2         0.28   ;# via2 as Magic draws it
     variable via2_end     0.045  ;# metal2 past via2, one direction
     variable via2_rim     0.025  ;# metal3 around via2
     variable strap        0.60   ;# supply strap in metal3
-    variable m3_space     0.30   ;# metal3 spacing
     variable edge         0.20   ;# channel edge to the first strap
     variable jog          0.28   ;# metal2 jog height
     variable low          0.60   ;# jog centre on the nmos side
@@ -87,9 +87,12 @@ proc ::draw::decode::pad_via {x y} {
 proc ::draw::decode::track_via {x y} {
     variable via2
     variable via2_end
+    variable via2_rim
     set half [expr {$via2 / 2.0}]
+    set rim  [expr {$half + $via2_rim}]
     ::draw::rect metal2 [expr {$x - $half - $via2_end}] [expr {$y - $half}] \
         [expr {$x + $half + $via2_end}] [expr {$y + $half}]
+    ::draw::rect metal3 [expr {$x - $rim}] [expr {$y - $rim}] [expr {$x + $rim}] [expr {$y + $rim}]
     ::draw::rect via2 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
@@ -124,13 +127,17 @@ proc ::draw::decode::centre {box} {
 # ---------------------------------------------------------------- cell
 
 proc ::draw::predec {cell n} {
-    namespace upvar ::draw::array rail rail
-    namespace upvar ::draw::decode track track strap strap m3_space m3_space \
-        edge edge low low high high lead_gap lead_gap out_gap out_gap \
-        straps straps tracks tracks via2 via2 via2_rim via2_rim
+    namespace upvar ::draw::decode strap strap edge edge low low high high \
+        lead_gap lead_gap out_gap out_gap straps straps tracks tracks \
+        via2 via2 via2_rim via2_rim
     namespace upvar ::draw::gate bus_bottom bus_bottom bus_top bus_top
-    set pitch [expr {$track + $m3_space}]
-    set bus   [expr {($bus_bottom + $bus_top) / 2.0}]
+    if {[::draw::kit predecode_layer] ne "metal3"} {
+        error "draw: the predecoder's tracks take via2 to metal3, not [::draw::kit predecode_layer]"
+    }
+    set track    [::draw::kit predecode_width_um]
+    set m3_space [::draw::kit predecode_space_um]
+    set pitch    [expr {$track + $m3_space}]
+    set bus      [expr {($bus_bottom + $bus_top) / 2.0}]
 
     # channel
     set x $edge
