@@ -119,10 +119,10 @@ test netlist-unknown-gate {a gate type without transistors fails} -body {
 # aF/um at 0.14 um, metal1 25.78 aF/um2 and 40.57 aF/um at 0.23 um.
 proc netlist_hand {layer length} {
     switch -- $layer {
-        predecode { set width 0.14; set area 17.5e-18;  set fringe 37.76e-18 }
-        wordline  { set width 0.23; set area 25.78e-18; set fringe 40.57e-18 }
+        predecode { set sheet 0.047; set width 0.30; set area 12.37e-18; set fringe 40.99e-18 }
+        wordline  { set sheet 0.125; set width 0.23; set area 25.78e-18; set fringe 40.57e-18 }
     }
-    list [expr {$length * 0.125 / $width}] [expr {$length * ($area * $width + 2 * $fringe)}]
+    list [expr {$length * $sheet / $width}] [expr {$length * ($area * $width + 2 * $fringe)}]
 }
 
 test netlist-pi-predecode {the predecode pi matches a hand calculation} -body {
