@@ -1,0 +1,5 @@
+* ============================================================================
+* no_subckt.spice  predecoder file that holds no subcircuit
+* ============================================================================
+
+.include inv1.spice

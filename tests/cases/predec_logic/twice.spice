@@ -1,0 +1,13 @@
+* ============================================================================
+* twice.spice  predecoder subcircuit written twice
+* ============================================================================
+
+.subckt predec3to8_n1 A0 A1 A2 P0 P1 P2 P3 P4
++ P5 P6 P7 VDD VSS
+XINPUT0 A0 NB0 VDD VSS inv1
+.ends predec3to8_n1
+
+.subckt predec3to8_n1 A0 A1 A2 P0 P1 P2 P3 P4
++ P5 P6 P7 VDD VSS
+XINPUT1 A1 NB1 VDD VSS inv1
+.ends predec3to8_n1

@@ -1,0 +1,9 @@
+* ============================================================================
+* unread.spice  predecoder with a garbled line among its devices
+* ============================================================================
+
+.subckt predec3to8_n1 A0 A1 A2 P0 P1 P2 P3 P4
++ P5 P6 P7 VDD VSS
+XINPUT0 A0 NB0 VDD VSS inv1
+the rest of this file was lost
+.ends predec3to8_n1
