@@ -146,6 +146,20 @@ test predec_logic-read-nested {a subcircuit opened inside another is refused} -b
     ::predecoder::read_netlist $path predec3to8_n1
 } -returnCodes error -match glob -result {*nested.spice line 2 opens a subcircuit inside predec3to8_n1}
 
+test predec_logic-read-structure {an .ends with nothing open or of another cell and a garbled .include are refused} -body {
+    set header ".subckt predec3to8_n1 A0 A1 A2 P0 P1 P2 P3 P4 P5 P6 P7 VDD VSS"
+    set index  0
+    lmap lines [list [list ".ends inv1" $header ".ends"] [list $header ".ends inv1"] \
+            [list ".include inv1.spice nand2.spice" $header ".ends"]] {
+        set path [file join $::logic_folder structure[incr index].spice]
+        set channel [open $path w]
+        puts $channel [join $lines \n]
+        close $channel
+        catch {::predecoder::read_netlist $path predec3to8_n1} message
+        regsub {^hullpath: netlist \S+ } $message ""
+    }
+} -result {{line 1 ends no subcircuit} {line 2 ends inv1 while predec3to8_n1 is open} {line 1 is not '.include PATH': .include inv1.spice nand2.spice}}
+
 # ---------------------------------------------------------------- decks
 
 test predec_logic-typical {the typical corner is the limits file's tt row} -body {

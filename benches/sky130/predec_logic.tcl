@@ -100,7 +100,6 @@ proc ::predecoder::read_netlist {path cell} {
 
     set headers {}
     set open    ""
-    set closed  0
     foreach line [logical_lines $text] {
         lassign $line number words
         set first [string tolower [lindex $words 0]]
@@ -124,9 +123,6 @@ proc ::predecoder::read_netlist {path cell} {
                 }
                 if {[llength $words] > 1 && [lindex $words 1] ne $open} {
                     error "hullpath: $where ends [lindex $words 1] while $open is open"
-                }
-                if {$open eq $cell} {
-                    set closed 1
                 }
                 set open ""
             }
@@ -163,9 +159,6 @@ proc ::predecoder::read_netlist {path cell} {
     }
     if {$open ne ""} {
         error "hullpath: netlist $path has no .ends for subcircuit $open"
-    }
-    if {!$closed} {
-        error "hullpath: netlist $path has no .ends for $cell"
     }
     return $path
 }
