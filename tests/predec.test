@@ -349,19 +349,19 @@ proc predec_forms {schematic extracted} {
 
 test predec-row-match-worst {the row gives the schematic's largest deviation, in either order} -body {
     lmap shares {{delay_ps 1.005 rise_ps 0.992} {delay_ps 0.992 rise_ps 1.005}} {
-        dict get [lindex [::predecoder::row predec3to8_n1 [predec_condition] \
+        dict get [lindex [::predecoder_timing::row predec3to8_n1 [predec_condition] \
             [predec_forms $shares {}]] 0] schematic_match_pct
     }
 } -result {0.800 0.800}
 
 test predec-row-match-limit {a schematic just past one percent of the model stops the row} -body {
-    list [catch {::predecoder::row predec3to8_n1 [predec_condition] [predec_forms {fall_ps 1.0099} {}]}] \
-        [catch {::predecoder::row predec3to8_n1 [predec_condition] [predec_forms {fall_ps 1.0101} {}]} message] \
+    list [catch {::predecoder_timing::row predec3to8_n1 [predec_condition] [predec_forms {fall_ps 1.0099} {}]}] \
+        [catch {::predecoder_timing::row predec3to8_n1 [predec_condition] [predec_forms {fall_ps 1.0101} {}]} message] \
         $message
 } -result {0 1 {hullpath: predec3to8_n1 at tt, 1.8 V, 27 C has fall_ps 50.51 in the schematic against 50 modelled, +1.01%, more than 1.0%}}
 
 test predec-row-band {an extracted figure outside the band gives a note, inside none} -body {
-    lassign [::predecoder::row predec3to8_n1 [predec_condition] \
+    lassign [::predecoder_timing::row predec3to8_n1 [predec_condition] \
         [predec_forms {} {delay_ps 1.499 rise_ps 1.501 fall_delay_ps 0.668 fall_ps 0.666}]] row notes
     list [dict get $row delay_ps] [dict get $row delay_ps_error_pct] [dict get $row model_rise_ps] $notes
 } -result {599.6 49.9 100.0 {{note: predec3to8_n1 at tt, 1.8 V, 27 C has rise_ps 150.1 extracted against 100 modelled, a ratio of 1.501 outside 0.667 to 1.5} {note: predec3to8_n1 at tt, 1.8 V, 27 C has fall_ps 33.3 extracted against 50 modelled, a ratio of 0.666 outside 0.667 to 1.5}}}
@@ -369,16 +369,16 @@ test predec-row-band {an extracted figure outside the band gives a note, inside 
 test predec-row-garbled {a model figure of zero stops the row} -body {
     set figures [predec_forms {} {}]
     dict set figures model delay_ps 0
-    ::predecoder::row predec3to8_n1 [predec_condition] $figures
+    ::predecoder_timing::row predec3to8_n1 [predec_condition] $figures
 } -returnCodes error -match glob -result {hullpath: * has delay_ps '0', not a positive number}
 
 # ---------------------------------------------------------------- bench
 
 test predec-bench-arguments {the bench refuses no cell, an unknown option and a wrong cell} -body {
-    list [catch {::predecoder::arguments {}}] [catch {::predecoder::arguments {--parts predec3to8_n1}}] \
-        [catch {::predecoder::arguments {wldrv_k1}}] [catch {::predecoder::arguments {--out}}] \
-        [catch {::predecoder::arguments {predec3to8_n1 --only}}] \
-        [::predecoder::arguments {--crossings --only ff_wire_high --out x predec3to8_n0 predec3to8_n2}]
+    list [catch {::predecoder_timing::arguments {}}] [catch {::predecoder_timing::arguments {--parts predec3to8_n1}}] \
+        [catch {::predecoder_timing::arguments {wldrv_k1}}] [catch {::predecoder_timing::arguments {--out}}] \
+        [catch {::predecoder_timing::arguments {predec3to8_n1 --only}}] \
+        [::predecoder_timing::arguments {--crossings --only ff_wire_high --out x predec3to8_n0 predec3to8_n2}]
 } -result {1 1 1 1 1 {crossings 1 only ff_wire_high out x cells {predec3to8_n0 predec3to8_n2}}}
 
 test predec-bench-no-netlist {a cell that was not extracted stops the bench} -body {

@@ -18,7 +18,7 @@ package require hullpath::predec
 # parameters_res_low and _high, the share of metal1 to 0.001.
 source [file join [file dirname [file normalize [info script]]] wldrv.tcl]
 
-namespace eval ::predecoder {
+namespace eval ::predecoder_timing {
     variable limits     signoff/rowdec6_sky130.limits.toml
     variable extracted  build/extracted
     variable schematics cells/sky130
@@ -29,7 +29,7 @@ namespace eval ::predecoder {
 
 # ---------------------------------------------------------------- arguments
 
-proc ::predecoder::arguments {words} {
+proc ::predecoder_timing::arguments {words} {
     variable out
     set options [dict create crossings 0 only "" out $out cells {}]
     while {[llength $words]} {
@@ -60,7 +60,7 @@ proc ::predecoder::arguments {words} {
 
 # Three runs of each cell and condition: the extracted cell, its
 # schematic and the model, under one stimulus and load.
-proc ::predecoder::jobs {kit cells conditions out} {
+proc ::predecoder_timing::jobs {kit cells conditions out} {
     variable extracted
     variable schematics
     variable forms
@@ -93,7 +93,7 @@ proc ::predecoder::jobs {kit cells conditions out} {
 
 # One table row of a cell at a condition from the figures of its three
 # forms, and the notes of every ratio outside the band.
-proc ::predecoder::row {cell condition figures} {
+proc ::predecoder_timing::row {cell condition figures} {
     variable names
     set where "$cell at [::hullpath::stage::label $condition]"
     set row   [dict create cell $cell condition [dict get $condition name]]
@@ -120,7 +120,7 @@ proc ::predecoder::row {cell condition figures} {
 
 # ---------------------------------------------------------------- main
 
-proc ::predecoder::main {words} {
+proc ::predecoder_timing::main {words} {
     variable limits
     variable forms
     set options [arguments $words]
@@ -174,7 +174,7 @@ proc ::predecoder::main {words} {
 # The tests source this file for its procedures, so it runs only when
 # tclsh is given it.
 if {[file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[catch {::predecoder::main $argv} message]} {
+    if {[catch {::predecoder_timing::main $argv} message]} {
         puts stderr $message
         exit 1
     }
