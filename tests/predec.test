@@ -250,7 +250,7 @@ test predec-deck-extracted {the extracted deck drives the cell and loads every o
 
 test predec-deck-measures {the measures run from A0 to the far ends of P0 and P7} -body {
     set deck [::hullpath::predec::deck $::predec_kit predec3to8_n1 [predec_condition] model]
-    list [regexp -line {^\.tran 2p 4000p 0 2p$} $deck] \
+    list [regexp -line {^\.tran 2p 4000p 0 2p$} $deck] [regexp -line {^\.options klu$} $deck] \
         [regexp -line {^meas tran input_down when v\(a0\)=0.9 fall=1$} $deck] \
         [regexp -line {^meas tran line_up when v\(p0_far\)=0.9 rise=1$} $deck] \
         [regexp -line {^meas tran line_down when v\(p7_far\)=0.9 fall=1$} $deck] \
@@ -259,7 +259,7 @@ test predec-deck-measures {the measures run from A0 to the far ends of P0 and P7
         [regexp -all -line {^meas tran p[07]_start_v find v\(p[07]_far\) at=190p$} $deck] \
         [regexp -all -line {^meas tran p([0-7])_end_v find v\(p\1_far\) at=4000p$} $deck] \
         [regexp -line {^let fall_delay_ps = \(line_down - input_down\) \* 1e12$} $deck]
-} -result {1 1 1 1 1 1 2 8 1}
+} -result {1 1 1 1 1 1 1 2 8 1}
 
 test predec-deck-model {the model deck holds the model's devices and no cell} -body {
     set deck [::hullpath::predec::deck $::predec_kit predec3to8_n2 [predec_condition] model]

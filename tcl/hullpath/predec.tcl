@@ -12,8 +12,12 @@ namespace eval ::hullpath::predec {
     # timing              value
     variable stop_ps      4000
     variable print_ps     2
-    variable max_step_ps  2
     variable before_ps    10       ;# sense point ahead of the step
+
+    # The maximum step is the coarsest that moved no figure by more than
+    # 1% against one four times finer. The model's fall of n = 2 at ff,
+    # near 20 ps, sets it, since 2.5 ps moved that fall by 1.2%.
+    variable max_step_ps  2
 
     variable ports        {A0 A1 A2 P0 P1 P2 P3 P4 P5 P6 P7 VDD VSS}
     variable figures      {delay_ps rise_ps fall_delay_ps fall_ps
@@ -183,8 +187,12 @@ proc ::hullpath::predec::measures {vdd} {
     set low    [::hullpath::netlist::number [expr {0.1 * $vdd}]]
     set high   [::hullpath::netlist::number [expr {0.9 * $vdd}]]
     set before [expr {$::hullpath::netlist::step_ps - $before_ps}]
+
+    # KLU solves an extracted cell's RC network about six times faster
+    # than the default Sparse 1.3 and gives the same figures.
     set lines [list \
         ".options reltol = $::hullpath::netlist::reltol" \
+        ".options klu" \
         [format ".tran %gp %gp 0 %gp" $print_ps $stop_ps $max_step_ps] \
         "" ".control" "run" \
         "meas tran input_down when v(a0)=$half fall=1" \
