@@ -46,7 +46,7 @@ CELL_NETS  = $(foreach cell,$(TYPED_$(KIT)),$(NET_DIR)/$(cell).spice)
 DRAW_DEPS  = $(wildcard layout/$(KIT)/*.tcl) layout/build.tcl \
              kits/$(KIT).kit tcl/hullpath/kit.tcl
 
-.PHONY: all deps layout parallel compare test signoff memory benches crossings clean
+.PHONY: all deps layout parallel compare test signoff memory benches crossings logic clean
 
 all: layout signoff
 
@@ -238,3 +238,7 @@ benches: deps layout $(EXTRACTED_NETS)
 
 crossings: deps layout $(EXTRACTED_NETS)
 	tclsh benches/$(KIT)/wldrv.tcl --crossings $(DRIVERS_$(KIT))
+
+# Every address code on each extracted predecoder at the typical corner.
+logic: deps layout $(EXTRACTED_NETS)
+	tclsh benches/$(KIT)/predec_logic.tcl $(PREDECS_$(KIT))

@@ -190,11 +190,12 @@ test predec_logic-deck {the deck includes the netlist and measures every output 
     list [regexp -line "^\\.include [file normalize $path]\$" $deck] \
         [regexp -line {^\.lib \S+sky130\.lib\.spice tt$} $deck] \
         [regexp -line {^XDUT a0 a1 a2 p0 p1 p2 p3 p4 p5 p6 p7 vdd 0 predec3to8_n1$} $deck] \
+        [regexp -line {^\.options klu$} $deck] \
         [regexp -line {^\.tran 20p 22500p 0 20p$} $deck] \
         [regexp -line {^meas tran code0_p3 find v\(p3\) at=5000p$} $deck] \
         [regexp -line {^meas tran code7_p7 find v\(p7\) at=22500p$} $deck] \
         [regexp -all -line {^meas tran } $deck] [llength [::predecoder::figures]]
-} -result {1 1 1 1 1 1 64 64}
+} -result {1 1 1 1 1 1 1 64 64}
 
 test predec_logic-deck-space {a netlist path holding a space is refused} -body {
     ::predecoder::deck $::logic_kit predec3to8_n1 {/project copy/predec3to8_n1.spice} \

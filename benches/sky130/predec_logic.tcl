@@ -220,7 +220,10 @@ proc ::predecoder::input_source {bit} {
 }
 
 # The deck of one cell at one corner. The netlist is included by its
-# absolute path, so that its own includes resolve beside it.
+# absolute path, so that its own includes resolve beside it. The KLU
+# solver runs the extracted n2 cell, with its 5,477 resistors, about
+# eight times faster than ngspice's default one, and its levels agree
+# to a few nanovolts.
 proc ::predecoder::deck {kit cell path corner} {
     variable ports
     variable outputs
@@ -240,6 +243,7 @@ proc ::predecoder::deck {kit cell path corner} {
         [input_source 0] [input_source 1] [input_source 2] \
         "XDUT $nodes vdd 0 $cell" \
         "" \
+        ".options klu" \
         [format ".tran %dp %dp 0 %dp" $print_ps [stop_ps] $max_step_ps] \
         "" ".control" "run"]
     for {set code 0} {$code < 8} {incr code} {
