@@ -11,12 +11,8 @@ if {[llength $argv] != 2} {
 }
 lassign $argv name out
 
-# The name carries the n chain as a driver name carries k, such as n1p5.
 if {[catch {
-    if {[string index $name 0] ne "n"
-            || [catch {::hullpath::logic::chain_of_name k[string range $name 1 end]} value]} {
-        error "predec: '$name' names no n chain (n0, n1, n1p5, n2)"
-    }
+    set value [::predec::chain $name]
     set gates [::predec::gates $value]
 } message]} {
     puts stderr $message

@@ -48,6 +48,16 @@ proc ::wldrv::stages {name} {
 
 namespace eval ::predec {}
 
+# The chain value of a predecoder name, which carries n as a driver name
+# carries k, such as n1p5.
+proc ::predec::chain {name} {
+    if {[string index $name 0] ne "n"
+            || [catch {::hullpath::logic::chain_of_name k[string range $name 1 end]} value]} {
+        error "predec: '$name' names no n chain (n0, n1, n1p5, n2)"
+    }
+    return $value
+}
+
 proc ::predec::net {net} {
     string toupper [string map {g0. "" .out_ _ . _} $net]
 }
