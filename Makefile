@@ -231,13 +231,15 @@ memory: deps layout $(EXTRACTED_NETS)
 
 # ---------------------------------------------------------------- benches
 
-# The word-line drivers on the extracted cells at the kit's corners, and
-# once outside CI at the corner crossings.
+# The word-line drivers and the predecoders on the extracted cells at the
+# kit's corners, and once outside CI at the corner crossings.
 benches: deps layout $(EXTRACTED_NETS)
 	tclsh benches/$(KIT)/wldrv.tcl $(DRIVERS_$(KIT))
+	tclsh benches/$(KIT)/predec.tcl $(PREDECS_$(KIT))
 
 crossings: deps layout $(EXTRACTED_NETS)
 	tclsh benches/$(KIT)/wldrv.tcl --crossings $(DRIVERS_$(KIT))
+	tclsh benches/$(KIT)/predec.tcl --crossings $(PREDECS_$(KIT))
 
 # Every address code on each extracted predecoder at the typical corner.
 logic: deps layout $(EXTRACTED_NETS)

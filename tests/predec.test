@@ -9,6 +9,7 @@ package require hullpath::limits
 package require hullpath::stage
 package require hullpath::predec
 package require hullpath::spice
+package require hullpath::report
 
 if {![info exists ::env(PDK_ROOT)]} {
     set ::env(PDK_ROOT) /opt/pdk
@@ -435,6 +436,54 @@ test predec-run-schematic-model {the schematic and the model of n = 1 agree at t
     }
     return $checked
 } -result {delay_ps rise_ps fall_delay_ps fall_ps}
+
+# ---------------------------------------------------------------- band
+
+# Runs the bench once on the four extracted predecoders at tt, then
+# holds each figure of one cell to the ratio band around the tool's
+# model. Returns the figures outside the band. make test extracts the
+# cells before the suites run.
+proc predec_band {cell} {
+    if {![info exists ::predec_band_rows]} {
+        set out   [file join $::predec_folder band]
+        set here  [pwd]
+        set cells {predec3to8_n0 predec3to8_n1 predec3to8_n1p5 predec3to8_n2}
+        cd $::predec_root
+        try {
+            exec tclsh $::predec_bench --only tt --out $out {*}$cells 2>@1
+            lassign [::hullpath::report::read_csv [file join $out corners.csv]] columns rows
+        } finally {
+            cd $here
+        }
+        set ::predec_band_rows $rows
+    }
+    set found {}
+    foreach row $::predec_band_rows {
+        if {[dict get $row cell] eq $cell} {
+            lappend found $row
+        }
+    }
+    if {[llength $found] != 1} {
+        error "the bench of $cell gave [llength $found] rows at tt"
+    }
+    set row [lindex $found 0]
+    set outside {}
+    foreach name {delay_ps rise_ps fall_delay_ps fall_ps} {
+        if {[catch {::hullpath::stage::check_ratio $cell $name \
+                [dict get $row $name] [dict get $row model_$name]}]} {
+            lappend outside $name
+        }
+    }
+    return $outside
+}
+
+# The model has no wiring and no junctions, so these cases show how far
+# each drawn predecoder lies from it at tt.
+foreach cell {predec3to8_n0 predec3to8_n1 predec3to8_n1p5 predec3to8_n2} {
+    test predec-band-$cell "extracted $cell lies within the band of the model at tt" -body {
+        predec_band $cell
+    } -result {}
+}
 
 file delete -force $predec_folder
 cleanupTests
