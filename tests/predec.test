@@ -437,6 +437,43 @@ test predec-run-schematic-model {the schematic and the model of n = 1 agree at t
     return $checked
 } -result {delay_ps rise_ps fall_delay_ps fall_ps}
 
+# ---------------------------------------------------------------- hand
+
+# A0 falls and the near ends of P0 and P7 move in the same 100 ps ramp,
+# each through 5 kohm into 100 fF (tau = 500 ps). A far end crosses half
+# the supply tau * ln(2 (tau/T) (exp(T/tau) - 1)) = 397.4 ps after the
+# ramp starts, 347.4 ps after A0's half way, and takes tau * ln 9 =
+# 1098.6 ps from 10 to 90 percent, since it is still under 10 percent
+# when the ramp ends.
+test predec-measures-hand {the bench's measures give the RC lines' delays and edges} -body {
+    set folder [file join $::predec_folder hand]
+    file mkdir $folder
+    set lines [list "* RC lines for the predecoder bench's measures" \
+        "VA a0 0 pwl(0 1.8 200p 1.8 300p 0)" \
+        "VP0 p0 0 pwl(0 0 200p 0 300p 1.8)" \
+        "VP7 p7 0 pwl(0 1.8 200p 1.8 300p 0)" \
+        "R0 p0 p0_far 5k" "C0 p0_far 0 100f" \
+        "R7 p7 p7_far 5k" "C7 p7_far 0 100f"]
+    for {set line 1} {$line < 7} {incr line} {
+        lappend lines "R$line p${line}_far 0 1k"
+    }
+    set channel [open [file join $folder deck.sp] w]
+    puts $channel [join [concat $lines [::hullpath::predec::measures 1.8]] \n]
+    close $channel
+    set here [pwd]
+    cd $folder
+    try {
+        set log [exec ngspice -b deck.sp 2>@1]
+    } finally {
+        cd $here
+    }
+    set figures [::hullpath::spice::parse_log $log deck.sp $::hullpath::predec::figures]
+    ::hullpath::predec::check_sense rc $figures
+    lmap {name hand} {delay_ps 347.4 rise_ps 1098.6 fall_delay_ps 347.4 fall_ps 1098.6} {
+        expr {abs([dict get $figures $name] / $hand - 1) < 0.002}
+    }
+} -result {1 1 1 1}
+
 # ---------------------------------------------------------------- band
 
 # Runs the bench once on the four extracted predecoders at tt, then
