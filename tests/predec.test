@@ -283,8 +283,26 @@ test predec-deck-schematic-space {a schematic path holding a space is refused} -
 } -returnCodes error -match glob -result {hullpath: the predec3to8_n0 deck includes schematic '/project copy/*', which holds white space*}
 
 test predec-deck-unknown {a deck of another form is refused} -body {
-    ::hullpath::predec::deck $::predec_kit predec3to8_n0 [predec_condition] bare
-} -returnCodes error -result {hullpath: a predecoder deck is extracted, schematic or model, not 'bare'}
+    ::hullpath::predec::deck $::predec_kit predec3to8_n0 [predec_condition] wiring
+} -returnCodes error -result {hullpath: a predecoder deck is extracted, capacitance, devices, bare, schematic or model, not 'wiring'}
+
+test predec-deck-bare {the bare part keeps the devices without junctions or wiring} -body {
+    set text [::hullpath::stage::stripped [predec_case extracted_n1.spice] predec3to8_n1 bare \
+        $::hullpath::predec::ports]
+    set deck [::hullpath::predec::deck $::predec_kit predec3to8_n1 [predec_condition] bare $text]
+    list [regexp -line {^XDUT a0 a1 a2 p0 p1 p2 p3 p4 p5 p6 p7 vdd 0 predec3to8_n1$} $deck] \
+        [lsearch -all -inline -regexp [split $text \n] {^[XRC]}]
+} -result {1 {{X0 NB0 A0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15} {X1 NB0 A0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18}}}
+
+test predec-stripped-capacitance {the capacitance part joins the pin's resistor to the pin} -body {
+    set text [::hullpath::stage::stripped [predec_case extracted_n1.spice] predec3to8_n1 capacitance \
+        $::hullpath::predec::ports]
+    lsearch -all -inline -regexp [split $text \n] {^[XRC]}
+} -result {{X0 NB0 A0 VSS VSS sky130_fd_pr__nfet_01v8 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 w=0.42 l=0.15} {X1 NB0 A0 VDD VDD sky130_fd_pr__pfet_01v8 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 w=0.84 l=0.18} {Cw0 A0 VSS 1.5e-16} {Cw1 NB0 VSS 2.5e-16}}
+
+test predec-stripped-driver-ports {stripping a predecoder with the driver's ports is refused} -body {
+    ::hullpath::stage::stripped [predec_case extracted_n1.spice] predec3to8_n1 devices
+} -returnCodes error -match glob -result {hullpath: extracted predec3to8_n1 opens *, not '.subckt predec3to8_n1 A B WL VDD VSS'}
 
 # ---------------------------------------------------------------- sense
 
@@ -376,11 +394,12 @@ test predec-row-garbled {a model figure of zero stops the row} -body {
 # ---------------------------------------------------------------- bench
 
 test predec-bench-arguments {the bench refuses no cell, an unknown option and a wrong cell} -body {
-    list [catch {::predecoder_timing::arguments {}}] [catch {::predecoder_timing::arguments {--parts predec3to8_n1}}] \
+    list [catch {::predecoder_timing::arguments {}}] [catch {::predecoder_timing::arguments {--wire predec3to8_n1}}] \
         [catch {::predecoder_timing::arguments {wldrv_k1}}] [catch {::predecoder_timing::arguments {--out}}] \
         [catch {::predecoder_timing::arguments {predec3to8_n1 --only}}] \
-        [::predecoder_timing::arguments {--crossings --only ff_wire_high --out x predec3to8_n0 predec3to8_n2}]
-} -result {1 1 1 1 1 {crossings 1 only ff_wire_high out x cells {predec3to8_n0 predec3to8_n2}}}
+        [::predecoder_timing::arguments {--crossings --only ff_wire_high --out x predec3to8_n0 predec3to8_n2}] \
+        [dict get [::predecoder_timing::arguments {--parts predec3to8_n1}] parts]
+} -result {1 1 1 1 1 {crossings 1 parts 0 only ff_wire_high out x cells {predec3to8_n0 predec3to8_n2}} 1}
 
 test predec-bench-no-netlist {a cell that was not extracted stops the bench} -body {
     lassign [predec_run [predec_layout none] {} --out runs predec3to8_n1] status output

@@ -31,11 +31,12 @@ namespace eval ::predecoder_timing {
 
 proc ::predecoder_timing::arguments {words} {
     variable out
-    set options [dict create crossings 0 only "" out $out cells {}]
+    set options [dict create crossings 0 parts 0 only "" out $out cells {}]
     while {[llength $words]} {
         set words [lassign $words word]
         switch -glob -- $word {
             --crossings { dict set options crossings 1 }
+            --parts     { dict set options parts 1 }
             --out - --only {
                 if {![llength $words]} {
                     error "hullpath: option $word needs a value"
@@ -43,7 +44,7 @@ proc ::predecoder_timing::arguments {words} {
                 set words [lassign $words value]
                 dict set options [string range $word 2 end] $value
             }
-            -* { error "hullpath: unknown option $word (--crossings, --only, --out)" }
+            -* { error "hullpath: unknown option $word (--crossings, --parts, --only, --out)" }
             default {
                 ::hullpath::predec::chain $word
                 dict lappend options cells $word
@@ -51,16 +52,17 @@ proc ::predecoder_timing::arguments {words} {
         }
     }
     if {![llength [dict get $options cells]]} {
-        error "usage: tclsh benches/sky130/predec.tcl \[--crossings\] \[--only CONDITION\] \[--out FOLDER\] CELL..."
+        error "usage: tclsh benches/sky130/predec.tcl \[--crossings\] \[--parts\] \[--only CONDITION\] \[--out FOLDER\] CELL..."
     }
     return $options
 }
 
 # ---------------------------------------------------------------- jobs
 
-# Three runs of each cell and condition: the extracted cell, its
-# schematic and the model, under one stimulus and load.
-proc ::predecoder_timing::jobs {kit cells conditions out} {
+# Three runs of each cell and condition, the extracted cell, its
+# schematic and the model, under one stimulus and load, and one more for
+# each stripped part.
+proc ::predecoder_timing::jobs {kit cells conditions out {parts {}}} {
     variable extracted
     variable schematics
     variable forms
@@ -76,7 +78,12 @@ proc ::predecoder_timing::jobs {kit cells conditions out} {
             set scaled [::hullpath::stage::scaled $text $cell \
                 [dict get $condition resistance] [dict get $condition capacitance] \
                 $::hullpath::predec::ports]
-            foreach form $forms predecoder [list $scaled $schematic ""] {
+            set predecoders [list $scaled $schematic ""]
+            foreach part $parts {
+                lappend predecoders [::hullpath::stage::stripped $scaled $cell $part \
+                    $::hullpath::predec::ports]
+            }
+            foreach form [concat $forms $parts] predecoder $predecoders {
                 lappend jobs [dict create \
                     name     $cell/[dict get $condition name]/$form \
                     folder   [file join $out $cell [dict get $condition name] $form] \
@@ -123,6 +130,7 @@ proc ::predecoder_timing::row {cell condition figures} {
 proc ::predecoder_timing::main {words} {
     variable limits
     variable forms
+    variable names
     set options [arguments $words]
     set kit     [::hullpath::kit::load sky130]
     ::hullpath::kit::model_file $kit
@@ -131,16 +139,19 @@ proc ::predecoder_timing::main {words} {
         ? [::driver::crossings $kit $corners] : $corners}] [dict get $options only]]
     set out     [dict get $options out]
     set cells   [dict get $options cells]
-    set results [::hullpath::spice::run_jobs [jobs $kit $cells $conditions $out] -kit $kit]
+    set parts   [expr {[dict get $options parts] ? {capacitance devices bare} : {}}]
+    set results [::hullpath::spice::run_jobs \
+        [jobs $kit $cells $conditions $out $parts] -kit $kit]
 
     # figures
-    set rows  {}
-    set notes {}
+    set rows      {}
+    set part_rows {}
+    set notes     {}
     foreach cell $cells {
         foreach condition $conditions {
             set where   "$cell at [::hullpath::stage::label $condition]"
             set figures {}
-            foreach form $forms {
+            foreach form [concat $forms $parts] {
                 set result [dict get $results $cell/[dict get $condition name]/$form]
                 if {[dict get $result status] ne "ok"} {
                     error [dict get $result message]
@@ -151,6 +162,16 @@ proc ::predecoder_timing::main {words} {
             lassign [row $cell $condition $figures] row found
             lappend rows $row
             lappend notes {*}$found
+            if {![llength $parts]} {
+                continue
+            }
+            foreach form {model bare devices capacitance extracted} {
+                set part [dict create cell $cell condition [dict get $condition name] form $form]
+                foreach name $names {
+                    dict set part $name [format %.1f [dict get $figures $form $name]]
+                }
+                lappend part_rows $part
+            }
         }
     }
 
@@ -166,6 +187,14 @@ proc ::predecoder_timing::main {words} {
         fall_delay_ps "fall delay (ps)" model_fall_delay_ps "model (ps)" \
         fall_ps "fall (ps)" model_fall_ps "model (ps)"]
     puts [::hullpath::report::markdown $shown $rows]
+    if {[llength $parts]} {
+        set columns {cell condition form delay_ps rise_ps fall_delay_ps fall_ps}
+        ::hullpath::report::write_csv [file join $out parts.csv] $columns $part_rows
+        set shown [dict create cell cell condition condition form form delay_ps "delay (ps)" \
+            rise_ps "rise (ps)" fall_delay_ps "fall delay (ps)" fall_ps "fall (ps)"]
+        puts ""
+        puts [::hullpath::report::markdown $shown $part_rows]
+    }
     foreach note $notes {
         puts $note
     }

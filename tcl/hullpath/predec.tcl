@@ -138,7 +138,8 @@ proc ::hullpath::predec::load {kit condition} {
 
 # The address steps from all ones to all zeros through the pin drivers,
 # so that P0 rises and P7 falls. The predecoder is the extracted
-# subcircuit's text, the schematic's path, or the model's devices.
+# subcircuit's text, whole or stripped, the schematic's path, or the
+# model's devices.
 proc ::hullpath::predec::deck {kit cell condition form {predecoder ""}} {
     variable ports
     set n     [chain $cell]
@@ -155,7 +156,7 @@ proc ::hullpath::predec::deck {kit cell condition form {predecoder ""}} {
         "" \
         "* address drivers" {*}[drivers $kit] ""]
     switch -- $form {
-        extracted {
+        extracted - capacitance - devices - bare {
             lappend lines "* extracted predecoder" $predecoder "XDUT $nodes $cell"
         }
         schematic {
@@ -166,7 +167,8 @@ proc ::hullpath::predec::deck {kit cell condition form {predecoder ""}} {
             lappend lines "* predecoder as the path netlist models it" {*}[model $kit $n]
         }
         default {
-            error "hullpath: a predecoder deck is extracted, schematic or model, not '$form'"
+            error "hullpath: a predecoder deck is extracted, capacitance, devices, bare,\
+                schematic or model, not '$form'"
         }
     }
     lappend lines "" "* predecode wires and word-line NAND2s" {*}[load $kit $condition] ""

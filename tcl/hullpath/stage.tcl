@@ -115,12 +115,13 @@ proc ::hullpath::stage::scaled {text cell resistance capacitance {ports ""}} {
 # The extracted subcircuit with part of its parasitics taken away, to
 # see what each part adds. capacitance keeps the capacitors and joins
 # the nodes of every resistor, devices keeps the transistors alone, and
-# bare also drops their junction areas and perimeters.
-proc ::hullpath::stage::stripped {text cell part} {
+# bare also drops their junction areas and perimeters. The port list is
+# the driver's by default.
+proc ::hullpath::stage::stripped {text cell part {ports ""}} {
     if {$part ni {capacitance devices bare}} {
         error "hullpath: a stripped netlist keeps capacitance, devices or bare, not '$part'"
     }
-    set lines [split [scaled $text $cell 1 1] \n]
+    set lines [split [scaled $text $cell 1 1 $ports] \n]
 
     # nodes joined by resistors, each led by a port where one is joined
     set header [regexp -all -inline {\S+} [lsearch -inline -regexp $lines {(?i)^\.subckt\s}]]
