@@ -27,11 +27,24 @@ The driver's VDD rail and n-well end with its last gate, and the cell goes on fo
 
 `driver_row` shows the array's abutment. It holds three rows of the picked driver, `wldrv_k1p5` of `designs/rowdec6_sky130.tcl`, each beside a row32, with the middle row mirrored in y, so that the supply rails and the ground rail are each met from both sides. Its schematic `cells/sky130/driver_row.tcl` and its layout script both read the chain value from the design file.
 
+`predec3to8_nN` is the 3-to-8 predecoder with an n chain of value N, drawn for N = 0, 1, 1.5 and 2 by `layout/sky130/decode.tcl` with the name passed by a make rule. It has eight rows of gates, one per output, stacked as the drivers stack, with every odd row mirrored in y. Each row ends in its output's NAND2 and the n chain, listed below from left to right. Row 2u leads with the upper AND u, a nand2 and an inv1, whose output is wired at bus level into the NAND2 of line 2u and taken up to line 2u+1 by a metal2 bar. Rows 1, 3 and 5 lead with the inv1 input inverters of bits 0, 1 and 2, and row 7 leaves its lead slot empty.
+
+| cell | n | stages of each output row |
+|---|---|---|
+| `predec3to8_n0` | 0 | nand2, inv1 |
+| `predec3to8_n1` | 1 | nand2, inv1, inv1, inv4 |
+| `predec3to8_n1p5` | 1.5 | nand2, inv1, inv4, inv16 |
+| `predec3to8_n2` | 2 | nand2, inv1, inv1, inv4, inv16, inv64 |
+
+The address lines A0 to A2 and their complements NB0 to NB2 are vertical metal3 tracks in a channel on the left, beside a VSS and a VDD strap of metal3 0.60 um wide that take a via stack onto every rail. A gate input reaches its track on a metal2 jog at one of three heights in its row, so that no two jogs of a row share a height. The eight outputs P0 to P7 leave their rows at bus level to the right, each onto its own metal3 track that runs the cell's full height at the kit file's predecode wire width of 0.30 um and spacing of 0.33 um. The ports are A0, A1, A2, P0 to P7, VDD and VSS. The schematics are typed out by `cells/sky130/predec.tcl` from group 0 of the tool's decode rule.
+
 ## 2. Runs
 
 The new figures come from `signoff run signoff/rowdec6_sky130.toml -j 8`, run by `bash .ci/run` on a fresh clone of commit 78849a4 with an empty HOME. The earlier NAND2's figures come from `signoff run signoff/rowdec6_sky130.toml --only pex,drc,lvs -j 6` on a clone of commit 328a02e after `make layout KIT=sky130`. The capacitance of each node is the sum of the coupling capacitors on that node in the netlist that sign-off extracted, `build/signoff/rowdec6_sky130/netlists/CELL.spice`.
 
 The figures of the word-line inverters, drivers, row and tile come from the runs of `bash .ci/run` on a fresh clone of commit 9ca7048 with an empty HOME: sign-off's figures from `signoff run signoff/rowdec6_sky130.toml -j 8` and the driver bench at the corners from `make benches KIT=sky130`. The corner crossings come from `make crossings KIT=sky130`, and the parts of the wiring from `tclsh benches/sky130/wldrv.tcl --parts --only tt --out build/sky130/bench/parts wldrv_k0 wldrv_k1 wldrv_k1p5 wldrv_k2`, both run once outside CI at the same commit.
+
+The predecoders' sign-off figures come from `signoff run signoff/rowdec6_sky130.toml --only drc,lvs,pex -j 6` on commit f6c2d07 after `make layout KIT=sky130`. Their bench figures come from `tclsh benches/sky130/predec.tcl predec3to8_n0 predec3to8_n1 predec3to8_n1p5 predec3to8_n2`, the command that `make benches KIT=sky130` runs, and from the same command with `--crossings`, both on commit 3727258. The parts of the wiring come from the same command with `--parts --only tt` on commit 853af87, whose bench differs from 3727258 only by that option. The logic check comes from `make logic KIT=sky130` on commit f6c2d07.
 
 ## 3. Areas and wiring
 
@@ -69,6 +82,15 @@ The new cells are listed below with sign-off's area and wiring and the device co
 | wldrv_k2 | 93.425 x 2.72 | 254.12 | 46 | 82.54 |
 | row32 | 104.36 x 2.72 | 283.86 | 192 | 125.6 |
 | driver_row | 132.535 x 8.16 | 1081.5 | 624 | 425.3 |
+
+The predecoders are listed below with sign-off's area and wiring and the device count that its LVS matched. Every predecoder is eight rows of 2.72 um, 21.76 um high. As a hand check of the width of predec3to8_n0, the channel is the 0.20 um edge, two straps of 0.60 um each followed by 0.33 um, and six tracks at a pitch of 0.63 um, which ends at 5.84 um. The first gate stands 0.30 um past the last track, at 5.81 um, and the lead slot of nand2 and inv1 and the line of nand2 and inv1 are 5.665 um each. The first output track is centred 0.40 + 0.15 um past the row's end at 17.69 um, the eighth at 22.10 um, and the cell ends half a space past its edge at 22.415 um.
+
+| cell | size (um) | area (um2) | devices | wiring (fF) |
+|---|---|---|---|---|
+| predec3to8_n0 | 22.415 x 21.76 | 487.75 | 78 | 119.6 |
+| predec3to8_n1 | 29.125 x 21.76 | 633.76 | 110 | 153.2 |
+| predec3to8_n1p5 | 43.655 x 21.76 | 949.93 | 158 | 248.8 |
+| predec3to8_n2 | 108.905 x 21.76 | 2369.8 | 398 | 683.4 |
 
 ## 4. Checks
 
@@ -112,6 +134,17 @@ The fault `strap_open` draws row32's strap in two pieces with a 0.14 um gap cent
 | strap_open | lvs of driver_row and of row32 | in row32, 132 nets in the layout against 131 in the schematic, and port WL lacking the gates of 56 access nmos |
 
 The layout tests check the new cells' drawing on the built views. For each driver they check the stage cells and their order from the chain rule, that only the last stage's pmos has the word-line length, the cell's width, that the VDD rail and the n-well end 1.27 um before the right edge while VSS reaches it, the word line at the strap's height at the right edge, and the input stubs' clearance from the top and bottom edges. For row32 they check the five taps and their places, that no diffusion lies 15 um or more from a tap column, the single strap, the bitcell's strap ends, the 64 bit-line labels on their columns, and a Magic DRC of row32 over its mirror over row32. For driver_row they check that it places the picked driver and row32 in three rows and that its schematic names the same driver.
+
+The predecoders' sign-off items at f6c2d07 are listed below. Each passed DRC in the kit's KLayout deck and in Magic's full rules with zero errors, and its port order matched the configuration's.
+
+| item | lvs | pex |
+|---|---|---|
+| predec3to8_n0 | 78 devices and 13 ports match | 119.6 fF and 748 resistors |
+| predec3to8_n1 | 110 devices and 13 ports match | 153.2 fF and 1027 resistors |
+| predec3to8_n1p5 | 158 devices and 13 ports match | 248.8 fF and 1764 resistors |
+| predec3to8_n2 | 398 devices and 13 ports match | 683.4 fF and 5477 resistors |
+
+`benches/sky130/predec_logic.tcl` drives each extracted predecoder through its eight address codes at tt, 1.8 V and 27 C, and fails unless exactly the addressed output stands at or above 0.9 VDD and every other at or below 0.1 VDD. All four cells passed on every code. The lowest asserted output was 1.8 V in every cell, and the highest output that was not asserted was 28 uV, in predec3to8_n2 at code 7.
 
 ## 5. Word-line driver bench
 
@@ -193,3 +226,82 @@ The bench also ran once outside CI at the corner crossings, which are listed bel
 | wldrv_k2 | ff, high wire | 417.1 | 235.5 | 75.0 | 35.6 | 451.5 | 60.5 |
 
 Every driver at ss is slower at -40 C than at 125 C at 1.6 V, 553.1 against 506.4 ps at k = 1.5, which agrees with the plan's choice of -40 C for the mismatch row. Against the low wire corner, the high one adds 10.9% to the k = 1.5 delay at ss and 12.4% at ff, while the model, whose only wire is the load's strap, moves by 1.1 and 1.3%.
+
+## 6. Predecoder bench
+
+`benches/sky130/predec.tcl` runs each predecoder on the load that the sizing tool's path netlist gives one predecoder output in the drawn array. Each output drives its predecode wire, a pi section of 64 x 2.72 = 174.08 um of metal3, 27.33 ohm and 14.92 fF from the kit file's wire values, and the eight word-line NAND2s that read it on input A, four at each end, with their B at VDD. A ramp of 100 ps at 0.2 ns drives A0, A1 and A2 through one 4x inverter each, so that the address steps from all ones to all zeros. The bench measures the delay from A0 at half the supply to the far end of P0 at half the supply and P0's 10 to 90% rise, and the same delay and 90 to 10% fall on P7, which falls at that step. It runs the same three forms as the driver bench, the extracted cell, the committed schematic and the predecoder's devices as the path netlist models them, under one stimulus and load. The bench fails when a run fails, when P0 does not start low and end high, P7 start high and end low and the other six outputs end low, or when a figure of the schematic differs from the model's by more than 1%. In the run at 3727258 the schematic and the model agreed to 0.000% on every figure at every point. The test `predec-measures-hand` runs the bench's measures on two 5 kohm and 100 fF lines and finds the hand values of 347.4 ps delay and 1098.6 ps edge on both within 0.2%.
+
+The extracted predecoders at the specification's three corners are listed below, each with the model's figure and the extracted delay's and rise's excess over it.
+
+| cell | corner | delay (ps) | model (ps) | excess | rise (ps) | model (ps) | excess | fall delay (ps) | model (ps) | fall (ps) | model (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| predec3to8_n0 | tt | 765.0 | 467.1 | 63.8% | 738.6 | 586.6 | 25.9% | 315.5 | 223.0 | 422.5 | 334.9 |
+| predec3to8_n0 | ss | 1014.5 | 612.8 | 65.6% | 932.0 | 752.6 | 23.8% | 501.4 | 361.7 | 706.2 | 576.2 |
+| predec3to8_n0 | ff | 572.3 | 349.1 | 63.9% | 588.0 | 457.8 | 28.4% | 224.2 | 157.2 | 299.5 | 230.4 |
+| predec3to8_n1 | tt | 670.9 | 356.2 | 88.3% | 233.5 | 158.9 | 47.0% | 335.2 | 214.1 | 130.2 | 91.5 |
+| predec3to8_n1 | ss | 945.4 | 512.9 | 84.3% | 296.8 | 209.8 | 41.5% | 480.4 | 304.7 | 191.9 | 136.3 |
+| predec3to8_n1 | ff | 492.3 | 259.3 | 89.9% | 190.6 | 124.9 | 52.6% | 245.8 | 157.6 | 100.3 | 69.2 |
+| predec3to8_n1p5 | tt | 674.6 | 361.8 | 86.5% | 103.2 | 57.3 | 80.3% | 359.6 | 219.4 | 79.1 | 41.2 |
+| predec3to8_n1p5 | ss | 939.1 | 510.1 | 84.1% | 135.8 | 78.1 | 73.9% | 518.6 | 321.9 | 108.6 | 58.5 |
+| predec3to8_n1p5 | ff | 494.9 | 264.5 | 87.1% | 82.8 | 44.2 | 87.4% | 265.5 | 160.0 | 62.8 | 32.1 |
+| predec3to8_n2 | tt | 843.2 | 441.6 | 90.9% | 90.4 | 31.3 | 189.0% | 531.2 | 315.4 | 73.8 | 26.2 |
+| predec3to8_n2 | ss | 1186.2 | 639.2 | 85.6% | 116.4 | 44.4 | 162.3% | 741.2 | 444.6 | 96.2 | 35.6 |
+| predec3to8_n2 | ff | 621.9 | 321.2 | 93.6% | 75.0 | 24.3 | 208.6% | 397.3 | 232.6 | 60.3 | 20.7 |
+
+The drawn predecoders are slower than the tool's model on every figure, and their delay from A0 to the far end of P0 is 1.64 to 1.94 times the model's over the four cells and three corners. The bench prints a note for each figure whose ratio lies outside 0.667 to 1.5, and the cases `predec-band-predec3to8_n0` to `predec-band-predec3to8_n2` of `tests/predec.test`, which require that band at tt, are listed misses. At n = 1, the picked design's chain, the delay is 670.9 ps at tt against the model's 356.2 ps. The parts of the extracted netlist at tt are listed below in the same forms as the driver's in section 5.
+
+| cell | form | delay (ps) | rise (ps) | fall delay (ps) | fall (ps) |
+|---|---|---|---|---|---|
+| predec3to8_n0 | model | 467.1 | 586.6 | 223.0 | 334.9 |
+| predec3to8_n0 | bare devices | 467.1 | 586.6 | 223.0 | 334.9 |
+| predec3to8_n0 | with junctions | 494.4 | 593.4 | 236.0 | 339.0 |
+| predec3to8_n0 | with capacitance | 696.7 | 672.3 | 293.9 | 385.4 |
+| predec3to8_n0 | extracted | 765.0 | 738.6 | 315.5 | 422.5 |
+| predec3to8_n1 | model | 356.2 | 158.9 | 214.1 | 91.5 |
+| predec3to8_n1 | bare devices | 356.2 | 158.9 | 214.1 | 91.5 |
+| predec3to8_n1 | with junctions | 392.7 | 165.0 | 235.5 | 95.8 |
+| predec3to8_n1 | with capacitance | 599.5 | 189.6 | 307.5 | 114.0 |
+| predec3to8_n1 | extracted | 670.9 | 233.5 | 335.2 | 130.2 |
+| predec3to8_n1p5 | model | 361.8 | 57.3 | 219.4 | 41.2 |
+| predec3to8_n1p5 | bare devices | 361.8 | 57.3 | 219.4 | 41.2 |
+| predec3to8_n1p5 | with junctions | 397.2 | 63.1 | 240.5 | 45.2 |
+| predec3to8_n1p5 | with capacitance | 605.7 | 79.9 | 316.1 | 62.0 |
+| predec3to8_n1p5 | extracted | 674.6 | 103.2 | 359.6 | 79.1 |
+| predec3to8_n2 | model | 441.6 | 31.3 | 315.4 | 26.2 |
+| predec3to8_n2 | bare devices | 441.6 | 31.3 | 315.4 | 26.2 |
+| predec3to8_n2 | with junctions | 487.0 | 37.1 | 346.0 | 30.8 |
+| predec3to8_n2 | with capacitance | 735.3 | 53.8 | 459.3 | 47.5 |
+| predec3to8_n2 | extracted | 843.2 | 90.4 | 531.2 | 73.8 |
+
+The bare extracted devices again give the model's figures to the digit. The junctions add 27 to 45 ps to the delay of the four cells, the wiring capacitance 202 to 248 ps and the wiring resistance 68 to 108 ps. The wiring capacitance is thus the larger part of the difference. It adds about the same delay at every n, so it lies mostly ahead of the n chain, on the nodes that the inv1 input inverters and upper ANDs drive. At n = 2 the edges of P0 and P7 grow most, the rise from 31.3 to 90.4 ps, of which the wiring resistance adds 36.6 ps.
+
+The bench also ran once outside CI at the corner crossings of section 5, which are listed below with the same wire factors applied to the extracted cell and to the predecode wire of the load.
+
+| cell | crossing | delay (ps) | model (ps) | excess | rise (ps) | model (ps) | excess | fall delay (ps) | model (ps) | fall (ps) | model (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| predec3to8_n0 | ss, -40 C, 1.6 V | 1286.1 | 756.7 | 70.0% | 1147.7 | 928.8 | 23.6% | 460.0 | 310.5 | 537.0 | 426.9 |
+| predec3to8_n0 | ff, 125 C, 1.6 V | 736.9 | 449.8 | 63.8% | 726.7 | 577.0 | 25.9% | 320.8 | 230.2 | 451.7 | 359.6 |
+| predec3to8_n0 | ss, low wire | 909.6 | 582.8 | 56.1% | 835.1 | 690.7 | 20.9% | 453.3 | 336.6 | 634.0 | 529.0 |
+| predec3to8_n0 | ss, high wire | 1122.4 | 642.8 | 74.6% | 1030.9 | 814.7 | 26.5% | 550.0 | 386.8 | 779.8 | 623.6 |
+| predec3to8_n0 | ff, low wire | 510.6 | 331.4 | 54.1% | 523.8 | 420.2 | 24.7% | 202.4 | 147.1 | 266.9 | 212.0 |
+| predec3to8_n0 | ff, high wire | 636.1 | 366.9 | 73.4% | 654.1 | 495.4 | 32.0% | 246.6 | 167.3 | 333.2 | 248.9 |
+| predec3to8_n1 | ss, -40 C, 1.6 V | 1121.1 | 564.8 | 98.5% | 336.0 | 236.5 | 42.0% | 533.7 | 329.6 | 150.7 | 106.1 |
+| predec3to8_n1 | ff, 125 C, 1.6 V | 665.7 | 363.1 | 83.4% | 245.1 | 169.3 | 44.8% | 337.1 | 219.1 | 153.4 | 110.4 |
+| predec3to8_n1 | ss, low wire | 860.6 | 505.1 | 70.4% | 266.4 | 195.7 | 36.1% | 448.0 | 299.0 | 172.7 | 127.0 |
+| predec3to8_n1 | ss, high wire | 1032.7 | 520.5 | 98.4% | 328.5 | 224.1 | 46.6% | 513.0 | 310.4 | 210.3 | 145.7 |
+| predec3to8_n1 | ff, low wire | 443.5 | 254.5 | 74.3% | 168.3 | 115.7 | 45.4% | 228.3 | 154.5 | 90.0 | 64.9 |
+| predec3to8_n1 | ff, high wire | 542.8 | 264.2 | 105.5% | 214.0 | 134.1 | 59.6% | 263.6 | 160.5 | 111.3 | 73.6 |
+| predec3to8_n1p5 | ss, -40 C, 1.6 V | 1123.2 | 571.7 | 96.4% | 141.1 | 77.7 | 81.7% | 568.9 | 336.6 | 98.3 | 49.8 |
+| predec3to8_n1p5 | ff, 125 C, 1.6 V | 678.9 | 374.1 | 81.5% | 113.2 | 65.5 | 73.0% | 364.9 | 226.7 | 89.0 | 47.9 |
+| predec3to8_n1p5 | ss, low wire | 860.4 | 507.6 | 69.5% | 122.9 | 74.5 | 64.8% | 486.0 | 319.6 | 97.7 | 56.0 |
+| predec3to8_n1p5 | ss, high wire | 1020.1 | 512.5 | 99.0% | 149.2 | 81.7 | 82.7% | 551.8 | 324.0 | 119.7 | 61.0 |
+| predec3to8_n1p5 | ff, low wire | 450.2 | 263.1 | 71.2% | 73.3 | 42.1 | 74.0% | 246.8 | 158.8 | 56.1 | 30.9 |
+| predec3to8_n1p5 | ff, high wire | 541.3 | 265.9 | 103.6% | 92.8 | 46.3 | 100.6% | 284.8 | 161.2 | 69.8 | 33.3 |
+| predec3to8_n2 | ss, -40 C, 1.6 V | 1380.7 | 687.2 | 100.9% | 115.1 | 36.9 | 211.9% | 846.2 | 493.1 | 95.6 | 33.4 |
+| predec3to8_n2 | ff, 125 C, 1.6 V | 851.6 | 460.1 | 85.1% | 100.4 | 38.0 | 164.5% | 540.8 | 326.5 | 80.8 | 29.4 |
+| predec3to8_n2 | ss, low wire | 1089.8 | 638.3 | 70.8% | 103.2 | 43.4 | 137.8% | 694.0 | 443.7 | 85.2 | 34.8 |
+| predec3to8_n2 | ss, high wire | 1285.5 | 640.2 | 100.8% | 130.5 | 45.3 | 187.8% | 789.3 | 445.5 | 107.7 | 36.4 |
+| predec3to8_n2 | ff, low wire | 565.8 | 320.6 | 76.5% | 64.5 | 23.8 | 171.4% | 369.2 | 232.1 | 52.6 | 20.1 |
+| predec3to8_n2 | ff, high wire | 680.2 | 321.7 | 111.4% | 86.3 | 24.9 | 246.6% | 426.3 | 233.2 | 68.5 | 21.1 |
+
+Every predecoder at ss is slower at -40 C than at 125 C at 1.6 V, 1121.1 against 945.4 ps at n = 1. Against the low wire corner, the high one adds 20.0% to the n = 1 delay at ss and 22.4% at ff, while the model, whose only wire is the predecode wire of the load, moves by 3.0 and 3.8%.
