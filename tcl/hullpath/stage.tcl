@@ -73,9 +73,11 @@ proc ::hullpath::stage::corners {limits} {
 # ---------------------------------------------------------------- netlists
 
 # The extracted cell's subcircuit with every resistance and capacitance
-# scaled. Its port list must be the driver's.
-proc ::hullpath::stage::scaled {text cell resistance capacitance} {
-    variable ports
+# scaled. Its port list must be the given one, the driver's by default.
+proc ::hullpath::stage::scaled {text cell resistance capacitance {ports ""}} {
+    if {![llength $ports]} {
+        set ports $::hullpath::stage::ports
+    }
     set lines  {}
     set header ""
     set ended  0
@@ -113,12 +115,13 @@ proc ::hullpath::stage::scaled {text cell resistance capacitance} {
 # The extracted subcircuit with part of its parasitics taken away, to
 # see what each part adds. capacitance keeps the capacitors and joins
 # the nodes of every resistor, devices keeps the transistors alone, and
-# bare also drops their junction areas and perimeters.
-proc ::hullpath::stage::stripped {text cell part} {
+# bare also drops their junction areas and perimeters. The port list is
+# the driver's by default.
+proc ::hullpath::stage::stripped {text cell part {ports ""}} {
     if {$part ni {capacitance devices bare}} {
         error "hullpath: a stripped netlist keeps capacitance, devices or bare, not '$part'"
     }
-    set lines [split [scaled $text $cell 1 1] \n]
+    set lines [split [scaled $text $cell 1 1 $ports] \n]
 
     # nodes joined by resistors, each led by a port where one is joined
     set header [regexp -all -inline {\S+} [lsearch -inline -regexp $lines {(?i)^\.subckt\s}]]
