@@ -368,19 +368,19 @@ proc predec_forms {schematic extracted} {
 
 test predec-row-match-worst {the row gives the schematic's largest deviation, in either order} -body {
     lmap shares {{delay_ps 1.005 rise_ps 0.992} {delay_ps 0.992 rise_ps 1.005}} {
-        dict get [lindex [::predecoder_timing::row predec3to8_n1 [predec_condition] \
+        dict get [lindex [::hullpath::stage::row predec3to8_n1 [predec_condition] \
             [predec_forms $shares {}]] 0] schematic_match_pct
     }
 } -result {0.800 0.800}
 
 test predec-row-match-limit {a schematic just past one percent of the model stops the row} -body {
-    list [catch {::predecoder_timing::row predec3to8_n1 [predec_condition] [predec_forms {fall_ps 1.0099} {}]}] \
-        [catch {::predecoder_timing::row predec3to8_n1 [predec_condition] [predec_forms {fall_ps 1.0101} {}]} message] \
+    list [catch {::hullpath::stage::row predec3to8_n1 [predec_condition] [predec_forms {fall_ps 1.0099} {}]}] \
+        [catch {::hullpath::stage::row predec3to8_n1 [predec_condition] [predec_forms {fall_ps 1.0101} {}]} message] \
         $message
 } -result {0 1 {hullpath: predec3to8_n1 at tt, 1.8 V, 27 C has fall_ps 50.51 in the schematic against 50 modelled, +1.01%, more than 1.0%}}
 
 test predec-row-band {an extracted figure outside the band gives a note, inside none} -body {
-    lassign [::predecoder_timing::row predec3to8_n1 [predec_condition] \
+    lassign [::hullpath::stage::row predec3to8_n1 [predec_condition] \
         [predec_forms {} {delay_ps 1.499 rise_ps 1.501 fall_delay_ps 0.668 fall_ps 0.666}]] row notes
     list [dict get $row delay_ps] [dict get $row delay_ps_error_pct] [dict get $row model_rise_ps] $notes
 } -result {599.6 49.9 100.0 {{note: predec3to8_n1 at tt, 1.8 V, 27 C has rise_ps 150.1 extracted against 100 modelled, a ratio of 1.501 outside 0.667 to 1.5} {note: predec3to8_n1 at tt, 1.8 V, 27 C has fall_ps 33.3 extracted against 50 modelled, a ratio of 0.666 outside 0.667 to 1.5}}}
@@ -388,7 +388,7 @@ test predec-row-band {an extracted figure outside the band gives a note, inside 
 test predec-row-garbled {a model figure of zero stops the row} -body {
     set figures [predec_forms {} {}]
     dict set figures model delay_ps 0
-    ::predecoder_timing::row predec3to8_n1 [predec_condition] $figures
+    ::hullpath::stage::row predec3to8_n1 [predec_condition] $figures
 } -returnCodes error -match glob -result {hullpath: * has delay_ps '0', not a positive number}
 
 # ---------------------------------------------------------------- bench

@@ -24,7 +24,6 @@ namespace eval ::predecoder_timing {
     variable schematics cells/sky130
     variable out        build/sky130/bench/predec
     variable forms      {extracted schematic model}
-    variable names      {delay_ps rise_ps fall_delay_ps fall_ps}
 }
 
 # ---------------------------------------------------------------- arguments
@@ -96,41 +95,11 @@ proc ::predecoder_timing::jobs {kit cells conditions out {parts {}}} {
     return $jobs
 }
 
-# ---------------------------------------------------------------- figures
-
-# One table row of a cell at a condition from the figures of its three
-# forms, and the notes of every ratio outside the band.
-proc ::predecoder_timing::row {cell condition figures} {
-    variable names
-    set where "$cell at [::hullpath::stage::label $condition]"
-    set row   [dict create cell $cell condition [dict get $condition name]]
-    set notes {}
-    set worst 0.0
-    foreach name $names {
-        set value [dict get $figures extracted $name]
-        set model [dict get $figures model $name]
-        set match [::hullpath::stage::check_match $where $name \
-            [dict get $figures schematic $name] $model]
-        set worst [expr {max($worst, abs($match))}]
-        set ratio [::hullpath::stage::ratio $where $name $value $model]
-        set why   [::hullpath::stage::outside $where $name $value $model]
-        if {$why ne ""} {
-            lappend notes "note: $why"
-        }
-        dict set row $name [format %.1f $value]
-        dict set row model_$name [format %.1f $model]
-        dict set row ${name}_error_pct [format %.1f [expr {100.0 * ($ratio - 1)}]]
-    }
-    dict set row schematic_match_pct [format %.3f $worst]
-    list $row $notes
-}
-
 # ---------------------------------------------------------------- main
 
 proc ::predecoder_timing::main {words} {
     variable limits
     variable forms
-    variable names
     set options [arguments $words]
     set kit     [::hullpath::kit::load sky130]
     ::hullpath::kit::model_file $kit
@@ -159,45 +128,18 @@ proc ::predecoder_timing::main {words} {
                 ::hullpath::predec::check_sense "$where, $form" [dict get $result figures]
                 dict set figures $form [dict get $result figures]
             }
-            lassign [row $cell $condition $figures] row found
+            lassign [::hullpath::stage::row $cell $condition $figures] row found
             lappend rows $row
             lappend notes {*}$found
-            if {![llength $parts]} {
-                continue
-            }
-            foreach form {model bare devices capacitance extracted} {
-                set part [dict create cell $cell condition [dict get $condition name] form $form]
-                foreach name $names {
-                    dict set part $name [format %.1f [dict get $figures $form $name]]
-                }
-                lappend part_rows $part
+            if {[llength $parts]} {
+                lappend part_rows {*}[::hullpath::stage::part_rows $cell $condition $figures]
             }
         }
     }
 
     # tables
-    set columns {cell condition delay_ps model_delay_ps delay_ps_error_pct
-        rise_ps model_rise_ps rise_ps_error_pct fall_delay_ps model_fall_delay_ps
-        fall_delay_ps_error_pct fall_ps model_fall_ps fall_ps_error_pct schematic_match_pct}
-    set name [expr {[dict get $options crossings] ? "crossings" : "corners"}]
-    ::hullpath::report::write_csv [file join $out $name.csv] $columns $rows
-    set shown [dict create cell cell condition condition delay_ps "delay (ps)" \
-        model_delay_ps "model (ps)" delay_ps_error_pct "error (%)" rise_ps "rise (ps)" \
-        model_rise_ps "model (ps)" rise_ps_error_pct "error (%)" \
-        fall_delay_ps "fall delay (ps)" model_fall_delay_ps "model (ps)" \
-        fall_ps "fall (ps)" model_fall_ps "model (ps)"]
-    puts [::hullpath::report::markdown $shown $rows]
-    if {[llength $parts]} {
-        set columns {cell condition form delay_ps rise_ps fall_delay_ps fall_ps}
-        ::hullpath::report::write_csv [file join $out parts.csv] $columns $part_rows
-        set shown [dict create cell cell condition condition form form delay_ps "delay (ps)" \
-            rise_ps "rise (ps)" fall_delay_ps "fall delay (ps)" fall_ps "fall (ps)"]
-        puts ""
-        puts [::hullpath::report::markdown $shown $part_rows]
-    }
-    foreach note $notes {
-        puts $note
-    }
+    ::hullpath::stage::tables $out [expr {[dict get $options crossings] ? "crossings" : "corners"}] \
+        $rows $part_rows $notes
 }
 
 # The tests source this file for its procedures, so it runs only when

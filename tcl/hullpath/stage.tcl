@@ -6,6 +6,7 @@ package require Tcl 8.6
 package require hullpath::kit
 package require hullpath::logic
 package require hullpath::netlist
+package require hullpath::report
 
 namespace eval ::hullpath::stage {
     # timing              value
@@ -26,6 +27,8 @@ namespace eval ::hullpath::stage {
     variable ports        {A B WL VDD VSS}
     variable figures      {delay_ps rise_ps fall_delay_ps fall_ps
                            start_share high_share end_share}
+    variable timings      {delay_ps rise_ps fall_delay_ps fall_ps}
+    variable part_forms   {model bare devices capacitance extracted}
 }
 
 # ---------------------------------------------------------------- names
@@ -367,6 +370,77 @@ proc ::hullpath::stage::check_match {where name schematic model} {
             $where $name $schematic $model $deviation $match_pct]
     }
     return $deviation
+}
+
+# ---------------------------------------------------------------- tables
+
+# One table row of a cell at a condition from the timings of its
+# extracted, schematic and model forms, and the notes of every ratio
+# outside the band.
+proc ::hullpath::stage::row {cell condition figures} {
+    variable timings
+    set where "$cell at [label $condition]"
+    set row   [dict create cell $cell condition [dict get $condition name]]
+    set notes {}
+    set worst 0.0
+    foreach name $timings {
+        set value [dict get $figures extracted $name]
+        set model [dict get $figures model $name]
+        set match [check_match $where $name [dict get $figures schematic $name] $model]
+        set worst [expr {max($worst, abs($match))}]
+        set ratio [ratio $where $name $value $model]
+        set why   [outside $where $name $value $model]
+        if {$why ne ""} {
+            lappend notes "note: $why"
+        }
+        dict set row $name [format %.1f $value]
+        dict set row model_$name [format %.1f $model]
+        dict set row ${name}_error_pct [format %.1f [expr {100.0 * ($ratio - 1)}]]
+    }
+    dict set row schematic_match_pct [format %.3f $worst]
+    list $row $notes
+}
+
+# Rows of the parts table of a cell at a condition, from the model to
+# the whole extraction.
+proc ::hullpath::stage::part_rows {cell condition figures} {
+    variable timings
+    variable part_forms
+    set rows {}
+    foreach form $part_forms {
+        set part [dict create cell $cell condition [dict get $condition name] form $form]
+        foreach name $timings {
+            dict set part $name [format %.1f [dict get $figures $form $name]]
+        }
+        lappend rows $part
+    }
+    return $rows
+}
+
+# The corners or crossings table and, where parts ran, the parts table,
+# each written as CSV under out and printed as markdown, then the notes.
+proc ::hullpath::stage::tables {out name rows part_rows notes} {
+    set columns {cell condition delay_ps model_delay_ps delay_ps_error_pct
+        rise_ps model_rise_ps rise_ps_error_pct fall_delay_ps model_fall_delay_ps
+        fall_delay_ps_error_pct fall_ps model_fall_ps fall_ps_error_pct schematic_match_pct}
+    ::hullpath::report::write_csv [file join $out $name.csv] $columns $rows
+    set shown [dict create cell cell condition condition delay_ps "delay (ps)" \
+        model_delay_ps "model (ps)" delay_ps_error_pct "error (%)" rise_ps "rise (ps)" \
+        model_rise_ps "model (ps)" rise_ps_error_pct "error (%)" \
+        fall_delay_ps "fall delay (ps)" model_fall_delay_ps "model (ps)" \
+        fall_ps "fall (ps)" model_fall_ps "model (ps)"]
+    puts [::hullpath::report::markdown $shown $rows]
+    if {[llength $part_rows]} {
+        set columns {cell condition form delay_ps rise_ps fall_delay_ps fall_ps}
+        ::hullpath::report::write_csv [file join $out parts.csv] $columns $part_rows
+        set shown [dict create cell cell condition condition form form delay_ps "delay (ps)" \
+            rise_ps "rise (ps)" fall_delay_ps "fall delay (ps)" fall_ps "fall (ps)"]
+        puts ""
+        puts [::hullpath::report::markdown $shown $part_rows]
+    }
+    foreach note $notes {
+        puts $note
+    }
 }
 
 package provide hullpath::stage 0.1
