@@ -405,6 +405,51 @@ test stage-bench-no-schematic {a cell without its committed schematic stops the 
     cd $here
 } -result {1 1}
 
+# ---------------------------------------------------------------- tables
+
+# Results of the three forms of one cell at tt, each form's figures
+# scaled from a clean run by the given factor.
+proc stage_results {factors {status ok}} {
+    set results {}
+    foreach form {extracted schematic model} factor $factors {
+        set figures [dict create start_share 0 high_share 1 end_share 0]
+        foreach {name value} {delay_ps 300 rise_ps 100 fall_delay_ps 250 fall_ps 50} {
+            dict set figures $name [expr {$value * $factor}]
+        }
+        dict set results wldrv_k1 tt $form [dict create status $status \
+            message "ngspice failed in $form" figures $figures]
+    }
+    set named {}
+    dict for {form result} [dict get $results wldrv_k1 tt] {
+        dict set named wldrv_k1/tt/$form $result
+    }
+    return $named
+}
+
+test stage-collect-rows {each cell and condition gives a row and its notes} -body {
+    lassign [::hullpath::stage::collect [stage_results {1.6 1 1}] wldrv_k1 \
+        [list [stage_condition]] {extracted schematic model} {} ::hullpath::stage::check_sense] \
+        rows part_rows notes
+    list [llength $rows] [dict get [lindex $rows 0] delay_ps_error_pct] $part_rows [llength $notes]
+} -result {1 60.0 {} 4}
+
+test stage-collect-failed {a failed run stops the tables} -body {
+    ::hullpath::stage::collect [stage_results {1 1 1} error] wldrv_k1 \
+        [list [stage_condition]] {extracted schematic model} {} ::hullpath::stage::check_sense
+} -returnCodes error -result {ngspice failed in extracted}
+
+test stage-collect-sense {a run whose levels are wrong stops the tables} -body {
+    set results [stage_results {1 1 1}]
+    dict set results wldrv_k1/tt/model figures end_share 0.5
+    ::hullpath::stage::collect $results wldrv_k1 [list [stage_condition]] \
+        {extracted schematic model} {} ::hullpath::stage::check_sense
+} -returnCodes error -match glob -result {hullpath: wldrv_k1 at tt, 1.8 V, 27 C, model *}
+
+test stage-collect-missing {a form that did not run stops the tables} -body {
+    ::hullpath::stage::collect [stage_results {1 1 1}] wldrv_k1 [list [stage_condition]] \
+        {extracted schematic model bare} {} ::hullpath::stage::check_sense
+} -returnCodes error -match glob -result {*wldrv_k1/tt/bare*}
+
 # ---------------------------------------------------------------- band
 
 # Runs the bench of one extracted driver at tt, then holds each figure of

@@ -113,29 +113,8 @@ proc ::predecoder_timing::main {words} {
         [jobs $kit $cells $conditions $out $parts] -kit $kit]
 
     # figures
-    set rows      {}
-    set part_rows {}
-    set notes     {}
-    foreach cell $cells {
-        foreach condition $conditions {
-            set where   "$cell at [::hullpath::stage::label $condition]"
-            set figures {}
-            foreach form [concat $forms $parts] {
-                set result [dict get $results $cell/[dict get $condition name]/$form]
-                if {[dict get $result status] ne "ok"} {
-                    error [dict get $result message]
-                }
-                ::hullpath::predec::check_sense "$where, $form" [dict get $result figures]
-                dict set figures $form [dict get $result figures]
-            }
-            lassign [::hullpath::stage::row $cell $condition $figures] row found
-            lappend rows $row
-            lappend notes {*}$found
-            if {[llength $parts]} {
-                lappend part_rows {*}[::hullpath::stage::part_rows $cell $condition $figures]
-            }
-        }
-    }
+    lassign [::hullpath::stage::collect $results $cells $conditions [concat $forms $parts] \
+        $parts ::hullpath::predec::check_sense] rows part_rows notes
 
     # tables
     ::hullpath::stage::tables $out [expr {[dict get $options crossings] ? "crossings" : "corners"}] \

@@ -152,29 +152,8 @@ proc ::driver::main {words} {
     set results [::hullpath::spice::run_jobs $jobs -kit $kit]
 
     # figures
-    set rows      {}
-    set part_rows {}
-    set notes     {}
-    foreach cell [dict get $options cells] {
-        foreach condition $conditions {
-            set where "$cell at [::hullpath::stage::label $condition]"
-            set figures {}
-            foreach form $forms {
-                set result [dict get $results $cell/[dict get $condition name]/$form]
-                if {[dict get $result status] ne "ok"} {
-                    error [dict get $result message]
-                }
-                ::hullpath::stage::check_sense "$where, $form" [dict get $result figures]
-                dict set figures $form [dict get $result figures]
-            }
-            lassign [::hullpath::stage::row $cell $condition $figures] row found
-            lappend rows $row
-            lappend notes {*}$found
-            if {[llength $parts]} {
-                lappend part_rows {*}[::hullpath::stage::part_rows $cell $condition $figures]
-            }
-        }
-    }
+    lassign [::hullpath::stage::collect $results [dict get $options cells] $conditions $forms \
+        $parts ::hullpath::stage::check_sense] rows part_rows notes
 
     # tables
     ::hullpath::stage::tables $out [expr {[dict get $options crossings] ? "crossings" : "corners"}] \

@@ -417,6 +417,36 @@ proc ::hullpath::stage::part_rows {cell condition figures} {
     return $rows
 }
 
+# Rows, part rows and notes of every cell and condition from the runs
+# of their forms, named CELL/CONDITION/FORM. A failed run stops the
+# tables, and sense is the command that checks a run's levels.
+proc ::hullpath::stage::collect {results cells conditions forms parts sense} {
+    set rows      {}
+    set part_rows {}
+    set notes     {}
+    foreach cell $cells {
+        foreach condition $conditions {
+            set where   "$cell at [label $condition]"
+            set figures {}
+            foreach form $forms {
+                set result [dict get $results $cell/[dict get $condition name]/$form]
+                if {[dict get $result status] ne "ok"} {
+                    error [dict get $result message]
+                }
+                {*}$sense "$where, $form" [dict get $result figures]
+                dict set figures $form [dict get $result figures]
+            }
+            lassign [row $cell $condition $figures] row found
+            lappend rows $row
+            lappend notes {*}$found
+            if {[llength $parts]} {
+                lappend part_rows {*}[part_rows $cell $condition $figures]
+            }
+        }
+    }
+    list $rows $part_rows $notes
+}
+
 # The corners or crossings table and, where parts ran, the parts table,
 # each written as CSV under out and printed as markdown, then the notes.
 proc ::hullpath::stage::tables {out name rows part_rows notes} {
