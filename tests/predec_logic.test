@@ -81,13 +81,13 @@ proc logic_worst {verdict} {
 
 test predec_logic-chain {each predecoder cell gives its n chain} -body {
     lmap cell {predec3to8_n0 predec3to8_n1 predec3to8_n1p5 predec3to8_n2} {
-        ::predecoder::chain $cell
+        ::hullpath::predec::chain $cell
     }
 } -result {0 1 1.5 2}
 
 test predec_logic-chain-unknown {names that are no predecoder cell are refused} -body {
     lmap name {predec3to8_n3 predec3to8_n1.5 predec3to8_n01 predec3to8_k1 predec3to8_ wldrv_k1 {}} {
-        catch {::predecoder::chain $name}
+        catch {::hullpath::predec::chain $name}
     }
 } -result {1 1 1 1 1 1 1}
 

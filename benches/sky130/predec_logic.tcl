@@ -11,6 +11,7 @@ package require hullpath::limits
 package require hullpath::logic
 package require hullpath::spice
 package require hullpath::report
+package require hullpath::predec
 
 namespace eval ::predecoder {
     variable limits      [file join $root signoff rowdec6_sky130.limits.toml]
@@ -37,16 +38,6 @@ namespace eval ::predecoder {
 }
 
 # ---------------------------------------------------------------- names
-
-# The n chain of a predecoder cell, such as 1.5 for predec3to8_n1p5.
-proc ::predecoder::chain {cell} {
-    if {![regexp {^predec3to8_n(\S*)$} $cell -> name]
-            || [catch {::hullpath::logic::chain_of_name k$name} value]} {
-        error "hullpath: '$cell' is not a predecoder cell\
-            (predec3to8_n0, predec3to8_n1, predec3to8_n1p5, predec3to8_n2)"
-    }
-    return $value
-}
 
 # The figure that holds one output's voltage at the end of one code.
 proc ::predecoder::figure {code output} {
@@ -356,7 +347,7 @@ proc ::predecoder::arguments {words} {
             }
             -* { error "hullpath: unknown option $word (--netlists, --out)" }
             default {
-                chain $word
+                ::hullpath::predec::chain $word
                 if {$word in [dict get $options cells]} {
                     error "hullpath: cell $word is given twice"
                 }
