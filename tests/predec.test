@@ -401,6 +401,14 @@ test predec-bench-arguments {the bench refuses no cell, an unknown option and a 
         [dict get [::predecoder_timing::arguments {--parts predec3to8_n1}] parts]
 } -result {1 1 1 1 1 {crossings 1 parts 0 only ff_wire_high out x cells {predec3to8_n0 predec3to8_n2}} 1}
 
+test predec-bench-usage {the usage line names the predecoder bench} -body {
+    ::predecoder_timing::arguments {}
+} -returnCodes error -result {usage: tclsh benches/sky130/predec.tcl [--crossings] [--parts] [--only CONDITION] [--out FOLDER] CELL...}
+
+test predec-bench-out-default {the bench writes to its own folder unless told} -body {
+    dict get [::predecoder_timing::arguments {predec3to8_n1}] out
+} -result build/sky130/bench/predec
+
 test predec-bench-no-netlist {a cell that was not extracted stops the bench} -body {
     lassign [predec_run [predec_layout none] {} --out runs predec3to8_n1] status output
     list $status [string match {hullpath: cannot read extracted netlist build/extracted/predec3to8_n1.spice; run signoff extract first*} $output]

@@ -30,30 +30,7 @@ namespace eval ::predecoder_timing {
 
 proc ::predecoder_timing::arguments {words} {
     variable out
-    set options [dict create crossings 0 parts 0 only "" out $out cells {}]
-    while {[llength $words]} {
-        set words [lassign $words word]
-        switch -glob -- $word {
-            --crossings { dict set options crossings 1 }
-            --parts     { dict set options parts 1 }
-            --out - --only {
-                if {![llength $words]} {
-                    error "hullpath: option $word needs a value"
-                }
-                set words [lassign $words value]
-                dict set options [string range $word 2 end] $value
-            }
-            -* { error "hullpath: unknown option $word (--crossings, --parts, --only, --out)" }
-            default {
-                ::hullpath::predec::chain $word
-                dict lappend options cells $word
-            }
-        }
-    }
-    if {![llength [dict get $options cells]]} {
-        error "usage: tclsh benches/sky130/predec.tcl \[--crossings\] \[--parts\] \[--only CONDITION\] \[--out FOLDER\] CELL..."
-    }
-    return $options
+    ::driver::arguments $words $out ::hullpath::predec::chain predec
 }
 
 # ---------------------------------------------------------------- jobs

@@ -57,9 +57,14 @@ proc ::driver::crossings {kit corners} {
 
 # ---------------------------------------------------------------- arguments
 
-proc ::driver::arguments {words} {
+# The options and cells of a bench. The predecoder bench passes its own
+# output folder, cell-name reader and script name.
+proc ::driver::arguments {words {folder ""} {reader ::hullpath::stage::chain} {bench wldrv}} {
     variable out
-    set options [dict create crossings 0 parts 0 only "" out $out cells {}]
+    if {$folder eq ""} {
+        set folder $out
+    }
+    set options [dict create crossings 0 parts 0 only "" out $folder cells {}]
     while {[llength $words]} {
         set words [lassign $words word]
         switch -glob -- $word {
@@ -74,13 +79,13 @@ proc ::driver::arguments {words} {
             }
             -* { error "hullpath: unknown option $word (--crossings, --parts, --only, --out)" }
             default {
-                ::hullpath::stage::chain $word
+                {*}$reader $word
                 dict lappend options cells $word
             }
         }
     }
     if {![llength [dict get $options cells]]} {
-        error "usage: tclsh benches/sky130/wldrv.tcl \[--crossings\] \[--parts\] \[--only CONDITION\] \[--out FOLDER\] CELL..."
+        error "usage: tclsh benches/sky130/$bench.tcl \[--crossings\] \[--parts\] \[--only CONDITION\] \[--out FOLDER\] CELL..."
     }
     return $options
 }
