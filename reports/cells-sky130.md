@@ -44,7 +44,7 @@ The new figures come from `signoff run signoff/rowdec6_sky130.toml -j 8`, run by
 
 The figures of the word-line inverters, drivers, row and tile come from the runs of `bash .ci/run` on a fresh clone of commit 9ca7048 with an empty HOME: sign-off's figures from `signoff run signoff/rowdec6_sky130.toml -j 8` and the driver bench at the corners from `make benches KIT=sky130`. The corner crossings come from `make crossings KIT=sky130`, and the parts of the wiring from `tclsh benches/sky130/wldrv.tcl --parts --only tt --out build/sky130/bench/parts wldrv_k0 wldrv_k1 wldrv_k1p5 wldrv_k2`, both run once outside CI at the same commit.
 
-The predecoders' sign-off figures come from `signoff run signoff/rowdec6_sky130.toml --only drc,lvs,pex -j 6` on commit f6c2d07 after `make layout KIT=sky130`. Their bench figures come from `tclsh benches/sky130/predec.tcl predec3to8_n0 predec3to8_n1 predec3to8_n1p5 predec3to8_n2`, the command that `make benches KIT=sky130` runs, and from the same command with `--crossings`, both on commit 3727258. The parts of the wiring come from the same command with `--parts --only tt` on commit 853af87, whose bench differs from 3727258 only by that option. The logic check comes from `make logic KIT=sky130` on commit f6c2d07.
+The predecoders' sign-off figures come from `signoff run signoff/rowdec6_sky130.toml --only drc,lvs,pex -j 6` on commit f6c2d07 after `make layout KIT=sky130`. Their bench figures come from `tclsh benches/sky130/predec.tcl predec3to8_n0 predec3to8_n1 predec3to8_n1p5 predec3to8_n2`, the command that `make benches KIT=sky130` runs, and from the same command with `--crossings`, both on commit 3727258. The parts of the wiring come from the same command with `--parts --only tt` on commit 853af87, whose bench differs from 3727258 only by that option. The logic check comes from `tclsh benches/sky130/predec_logic.tcl predec3to8_n0 predec3to8_n1 predec3to8_n1p5 predec3to8_n2`, the command that `make logic KIT=sky130` runs, on commit 853af87.
 
 ## 3. Areas and wiring
 
