@@ -85,7 +85,7 @@ proc ::predecoder_timing::main {words} {
         ? [::driver::crossings $kit $corners] : $corners}] [dict get $options only]]
     set out     [dict get $options out]
     set cells   [dict get $options cells]
-    set parts   [expr {[dict get $options parts] ? {capacitance devices bare} : {}}]
+    set parts   [expr {[dict get $options parts] ? $::hullpath::stage::parts : {}}]
     set results [::hullpath::spice::run_jobs \
         [jobs $kit $cells $conditions $out $parts] -kit $kit]
 

@@ -126,7 +126,7 @@ proc ::driver::main {words} {
         ? [crossings $kit $corners] : $corners}] [dict get $options only]]
     set out     [dict get $options out]
     set init    [list "set ngbehavior=[dict get $kit ngspice_behavior]" "set num_threads=1"]
-    set parts   [expr {[dict get $options parts] ? {capacitance devices bare} : {}}]
+    set parts   [expr {[dict get $options parts] ? $::hullpath::stage::parts : {}}]
     set forms   [list extracted schematic model {*}$parts]
 
     # decks

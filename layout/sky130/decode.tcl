@@ -70,6 +70,13 @@ proc ::draw::decode::rows {n} {
     return $result
 }
 
+# The tile line of a row's gates, with input B where the first gate is
+# a NAND2.
+proc ::draw::decode::line {gates} {
+    set inputs [expr {[llength [lindex $gates 0 2]] == 2 ? {A B} : {A}}]
+    ::draw::tiles::line [lmap gate $gates {lindex $gate 1}] $inputs
+}
+
 # ---------------------------------------------------------------- wiring
 
 # A via1 on a gate's metal1 pad at x, y. The metal1 grows in y and the
@@ -156,12 +163,8 @@ proc ::draw::predec {cell n} {
     set lines {}
     set leads {}
     foreach {lead line} $rows {
-        set inputs [expr {[llength [lindex $line 0 2]] == 2 ? {A B} : {A}}]
-        lappend lines [::draw::tiles::line [lmap gate $line {lindex $gate 1}] $inputs]
-        lappend leads [expr {[llength $lead]
-            ? [::draw::tiles::line [lmap gate $lead {lindex $gate 1}] \
-                [expr {[llength [lindex $lead 0 2]] == 2 ? {A B} : {A}}]]
-            : {}}]
+        lappend lines [::draw::decode::line $line]
+        lappend leads [expr {[llength $lead] ? [::draw::decode::line $lead] : {}}]
     }
     set upper  [lindex $leads 0]
     set height [dict get $upper height]
@@ -212,7 +215,6 @@ proc ::draw::predec {cell n} {
     }
 
     # inputs to their tracks
-    set index 0
     foreach {lead line} $rows lead_line $leads line_line $lines row {0 1 2 3 4 5 6 7} {
         set y    [expr {$row * $height}]
         set turn [expr {$row % 2 ? "v" : ""}]
@@ -289,6 +291,7 @@ proc ::draw::predec {cell n} {
     }
 
     # ports
+    set index 0
     foreach name {A0 A1 A2} {
         set x [dict get $column $name]
         ::draw::pin $name metal3 [expr {$x - $track / 2.0}] 0 [expr {$x + $track / 2.0}] $top [incr index]

@@ -28,6 +28,7 @@ namespace eval ::hullpath::stage {
     variable figures      {delay_ps rise_ps fall_delay_ps fall_ps
                            start_share high_share end_share}
     variable timings      {delay_ps rise_ps fall_delay_ps fall_ps}
+    variable parts        {capacitance devices bare}
     variable part_forms   {model bare devices capacitance extracted}
 }
 
@@ -121,7 +122,8 @@ proc ::hullpath::stage::scaled {text cell resistance capacitance {ports ""}} {
 # bare also drops their junction areas and perimeters. The port list is
 # the driver's by default.
 proc ::hullpath::stage::stripped {text cell part {ports ""}} {
-    if {$part ni {capacitance devices bare}} {
+    variable parts
+    if {$part ni $parts} {
         error "hullpath: a stripped netlist keeps capacitance, devices or bare, not '$part'"
     }
     set lines [split [scaled $text $cell 1 1 $ports] \n]
