@@ -16,7 +16,8 @@ PREDECS_sky130  = predec3to8_n0 predec3to8_n1 predec3to8_n1p5 predec3to8_n2
 CELLS_sky130    = $(GATES_sky130) $(WORDLINE_sky130) bitcell welltap bitcell_tile \
                   $(addsuffix _stack,$(GATES_sky130)) split_tile nand2_chain \
                   $(DRIVERS_sky130) $(PREDECS_sky130) row32 driver_row
-TYPED_sky130    = inv64 $(WORDLINE_sky130) $(DRIVERS_sky130) $(PREDECS_sky130) row32 driver_row
+TYPED_sky130    = inv64 $(WORDLINE_sky130) $(DRIVERS_sky130) $(PREDECS_sky130) row32 driver_row \
+                  rowdec6 rowdec6_array
 SUBCELLS_bitcell_tile = bitcell welltap
 SUBCELLS_split_tile   = inv16 welltap bitcell
 SUBCELLS_nand2_chain  = nand2 inv1 inv4 inv16
@@ -129,6 +130,11 @@ $(NET_DIR)/driver_row.spice: cells/$(KIT)/driver_row.tcl cells/$(KIT)/typed.tcl 
         kits/$(KIT).kit $(wildcard tcl/hullpath/*.tcl)
 	@mkdir -p $(NET_DIR)
 	@tclsh cells/$(KIT)/driver_row.tcl driver_row designs/rowdec6_$(KIT).tcl $@
+
+$(NET_DIR)/rowdec6.spice $(NET_DIR)/rowdec6_array.spice: $(NET_DIR)/%.spice: cells/$(KIT)/rowdec6.tcl cells/$(KIT)/typed.tcl designs/rowdec6_$(KIT).tcl \
+        kits/$(KIT).kit $(wildcard tcl/hullpath/*.tcl)
+	@mkdir -p $(NET_DIR)
+	@tclsh cells/$(KIT)/rowdec6.tcl $* designs/rowdec6_$(KIT).tcl $@
 
 $(MAG_DIR)/bitcell_tile.mag: $(foreach cell,$(SUBCELLS_bitcell_tile),$(MAG_DIR)/$(cell).mag)
 $(MAG_DIR)/split_tile.mag: $(foreach cell,$(SUBCELLS_split_tile),$(MAG_DIR)/$(cell).mag)
