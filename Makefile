@@ -15,7 +15,7 @@ DRIVERS_sky130  = wldrv_k0 wldrv_k1 wldrv_k1p5 wldrv_k2
 PREDECS_sky130  = predec3to8_n0 predec3to8_n1 predec3to8_n1p5 predec3to8_n2
 CELLS_sky130    = $(GATES_sky130) $(WORDLINE_sky130) bitcell welltap bitcell_tile \
                   $(addsuffix _stack,$(GATES_sky130)) split_tile nand2_chain \
-                  $(DRIVERS_sky130) $(PREDECS_sky130) row32 driver_row
+                  $(DRIVERS_sky130) $(PREDECS_sky130) row32 driver_row rowdec6 rowdec6_array
 TYPED_sky130    = inv64 $(WORDLINE_sky130) $(DRIVERS_sky130) $(PREDECS_sky130) row32 driver_row \
                   rowdec6 rowdec6_array
 SUBCELLS_bitcell_tile = bitcell welltap
@@ -24,6 +24,8 @@ SUBCELLS_nand2_chain  = nand2 inv1 inv4 inv16
 SUBCELLS_wldrv        = $(GATES_sky130) $(WORDLINE_sky130)
 SUBCELLS_row32        = bitcell welltap
 SUBCELLS_driver_row   = $(DRIVERS_sky130) row32
+SUBCELLS_rowdec6      = $(DRIVERS_sky130) $(PREDECS_sky130)
+SUBCELLS_rowdec6_array = rowdec6 row32
 
 # ---------------------------------------------------------------- tools
 
@@ -142,6 +144,9 @@ $(MAG_DIR)/nand2_chain.mag: $(foreach cell,$(SUBCELLS_nand2_chain),$(MAG_DIR)/$(
 $(MAG_DIR)/row32.mag: $(foreach cell,$(SUBCELLS_row32),$(MAG_DIR)/$(cell).mag)
 $(MAG_DIR)/driver_row.mag: $(foreach cell,$(SUBCELLS_driver_row),$(MAG_DIR)/$(cell).mag) \
         designs/rowdec6_$(KIT).tcl
+$(MAG_DIR)/rowdec6.mag: $(foreach cell,$(SUBCELLS_rowdec6),$(MAG_DIR)/$(cell).mag) \
+        designs/rowdec6_$(KIT).tcl tcl/hullpath/logic.tcl
+$(MAG_DIR)/rowdec6_array.mag: $(foreach cell,$(SUBCELLS_rowdec6_array),$(MAG_DIR)/$(cell).mag)
 $(foreach cell,$(DRIVERS_$(KIT)),$(MAG_DIR)/$(cell).mag): \
     $(foreach cell,$(SUBCELLS_wldrv),$(MAG_DIR)/$(cell).mag)
 $(foreach cell,$(PREDECS_$(KIT)),$(MAG_DIR)/$(cell).mag): \
