@@ -195,7 +195,7 @@ compare:
 # folder or writes one netlist twice at once. A failed extraction leaves
 # no netlist that make would take as built.
 EXTRACT_DIR      = build/extracted
-EXTRACTED_sky130 = inv16 $(DRIVERS_sky130) $(PREDECS_sky130)
+EXTRACTED_sky130 = inv16 $(DRIVERS_sky130) $(PREDECS_sky130) rowdec6
 EXTRACTED_NETS   = $(foreach cell,$(EXTRACTED_$(KIT)),$(EXTRACT_DIR)/$(cell).spice)
 
 $(EXTRACTED_NETS) &: $(CELL_MAGS) $(CELL_NETS) signoff/rowdec6_$(KIT).toml \
