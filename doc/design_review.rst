@@ -186,7 +186,9 @@ The findings on run time, memory and leakage budgets are listed below.
      - The CI time table, measured by part on each landing that adds runs.
      - The table exists with the times of the leaf cells' layout, tests and
        sign-off and the peak memory of one run of an extracted inv16. It
-       grows with each part that adds simulation runs.
+       grows with each part that adds simulation runs. ``rowdec6`` is
+       1,244 devices and is extracted with resistance, and
+       ``rowdec6_array``, 13,532 devices, with capacitance only.
    * - B4
      - No single SKY130 pmos length met both delay and leakage. About 1,189
        minimum pmos widths are off with the address held. At L = 0.18 um
@@ -398,7 +400,9 @@ are not yet recorded here.
        the rows share VSS, and the driver's VDD rail and nwell stop 1.27 um
        before the row's leading tap, whose nwell and rail carry VDDA.
        Sign-off's DRC and LVS pass both against schematics with VDD and VDDA
-       apart. ``rowdec6_array`` is not built.
+       apart. ``rowdec6_array`` holds ``rowdec6`` beside 64 rows of
+       ``row32``, with VDDA joined by a metal2 strap past the rows' closing
+       taps, and passes DRC and LVS with VDD and VDDA as separate ports.
 
 2.6 Review of the decoder block work
 ------------------------------------
@@ -475,9 +479,9 @@ The parts named in the last column are listed below with their state.
      - Not built
    * - Decoder layout
      - predec3to8, wldrv, row32, rowdec6 and rowdec6_array
-     - wldrv for every chain value, row32 and the tile of the picked driver
-       beside row32 are built. predec3to8, rowdec6 and rowdec6_array are
-       not built.
+     - wldrv and predec3to8 are built for every chain value, and row32,
+       the tile of the picked driver beside row32, rowdec6 and rowdec6_array
+       are built. rowdec6 misses the stretch row on area.
    * - Benches
      - access and leak benches with the specification rows
      - Not built. The bench of the word-line drivers on their extracted
