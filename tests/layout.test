@@ -1096,171 +1096,4 @@ test layout-predec-schematic-lines {the schematic joins each line's NAND2 to its
     regexp -all -inline -line {^XOUT_NAND[0-7]\s+\S+ \S+} $text
 } -result {{XOUT_NAND0    U0 NB0} {XOUT_NAND1    U0 A0} {XOUT_NAND2    U1 NB0} {XOUT_NAND3    U1 A0} {XOUT_NAND4    U2 NB0} {XOUT_NAND5    U2 A0} {XOUT_NAND6    U3 NB0} {XOUT_NAND7    U3 A0}}
 
-# ---------------------------------------------------------------- predecoder
-
-# Gate cells of each row of the predecoder, left to right: the lead of the
-# row, then the line's NAND2 and its chain.
-set predecoder_lines {
-    n0      {nand2 inv1}
-    n1      {nand2 inv1 inv1 inv4}
-    n1p5    {nand2 inv1 inv4 inv16}
-    n2      {nand2 inv1 inv1 inv4 inv16 inv64}
-}
-set predecoder_leads {{nand2 inv1} inv1 {nand2 inv1} inv1 {nand2 inv1} inv1 {nand2 inv1} {}}
-
-# Subcells of each row from left to right, rows from the bottom.
-proc row_cells {path height} {
-    set rows {}
-    foreach instance [lsort -real -index {2 0} [::hullpath::mag::instances $path]] {
-        lassign $instance cell - box
-        dict lappend rows [expr {int(floor([lindex $box 1] / $height + 0.5))}] $cell
-    }
-    lmap row [lsort -integer [dict keys $rows]] {dict get $rows $row}
-}
-
-# Whether the layers' own rects of a cell cover the vertical centre line
-# of the box without a gap. Magic splits a track into several rects where
-# something widens it, and a via2 takes the place of the metal3 over it.
-proc covered {path layers box} {
-    lassign [lmap value $box {steps $value}] x1 y1 x2 y2
-    set centre [expr {($x1 + $x2) / 2.0}]
-    set spans {}
-    foreach rect [concat {*}[lmap layer $layers {::hullpath::mag::rects $path $layer}]] {
-        lassign [lmap value $rect {steps $value}] r1 s1 r2 s2
-        if {$r1 <= $centre && $r2 >= $centre && $s2 > $y1 && $s1 < $y2} {
-            lappend spans [list $s1 $s2]
-        }
-    }
-    set reach $y1
-    foreach span [lsort -integer -index 0 $spans] {
-        lassign $span s1 s2
-        if {$s1 > $reach} {
-            break
-        }
-        set reach [expr {max($reach, $s2)}]
-    }
-    expr {$reach >= $y2}
-}
-
-# Label boxes of the names, each as its x centre and width, with whether
-# it runs from the bottom edge to the top edge on metal3.
-proc full_tracks {path names} {
-    lassign [::hullpath::mag::bbox $path] - bottom - top
-    lmap name $names {
-        lassign [lindex [::hullpath::mag::labels $path $name] 0] x1 y1 x2 y2
-        list [format %.3f [expr {($x1 + $x2) / 2.0}]] [format %.3f [expr {$x2 - $x1}]] \
-            [expr {[steps $y1] == [steps $bottom] && [steps $y2] == [steps $top]
-                && [covered $path {metal3 via2} [list $x1 $y1 $x2 $y2]]}]
-    }
-}
-
-test layout-predec-measure-covered {pieces that meet cover the box in either file order} -body {
-    list [covered [case_mag covered_up "<< metal3 >>\nrect 0 0 60 100\nrect -10 100 70 166\nrect 0 166 60 400"] metal3 {0 0 0.3 2.0}] \
-        [covered [case_mag covered_down "<< metal3 >>\nrect 0 166 60 400\nrect -10 100 70 166\nrect 0 0 60 100"] metal3 {0 0 0.3 2.0}]
-} -result {1 1}
-
-test layout-predec-measure-gap {a gap of one grid step is not covered} -body {
-    covered [case_mag covered_gap "<< metal3 >>\nrect 0 0 60 100\nrect 0 101 60 400"] metal3 {0 0 0.3 2.0}
-} -result 0
-
-test layout-predec-measure-beside {a piece that ends one step short of the centre line does not cover it} -body {
-    covered [case_mag covered_beside "<< metal3 >>\nrect 0 0 60 100\nrect 31 100 60 400"] metal3 {0 0 0.3 2.0}
-} -result 0
-
-test layout-predec-measure-via {a via2 fills the gap between two pieces} -body {
-    covered [case_mag covered_via "<< via2 >>\nrect 2 100 58 156\n<< metal3 >>\nrect 0 0 60 100\nrect 0 156 60 400"] {metal3 via2} {0.01 0 0.29 2.0}
-} -result 1
-
-test layout-predec-measure-missing {a cell without the layer covers nothing} -body {
-    covered [case_mag covered_none "<< metal2 >>\nrect 0 0 60 400"] metal3 {0 0 0.3 2.0}
-} -result 0
-
-test layout-predec-measure-garbled {a garbled cell fails} -body {
-    covered [case_mag covered_garbled "<< metal3 >>\nrect 0 0 60"] metal3 {0 0 0.3 2.0}
-} -returnCodes error -match glob -result {hullpath: *covered_garbled.mag line 6: *}
-
-# Left and right ends of the subcells.
-proc gate_span {path} {
-    set left  Inf
-    set right -Inf
-    foreach instance [::hullpath::mag::instances $path] {
-        lassign [lindex $instance 2] x1 - x2
-        set left  [expr {min($left, $x1)}]
-        set right [expr {max($right, $x2)}]
-    }
-    list $left $right
-}
-
-set pitch [expr {[dict get $kit predecode_width_um] + [dict get $kit predecode_space_um]}]
-
-foreach {name line} $predecoder_lines {
-    set path [file join $built predec3to8_$name.mag]
-
-    test layout-predec-$name-rows "predec3to8_$name holds its gates row by row" -body {
-        row_cells $path [dict get $kit bitcell_height_um]
-    } -result [lmap lead $predecoder_leads {list {*}$lead {*}$line}]
-
-    test layout-predec-$name-outputs "the outputs of predec3to8_$name leave at the predecode pitch on the right" -body {
-        set tracks [full_tracks $path {P0 P1 P2 P3 P4 P5 P6 P7}]
-        lassign [gate_span $path] - right
-        set steps {}
-        foreach one [lrange $tracks 0 end-1] other [lrange $tracks 1 end] {
-            lappend steps [expr {[steps [lindex $other 0]] - [steps [lindex $one 0]]}]
-        }
-        list [lsort -unique [lmap track $tracks {lrange $track 1 2}]] [lsort -unique $steps] \
-            [expr {[lindex $tracks 0 0] > $right}]
-    } -result [list [list [list [format %.3f [dict get $kit predecode_width_um]] 1]] \
-        [steps $pitch] 1]
-
-    test layout-predec-$name-inputs "the address pins and supplies of predec3to8_$name run on the left" -body {
-        set tracks [full_tracks $path {A0 A1 A2 VDD VSS}]
-        lassign [gate_span $path] left
-        list [lsort -unique [lmap track $tracks {lindex $track 2}]] \
-            [lsort -unique [lmap track $tracks {expr {[lindex $track 0] < $left}}]]
-    } -result {1 1}
-}
-
-test layout-predec-unnamed {the predecoder script stops when PREDEC is not set} -setup {
-    unset -nocomplain ::env(PREDEC)
-} -body {
-    set code [catch {draw_with predec {}}]
-    set channel [open [file join $::layout_folder redraw magic.log] r]
-    set text [read $channel]
-    close $channel
-    list $code [string match {*PREDEC is not set*} $text]
-} -result {1 1}
-
-test layout-predec-unknown {the predecoder script refuses a chain it has no rule for} -body {
-    set result {}
-    foreach value {n3 n1.5 k1} {
-        set code [catch {draw_with predec {} [list PREDEC $value]}]
-        set channel [open [file join $::layout_folder redraw magic.log] r]
-        set text [read $channel]
-        close $channel
-        lappend result $code [string match "*'$value' names no n chain*" $text]
-    }
-    return $result
-} -result {1 1 1 1 1 1}
-
-test layout-predec-layer {the predecoder refuses predecode wires on a layer without via2} -body {
-    set code [catch {draw_with predec {predecode_layer metal2} {PREDEC n1}}]
-    set channel [open [file join $::layout_folder redraw magic.log] r]
-    set text [read $channel]
-    close $channel
-    list $code [string match {*tracks take via2 to metal3, not metal2*} $text]
-} -result {1 1}
-
-test layout-predec-schematic-unknown {the schematic script refuses an unknown predecoder name} -body {
-    set out [file join $::layout_folder predec3to8_n3.spice]
-    list [catch {exec tclsh [file join $root cells sky130 predec.tcl] n3 $out} message] \
-        [string match {*'n3' names no n chain*} $message] [file exists $out]
-} -result {1 1 0}
-
-test layout-predec-schematic-lines {the schematic joins each line's NAND2 to its upper AND and bit 0} -body {
-    set channel [open [file join $root cells sky130 predec3to8_n1.spice] r]
-    set text [read $channel]
-    close $channel
-    regexp -all -inline -line {^XOUT_NAND[0-7]\s+\S+ \S+} $text
-} -result {{XOUT_NAND0    U0 NB0} {XOUT_NAND1    U0 A0} {XOUT_NAND2    U1 NB0} {XOUT_NAND3    U1 A0} {XOUT_NAND4    U2 NB0} {XOUT_NAND5    U2 A0} {XOUT_NAND6    U3 NB0} {XOUT_NAND7    U3 A0}}
-
 file delete -force $layout_folder
