@@ -94,6 +94,19 @@ proc ::hullpath::netlist::pi_lines {name near far wire} {
         [format "C%s_far %s 0 %.4gf" $name $far $half]
 }
 
+# A word line from its driver at node name to name_far, and the gates of
+# two access transistors per cell lumped half at each end. The access
+# sources and drains sit on bit lines held at ground.
+proc ::hullpath::netlist::wordline_load {kit name shape} {
+    set cells [dict get $shape cells_per_line]
+    set lines [pi_lines $name $name ${name}_far [wire $kit wordline $shape]]
+    foreach end [list $name ${name}_far] {
+        lappend lines [device $kit ${end}_access n 0 $end 0 0 \
+            [dict get $kit access_width_um] [dict get $kit access_length_um] 1 $cells]
+    }
+    return $lines
+}
+
 # ---------------------------------------------------------------- classes
 
 # Gates of one key behave alike: same stage, kind, size, input values
@@ -383,13 +396,10 @@ proc ::hullpath::netlist::path {kit shape decoder} {
     lappend body "* wires and word-line loads"
     dict for {net layer} $wires {
         set name [spice_net $net]
-        lappend body {*}[pi_lines $name $name ${name}_far [wire $kit $layer $shape]]
         if {$layer eq "wordline"} {
-            set cells [dict get $shape cells_per_line]
-            foreach end [list $name ${name}_far] {
-                lappend body [device $kit ${end}_access n 0 $end 0 0 \
-                    [dict get $kit access_width_um] [dict get $kit access_length_um] 1 $cells]
-            }
+            lappend body {*}[wordline_load $kit $name $shape]
+        } else {
+            lappend body {*}[pi_lines $name $name ${name}_far [wire $kit $layer $shape]]
         }
     }
 
