@@ -247,6 +247,8 @@ crossings: deps layout $(EXTRACTED_NETS)
 	tclsh benches/$(KIT)/wldrv.tcl --crossings $(DRIVERS_$(KIT))
 	tclsh benches/$(KIT)/predec.tcl --crossings $(PREDECS_$(KIT))
 
-# Every address code on each extracted predecoder at the typical corner.
+# Every address code on each extracted predecoder, and every address of
+# the extracted decoder with its word lines loaded, at the typical corner.
 logic: deps layout $(EXTRACTED_NETS)
 	tclsh benches/$(KIT)/predec_logic.tcl $(PREDECS_$(KIT))
+	tclsh benches/$(KIT)/rowdec6_logic.tcl $(EXTRACT_DIR)/rowdec6.spice
