@@ -352,5 +352,42 @@ test rowdec6_logic-bench-swap {word lines 5 and 6 traded on their drivers fail t
         [lsearch -inline $lines {| 5 |*}] [lsearch -inline $lines {| 6 |*}]
 } -match glob -result {1 {hullpath: rowdec6 fails at 2 of 64 addresses at tt, 1.8 V, 27 C} 1 4 {| 5 | 0 0 0 1 0 1 | wl5 | * | 1.8 | wl6 |} {| 6 | 0 0 0 1 1 0 | wl6 | * | 1.8 | wl5 |}}
 
+# ---------------------------------------------------------------- wires
+
+proc rowdec_shorted {case} {
+    set out [file join $::rowdec_folder shorted.spice]
+    ::rowdecoder::shorted [file join $::rowdec_cases wires $case] pair {a y VDD VSS} $out
+    set channel [open $out r]
+    set text [read $channel]
+    close $channel
+    file delete $out
+    lrange [split [string trim $text] \n] 1 end
+}
+
+test rowdec6-logic-wires-chain {a wire of three resistors becomes one node, its capacitor goes} -body {
+    set lines [rowdec_shorted chain.spice]
+    list [lindex $lines 2] [lindex $lines 3] [lindex $lines 4] [lsearch -all -inline -glob $lines {[RC]w*}]
+} -result {{X1 a mid_1 VDD VSS inverter} {X2 mid_1 y VDD VSS inverter w=1} {.ends pair} {}}
+
+test rowdec6-logic-wires-include {a relative include is made absolute} -body {
+    lindex [rowdec_shorted chain.spice] 0
+} -result [list .include [file join $rowdec_cases wires .. inverter.spice]]
+
+test rowdec6-logic-wires-other {another subcircuit keeps its resistors} -body {
+    lrange [rowdec_shorted chain.spice] end-2 end
+} -result {{.subckt other p q} {R1 p q 100} {.ends other}}
+
+test rowdec6-logic-wires-joined {a wire from a port to another port fails} -body {
+    rowdec_shorted joined.spice
+} -returnCodes error -match glob -result {*joins ports y and VDD through its wires}
+
+test rowdec6-logic-wires-short-line {a wire resistor with one node fails} -body {
+    rowdec_shorted short_line.spice
+} -returnCodes error -match glob -result {*line 7 is not a two-node element: Rw0 y 3.0}
+
+test rowdec6-logic-wires-missing {a missing netlist fails} -body {
+    rowdec_shorted absent.spice
+} -returnCodes error -match glob -result {couldn't open*}
+
 file delete -force $rowdec_folder
 cleanupTests

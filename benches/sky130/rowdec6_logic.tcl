@@ -37,6 +37,99 @@ namespace eval ::rowdecoder {
     variable listed     8        ;# failures shown below the table
 }
 
+# ---------------------------------------------------------------- wires
+
+# The netlist with each wire resistor of the cell shorted and its
+# capacitors left out, written to OUT. At an operating point no wire
+# carries more than leakage, so the levels are those of the extraction,
+# while the extracted network's 13,488 resistors held one op of the
+# extracted rowdec6 at 2 to 5 s and sent 28 of 64 into gmin stepping.
+# A wire that joins two ports of the cell fails, since one node cannot
+# stand for both. Other subcircuits and relative includes are kept.
+proc ::rowdecoder::shorted {path cell ports out} {
+    set channel [open $path r]
+    set text    [read $channel]
+    close $channel
+    set parent  [file dirname [file normalize $path]]
+
+    # wire nets
+    set inside 0
+    set parents [dict create]
+    foreach line [::hullpath::truth::logical_lines $text] {
+        lassign $line number words
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            set inside [expr {[lindex $words 1] eq $cell}]
+        } elseif {$first eq ".ends"} {
+            set inside 0
+        } elseif {$inside && [string index $first 0] in {r c}} {
+            if {[llength $words] != 4} {
+                error "hullpath: netlist $path line $number is not a two-node element: [join $words]"
+            }
+        }
+        if {$inside && [string index $first 0] eq "r"} {
+            lassign $words - one two
+            set one [root $parents $one]
+            set two [root $parents $two]
+            if {$one ne $two} {
+                if {$two in $ports} {
+                    lassign [list $one $two] two one
+                }
+                dict set parents $two $one
+            }
+        }
+    }
+
+    # ports on one net
+    set owner [dict create]
+    foreach port $ports {
+        set net [root $parents $port]
+        if {[dict exists $owner $net]} {
+            error "hullpath: netlist $path joins ports [dict get $owner $net] and $port through its wires"
+        }
+        dict set owner $net $port
+    }
+
+    # lines
+    set lines  [list "* $cell of $path with its wire resistors shorted"]
+    set inside 0
+    foreach line [::hullpath::truth::logical_lines $text] {
+        lassign $line number words
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            set inside [expr {[lindex $words 1] eq $cell}]
+        } elseif {$first eq ".ends"} {
+            set inside 0
+        } elseif {$first eq ".include" && [file pathtype [lindex $words 1]] eq "relative"} {
+            set words [list .include [file join $parent [lindex $words 1]]]
+        } elseif {$inside && [string index $first 0] in {r c}} {
+            continue
+        } elseif {$inside && [string index $first 0] eq "x"} {
+            set last [expr {[llength $words] - 1}]
+            while {$last > 0 && [string first = [lindex $words $last]] >= 0} {
+                incr last -1
+            }
+            for {set index 1} {$index < $last} {incr index} {
+                lset words $index [root $parents [lindex $words $index]]
+            }
+        }
+        lappend lines [join $words]
+    }
+    file mkdir [file dirname $out]
+    set channel [open $out w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $out
+}
+
+# The net that a node belongs to.
+proc ::rowdecoder::root {parents node} {
+    while {[dict exists $parents $node]} {
+        set node [dict get $parents $node]
+    }
+    return $node
+}
+
 # ---------------------------------------------------------------- deck
 
 proc ::rowdecoder::figures {} {
@@ -238,6 +331,7 @@ proc ::rowdecoder::main {words} {
     set label   [format "%s, %s V, %s C" [dict get $corner process] [dict get $corner vdd] \
         [dict get $corner temp]]
     set path    [::hullpath::truth::read_netlist [dict get $options netlist] $cell $ports]
+    set path    [shorted $path $cell $ports [file join [dict get $options out] shorted.spice]]
 
     # run
     # The levels are read from the result section of the log, so the job
