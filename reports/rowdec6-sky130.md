@@ -50,6 +50,18 @@ Both blocks pass DRC in Magic's full rules and in the kit's KLayout deck, LVS an
 
 The decoder's 1,244 devices are 2 x 110 in the predecoders and 64 x 16 in the drivers. With `row32` on word lines 0 and 63, 192 devices each, the access bench of the architecture (section 6.2 there) will hold 1,628 kit devices, under its budget of 2,000.
 
-## 5. Predecode lines
+## 5. All addresses
+
+`benches/sky130/rowdec6_logic.tcl` drives the extracted `rowdec6` through all 64 addresses as 64 operating points in one ngspice run, at the typical corner of the limits file (tt, 1.8 V, 27 C), with every word line carrying the lumped load of the path netlist, a pi section of 32 bitcell widths with 32 access gates at each end. The address pins sit on ideal DC sources. A run passes only if at every address the addressed line stands at or above 0.9 VDD and every other line at or below 0.1 VDD. `make logic KIT=sky130` runs it in CI.
+
+At an operating point the wires carry leakage only, so the check shorts the extraction's 13,488 wire resistors and leaves out its capacitors before the run. With the resistors kept and ngspice's own solver and gmin, 14 operating points took 15 minutes. With KLU and a gmin of 1e-10 S, 28 of the 64 still went into gmin stepping and the run took 252 s. Shorting keeps every device and every join of the extraction, and a wire that would join two ports fails the check. The run of `tclsh benches/sky130/rowdec6_logic.tcl build/extracted/rowdec6.spice` at commit d8bb8f6 took 30 s on one core and printed the figures below.
+
+| figure | value |
+|---|---|
+| addresses passed | 64 of 64 |
+| lowest addressed line | 1.8 V |
+| highest other line | 0.844 nV |
+
+## 6. Predecode lines
 
 The path netlist models each predecode line as 64 bitcell heights, 174.08 um. In the layout, line 0 of group 0 runs 173.67 um from its predecoder's output jog to the via of driver 0, and line 0 of group 1 runs 196.84 um, since group 1 stands one predecoder height and two gaps higher. These lengths are sums of the drawing's constants in `layout/sky130/blocks.tcl` and `layout/sky130/decode.tcl`. The calibration from this layout takes the longer line of group 1 and the lines' coupling into the path model.
