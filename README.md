@@ -11,7 +11,7 @@ Two commands do all the set-up on a fresh machine. Both first run `make deps`, w
 | `make` | builds every layout from source and runs sign-off on SKY130 |
 | `make test` | builds every layout and runs the tcltest suites, ending in a line `N passed, N failed, N skipped` |
 
-The parts can also be run alone with `make deps`, `make layout KIT=sky130` and `make signoff KIT=sky130`. `make memory KIT=sky130` runs one transient of the extracted inv16 and prints its peak memory. `make benches KIT=sky130` extracts the four word-line drivers and the four 3-to-8 predecoders and runs `benches/sky130/wldrv.tcl` and `benches/sky130/predec.tcl` on them at the specification's corners, and `make crossings KIT=sky130` runs the same benches at the corner crossings, which CI leaves out. `make logic KIT=sky130` drives each extracted 3-to-8 predecoder through its eight address codes at the typical corner and fails unless exactly the addressed output stands at or above 0.9 VDD and every other at or below 0.1 VDD. `make test` and these four targets share one extraction, so they may run in one parallel make. Every target may be run with `-j`. `make parallel KIT=sky130` moves the serial build aside, builds the layout again with eight jobs and compares the two builds cell by cell, ignoring Magic's timestamps, and CI runs it after the serial layout. Built files go to `build/` and are never committed.
+The parts can also be run alone with `make deps`, `make layout KIT=sky130` and `make signoff KIT=sky130`. `make memory KIT=sky130` runs one transient of the extracted inv16 and prints its peak memory. `make benches KIT=sky130` extracts the four word-line drivers and the four 3-to-8 predecoders and runs `benches/sky130/wldrv.tcl` and `benches/sky130/predec.tcl` on them at the specification's corners, and `make crossings KIT=sky130` runs the same benches at the corner crossings, which CI leaves out. `make logic KIT=sky130` drives each extracted 3-to-8 predecoder through its eight address codes and the extracted decoder `rowdec6` through its 64 addresses at the typical corner, and fails unless exactly the addressed output stands at or above 0.9 VDD and every other at or below 0.1 VDD. `make test` and these four targets share one extraction, so they may run in one parallel make. Every target may be run with `-j`. `make parallel KIT=sky130` moves the serial build aside, builds the layout again with eight jobs and compares the two builds cell by cell, ignoring Magic's timestamps, and CI runs it after the serial layout. Built files go to `build/` and are never committed.
 
 `make test` runs `tclsh tests/all.tcl`, which also takes the names of suites to run alone. The suites write their files under `build/tests`, and each removes what it writes there. The band cases of `tests/stage.test` read the drivers that `make test` extracts into `build/extracted` before the suites run. The runner lists that folder before and after each suite, and a suite that adds a file and leaves it fails the run with one line naming the suite, the count and the first five paths. A file that was in the folder before a suite started is not counted against that suite.
 
@@ -68,4 +68,4 @@ The folders follow the flow, with a subfolder per kit wherever cells, layout or 
 | `doc/` | the project's record of the design review |
 | `reports/` | short measured reports, each naming its command and commit |
 
-CI runs `.ci/run`, which installs, builds every layout from source, runs `make test`, runs the word-line driver and predecoder benches and the predecoder logic check, runs sign-off, prints the pending list and fails when sign-off fails.
+CI runs `.ci/run`, which installs, builds every layout from source, runs `make test`, runs the word-line driver and predecoder benches and the logic checks of the predecoders and the decoder, runs sign-off, prints the pending list and fails when sign-off fails.

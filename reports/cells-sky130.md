@@ -21,7 +21,7 @@ The word-line driver `wldrv_kK` is a NAND2 and the k chain of the chain rule, ab
 | `wldrv_k1p5` | 1.5 | nand2, inv1, inv4, inv16_wl |
 | `wldrv_k2` | 2 | nand2, inv1, inv1, inv4, inv16, inv64_wl |
 
-The driver's VDD rail and n-well end with its last gate, and the cell goes on for the n-well spacing of 1.27 um with only the VSS rail and the word line in it. So a driver abuts the bitcell row on its right, shares VSS with it, and keeps VDD one n-well space from the row's VDDA. The word line leaves the last output strap at y = 1.05 to 1.35 um and drops to the bitcell strap's height, y = 0.975 to 1.205 um, before the right edge. The NAND2's inputs A and B each take a via1 on their pad, grown to 0.32 um in y for the via's metal1 overhang, up to a vertical metal2 stub of 0.26 by 1.26 um. The stubs are the ports that the decoder's tiling script will reach from the predecode wires, and they stop 0.715 um from the bottom edge and 0.745 um from the top, so that stacked rows stay apart. The ports are A, B, WL, VDD and VSS.
+The driver's VDD rail and n-well end with its last gate, and the cell goes on for the n-well spacing of 1.27 um with only the VSS rail and the word line in it. So a driver abuts the bitcell row on its right, shares VSS with it, and keeps VDD one n-well space from the row's VDDA. The word line leaves the last output strap at y = 1.05 to 1.35 um and drops to the bitcell strap's height, y = 0.975 to 1.205 um, before the right edge. The NAND2's inputs A and B each take a via1 on their pad, grown to 0.32 um in y for the via's metal1 overhang, up to a vertical metal2 stub of 0.26 by 1.26 um. The stubs are the ports that the decoder's tiling script reaches from the predecode lines on metal2 jogs, as `reports/rowdec6-sky130.md` describes, and they stop 0.715 um from the bottom edge and 0.745 um from the top, so that stacked rows stay apart. The ports are A, B, WL, VDD and VSS.
 
 `row32` is one word line of 32 bitcells, the columns mirrored in x by turns, with a well tap before every group of 8 cells and one closing the row, at x = 0, 25.88, 51.76, 77.64 and 103.52 um. The taps and the n-well carry VDDA. One metal1 strap runs from the left edge over the leading tap to the right end at the bitcell strap's height. Each bitcell's poly word line ends inside the cell, and its own strap now stops 0.07 um short of both side edges, so the row's strap alone joins the 32 word-line contacts. The bit lines run through the cell in metal2 and are ports BL0 to BLB31, followed by WL, VDDA and VSS. Its schematic is typed out by `cells/sky130/row32.tcl`.
 
