@@ -6,7 +6,7 @@
 
 The 64 drivers `wldrv_k1p5` form one column, one bitcell height of 2.72 um per word line, with every odd row mirrored in y so that neighbours share a rail. Word line 0 is at the bottom. Both predecoders `predec3to8_n1` stand above the column's row-63 end, group 0 (a0 to a2) over the column and group 1 (a3 to a5) over group 0, each 0.50 um clear of the cells below it because their rail contacts do not line up. Word line 0 therefore hangs at the far end of every predecode line, as in the sizing tool's path netlist.
 
-Each predecoder's output tracks run straight down over the drivers' chains as the predecode lines, in metal3 at the kit file's width of 0.30 um and spacing of 0.33 um. Left to right they are the eight lines of group 0, a VSS shield, the eight lines of group 1 and a VDD track. On the specification's step from all ones to all zeros line 7 of each group falls while line 0 rises, and the shield keeps the falling line 7 of group 0 from the rising line 0 of group 1. Every other pair of neighbours has at most one line that switches. Driver i takes line i mod 8 of group 0 on input A and line i div 8 of group 1 on input B, as the decode rule gives them. Input B jogs in metal2 at its via height to its line and drops a via2. Input A lies left of B, so its stub is carried up past the end of B's stub and its jog runs above it. Each line ends just past the via of the lowest driver it serves.
+Each predecoder's output tracks run straight down over the drivers' chains as the predecode lines, in metal3 at the kit file's width of 0.30 um and spacing of 0.33 um. Left to right they are the eight lines of group 0, a VSS shield, the eight lines of group 1 and a VDD track. On the specification's step from all ones to all zeros line 7 of each group falls while line 0 rises, and the shield keeps the falling line 7 of group 0 from the rising line 0 of group 1. Every other pair of neighbours has at most one line that switches. Driver i takes line i mod 8 of group 0 on input A and line i div 8 of group 1 on input B, as the decode rule gives them. Input B jogs in metal2 at its via height to its line and drops a via2. Input A lies left of B, so its stub is carried up past the end of B's stub and its jog runs above it. Each via2 lands on its jog under the line and not on the driver's stub, so the 0.26 um stubs keep their drawn width. Each line ends just past the via of the lowest driver it serves.
 
 The shield takes a via stack onto every VSS rail of the column and of group 0, and the VDD track onto every VDD rail of the column and of both predecoders. The predecoders' rails reach the two tracks in metal1, and metal1 bridges join the rails on either side of each 0.50 um gap. The two tracks are the block's VDD and VSS ports.
 
