@@ -52,9 +52,9 @@ proc ::rowdecoder::shorted {path cell ports out} {
     close $channel
     set parent  [file dirname [file normalize $path]]
 
-    # wire nets
+    # lines, each marked when it lies inside the cell
+    set marked {}
     set inside 0
-    set parents [dict create]
     foreach line [::hullpath::truth::logical_lines $text] {
         lassign $line number words
         set first [string tolower [lindex $words 0]]
@@ -62,12 +62,21 @@ proc ::rowdecoder::shorted {path cell ports out} {
             set inside [expr {[lindex $words 1] eq $cell}]
         } elseif {$first eq ".ends"} {
             set inside 0
-        } elseif {$inside && [string index $first 0] in {r c}} {
-            if {[llength $words] != 4} {
-                error "hullpath: netlist $path line $number is not a two-node element: [join $words]"
-            }
         }
-        if {$inside && [string index $first 0] eq "r"} {
+        lappend marked [list $number $words $inside [string index $first 0]]
+    }
+
+    # wire nets
+    set parents [dict create]
+    foreach line $marked {
+        lassign $line number words inside kind
+        if {!$inside || $kind ni {r c}} {
+            continue
+        }
+        if {[llength $words] != 4} {
+            error "hullpath: netlist $path line $number is not a two-node element: [join $words]"
+        }
+        if {$kind eq "r"} {
             lassign $words - one two
             set one [root $parents $one]
             set two [root $parents $two]
@@ -90,21 +99,16 @@ proc ::rowdecoder::shorted {path cell ports out} {
         dict set owner $net $port
     }
 
-    # lines
-    set lines  [list "* $cell of $path with its wire resistors shorted"]
-    set inside 0
-    foreach line [::hullpath::truth::logical_lines $text] {
-        lassign $line number words
-        set first [string tolower [lindex $words 0]]
-        if {$first eq ".subckt"} {
-            set inside [expr {[lindex $words 1] eq $cell}]
-        } elseif {$first eq ".ends"} {
-            set inside 0
-        } elseif {$first eq ".include" && [file pathtype [lindex $words 1]] eq "relative"} {
+    # shorted lines
+    set lines [list "* $cell of $path with its wire resistors shorted"]
+    foreach line $marked {
+        lassign $line number words inside kind
+        if {[string tolower [lindex $words 0]] eq ".include"
+                && [file pathtype [lindex $words 1]] eq "relative"} {
             set words [list .include [file join $parent [lindex $words 1]]]
-        } elseif {$inside && [string index $first 0] in {r c}} {
+        } elseif {$inside && $kind in {r c}} {
             continue
-        } elseif {$inside && [string index $first 0] eq "x"} {
+        } elseif {$inside && $kind eq "x"} {
             set last [expr {[llength $words] - 1}]
             while {$last > 0 && [string first = [lindex $words $last]] >= 0} {
                 incr last -1
