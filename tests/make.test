@@ -73,13 +73,13 @@ test make-extract-test {the tests read the drivers extracted before them} -body 
     lmap line $lines {lindex $line 0}
 } -result {signoff tclsh}
 
-test make-extract-cells {the extraction names inv16, every driver and every predecoder} -body {
+test make-extract-cells {the extraction names inv16, every driver, every predecoder and the decoder} -body {
     set line [lindex [dry_lines {^signoff extract } memory KIT=sky130] 0]
     if {![regexp {^signoff extract \S+ ([^\\|]+)} $line -> cells]} {
         error "no cells in '$line'"
     }
     string trim $cells
-} -result {inv16 wldrv_k0 wldrv_k1 wldrv_k1p5 wldrv_k2 predec3to8_n0 predec3to8_n1 predec3to8_n1p5 predec3to8_n2}
+} -result {inv16 wldrv_k0 wldrv_k1 wldrv_k1p5 wldrv_k2 predec3to8_n0 predec3to8_n1 predec3to8_n1p5 predec3to8_n2 rowdec6}
 
 # ---------------------------------------------------------------- compare
 
