@@ -587,6 +587,32 @@ test layout-row32-schematic-garbled {a garbled count is refused by the kit reade
 test layout-row32-schematic-usage {a missing output path stops with the usage} -body {
     lrange [type_row {} {row32}] 0 1
 } -result {2 {usage: tclsh cells/sky130/row32.tcl CELL OUT}}
+# ---------------------------------------------------------------- decoder schematics
+
+test layout-rowdec6-schematic-drivers {each driver takes its row's lines of both groups} -body {
+    lassign [type_row {} {rowdec6 DESIGN OUT} rowdec6.tcl] status message netlist
+    list $status [regexp -line -inline {^XD37 .*$} $netlist] [regexp -line -inline {^XP1 .*$} $netlist]
+} -result {0 {{XD37  g0_p5 g1_p4 wl37 VDD VSS wldrv_k1p5}} {{XP1   a3 a4 a5 g1_p0 g1_p1 g1_p2 g1_p3 g1_p4}}}
+
+test layout-rowdec6-schematic-array {the array places the decoder and one row per word line} -body {
+    lassign [type_row {} {rowdec6_array DESIGN OUT} rowdec6.tcl] status message netlist
+    list $status [llength [regexp -all -line -inline {^XR[0-9]+ } $netlist]] \
+        [regexp -line -inline {^XR63 BL0 .*$} $netlist]
+} -result {0 64 {{XR63 BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3}}}
+
+test layout-rowdec6-schematic-rows {a kit that draws fewer rows than the design decodes is refused} -body {
+    lrange [type_row {array_rows 32} {rowdec6 DESIGN OUT} rowdec6.tcl] 0 1
+} -result {1 {hullpath: the kit draws 32 rows, but the design decodes 64}}
+
+test layout-rowdec6-schematic-short-group {a group of two bits is refused} -body {
+    set design [file join $root tests cases rowdec6_schematic five_bits.tcl]
+    lrange [type_row {} [list rowdec6 $design OUT] rowdec6.tcl] 0 1
+} -result {1 {hullpath: group 1 has 2 bits; the drawn predecoder takes three}}
+
+test layout-rowdec6-schematic-usage {an unknown block stops with the usage} -body {
+    lrange [type_row {} {rowdec5 DESIGN OUT} rowdec6.tcl] 0 1
+} -result {2 {usage: tclsh cells/sky130/rowdec6.tcl rowdec6|rowdec6_array DESIGN OUT}}
+
 # ---------------------------------------------------------------- word-line drivers
 
 source [file join $root layout sky130 array.tcl]
