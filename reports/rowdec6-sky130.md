@@ -48,7 +48,7 @@ Both blocks pass DRC in Magic's full rules and in the kit's KLayout deck, LVS an
 | `rowdec6` | 1,244 | 72 | 2,079 | 13,496 |
 | `rowdec6_array` | 13,532 | 137 | 9,651 | 0 |
 
-The suite `tests/blocks.test` reads the built layouts with `tcl/hullpath/blocks.tcl` and fails unless the drivers of `rowdec6` stand edge to edge at one x, every odd one mirrored, as a column of the kit file's 64 rows, unless each word-line pin of `rowdec6_array` covers its row's word-line strap in y with the row meeting it in x, and unless the array holds 64 rows of 32 bitcells. In the CI run of commit 6f5ef51 it found 64 drivers from y = 0 to 174.08 um with their left edge at x = 21.56 um, and 64 rows of 32 bitcells whose left edges all lie at x = 49.735 um.
+The suite `tests/blocks.test` reads the built layouts with `tcl/hullpath/blocks.tcl` and fails unless the drivers of `rowdec6` stand edge to edge at one x, every odd one mirrored, as a column of the kit file's 64 rows, unless each word-line pin of `rowdec6_array` covers its row's word-line strap in y with the row meeting it in x, and unless the array holds 64 rows of 32 bitcells. It passed in the CI run of commit 6f5ef51, whose cases require 64 drivers from y = 0 to 174.08 um, one left edge shared by all 64 rows, and 64 rows of 32 bitcells.
 
 The decoder's 1,244 devices are 2 x 110 in the predecoders and 64 x 16 in the drivers. With `row32` on word lines 0 and 63, 192 devices each, the access bench of the architecture (section 6.2 there) will hold 1,628 kit devices, under its budget of 2,000.
 
