@@ -352,6 +352,10 @@ test rowdec6_logic-bench-swap {word lines 5 and 6 traded on their drivers fail t
         [lsearch -inline $lines {| 5 |*}] [lsearch -inline $lines {| 6 |*}]
 } -match glob -result {1 {hullpath: rowdec6 fails at 2 of 64 addresses at tt, 1.8 V, 27 C} 1 4 {| 5 | 0 0 0 1 0 1 | wl5 | * | 1.8 | wl6 |} {| 6 | 0 0 0 1 1 0 | wl6 | * | 1.8 | wl5 |}}
 
+test rowdec6-logic-figure-names {figure names run code by code, outputs in order, in lower case} -body {
+    ::hullpath::truth::figures 2 {P1 P0}
+} -result {code0_p1 code0_p0 code1_p1 code1_p0}
+
 # ---------------------------------------------------------------- wires
 
 proc rowdec_shorted {case} {

@@ -133,13 +133,7 @@ proc ::predecoder::deck {kit cell path corner} {
 
 proc ::predecoder::figures {} {
     variable outputs
-    set names {}
-    for {set code 0} {$code < 8} {incr code} {
-        foreach output $outputs {
-            lappend names [figure $code $output]
-        }
-    }
-    return $names
+    ::hullpath::truth::figures 8 $outputs
 }
 
 # ---------------------------------------------------------------- judge

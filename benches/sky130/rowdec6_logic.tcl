@@ -138,13 +138,7 @@ proc ::rowdecoder::root {parents node} {
 
 proc ::rowdecoder::figures {} {
     variable outputs
-    set names {}
-    for {set code 0} {$code < [llength $outputs]} {incr code} {
-        foreach output $outputs {
-            lappend names [::hullpath::truth::figure $code $output]
-        }
-    }
-    return $names
+    ::hullpath::truth::figures [llength $outputs] $outputs
 }
 
 # Every word line as the array loads it. The shape is the drawn array's,

@@ -14,6 +14,17 @@ proc ::hullpath::truth::figure {code output} {
     string cat code $code _ [string tolower $output]
 }
 
+# The figure names of every output at every code, codes in order.
+proc ::hullpath::truth::figures {codes outputs} {
+    set names {}
+    for {set code 0} {$code < $codes} {incr code} {
+        foreach output $outputs {
+            lappend names [figure $code $output]
+        }
+    }
+    return $names
+}
+
 # The address of a code over the given bits, most significant first,
 # such as 011 for code 3 of three bits.
 proc ::hullpath::truth::address {code bits} {
