@@ -99,9 +99,9 @@ proc ::draw::rowdec6 {cell predecoder driver decoder} {
     set track    [::draw::kit predecode_width_um]
     set pitch    [expr {$track + [::draw::kit predecode_space_um]}]
     set lines    {P0 P1 P2 P3 P4 P5 P6 P7}
-    set drivers  [::draw::ports $driver {A B WL VDD}]
+    set drivers  [::draw::ports $driver {A B WL}]
     set decoders [::draw::ports $predecoder [list A0 A1 A2 {*}$lines]]
-    lassign [dict get $drivers size] driver_width height
+    lassign [dict get $drivers size] - height
     lassign [dict get $decoders size] decoder_width decoder_height
     if {abs($decoder_height - 8 * $height) > 1e-6} {
         error "draw: $predecoder is not eight rows of $driver high"
@@ -195,11 +195,11 @@ proc ::draw::rowdec6 {cell predecoder driver decoder} {
     }
 
     # shield: every VSS rail of the column and of group 0, and the lowest
-    # of group 1, which lies over it
+    # of group 1, which lies over it. Its port label paints the track.
     set x     [dict get $column shield]
     set reach [expr {$x + $via2 / 2.0 + $via2_end}]
     set edge  [expr {[lindex $group_x 0] + $decoder_width}]
-    ::draw::rect metal3 [expr {$x - $track / 2.0}] 0 [expr {$x + $track / 2.0}] [expr {$upper + $rim}]
+    set shield [list [expr {$x - $track / 2.0}] 0 [expr {$x + $track / 2.0}] [expr {$upper + $rim}]]
     for {set level 0} {$level <= $rows} {incr level 2} {
         ::draw::blocks::stack $x [::draw::blocks::rail_height [expr {$level * $height}] $top]
     }
@@ -215,12 +215,13 @@ proc ::draw::rowdec6 {cell predecoder driver decoder} {
     ::draw::rect metal1 $edge [expr {$rows * $height - $rail}] $reach [expr {$base + $rail}]
     ::draw::rect metal1 $edge [expr {$base + 8 * $height - $rail}] $reach [expr {$upper + $rail}]
 
-    # supply track: every VDD rail of the column and of both groups
+    # supply track: every VDD rail of the column and of both groups. Its
+    # port label paints the track.
     set x     [dict get $column supply]
     set reach [expr {$x + $via2 / 2.0 + $via2_end}]
     set high  [expr {$upper + 7 * $height}]
-    ::draw::rect metal3 [expr {$x - $track / 2.0}] [expr {$height - $rim}] \
-        [expr {$x + $track / 2.0}] [expr {$high + $rim}]
+    set supply [list [expr {$x - $track / 2.0}] [expr {$height - $rim}] \
+        [expr {$x + $track / 2.0}] [expr {$high + $rim}]]
     for {set level 1} {$level < $rows} {incr level 2} {
         ::draw::blocks::stack $x [expr {$level * $height}]
     }
@@ -246,12 +247,8 @@ proc ::draw::rowdec6 {cell predecoder driver decoder} {
             [expr {$row % 2 ? "v" : ""}] $height]
         ::draw::tiles::label wl$row $box [incr index]
     }
-    foreach name {supply shield} port {VDD VSS} use {power ground} stop [list [expr {$high + $rim}] [expr {$upper + $rim}]] {
-        set x [dict get $column $name]
-        set bottom [expr {$name eq "supply" ? $height - $rim : 0}]
-        ::draw::tiles::label $port [list [expr {$x - $track / 2.0}] $bottom [expr {$x + $track / 2.0}] $stop] \
-            [incr index] $use metal3
-    }
+    ::draw::tiles::label VDD $supply [incr index] power metal3
+    ::draw::tiles::label VSS $shield [incr index] ground metal3
 
     ::draw::finish $cell
 }
