@@ -605,7 +605,7 @@ test layout-rowdec6-schematic-rows {a kit that draws fewer rows than the design 
 } -result {1 {hullpath: the kit draws 32 rows, but the design decodes 64}}
 
 test layout-rowdec6-schematic-short-group {a group of two bits is refused} -body {
-    set design [file join $root tests cases rowdec6_schematic five_bits.tcl]
+    set design [file join $root tests cases design shape_5_1.tcl]
     lrange [type_row {} [list rowdec6 $design OUT] rowdec6.tcl] 0 1
 } -result {1 {hullpath: group 1 has 2 bits; the drawn predecoder takes three}}
 
