@@ -1,6 +1,6 @@
 # hullpath
 
-hullpath sizes the row decoder of an SRAM and proves its pick on hand-drawn layout. A Tcl tool reads a memory size, a word width and a kit file, simulates the worst-case decode path of every legal array shape and buffer sizing in ngspice, and picks the candidate of least energy that meets the specification. Magic Tcl scripts draw the leaf cells and tile them into the decoder, and the project's sign-off command judges the layout in DRC, LVS and the specification table after extraction. The flow runs on SKY130 at 1.8 V and on SG13G2 at 1.2 V.
+hullpath sizes the row decoder of an SRAM and proves its pick on hand-drawn layout. A Tcl tool reads a memory size, a word width and a kit file, simulates the worst-case decode path of every legal array shape and buffer sizing in ngspice, and picks the candidate of least energy that meets the specification in its path model. Magic Tcl scripts draw the leaf cells and tile them into the decoder, and the project's sign-off command judges the layout in DRC, LVS and the specification table after extraction. The flow runs on SKY130 at 1.8 V and on SG13G2 at 1.2 V.
 
 ## 1. Commands
 

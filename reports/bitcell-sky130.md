@@ -85,7 +85,7 @@ The read margin of the first drawing fell short at run 07 only, where the word l
 
 The spread under local mismatch is measured by `reports/bitcell_mismatch.tcl` on the schematic bitcell, with the mismatch sections of the model file (tt_mm, sf_mm and fs_mm, which set `MC_MM_SWITCH=1`) and `.option seed=N` for seeds 1 to 100. Each seed simulates one open cell for both read lobes and one intact cell for each write, so each spread holds 200 lobes or 200 writes. The script runs at tt, 1.8 V and 27 C, at the worst read point of run 07 and at the worst write point of run 16, and gives the nominal figure of the section without mismatch beside each spread.
 
-The array of 2,048 cells holds 4,096 lobes and 4,096 writes. At 4.57 standard deviations each falls short with a chance of 2.5e-6, so that one array in a hundred holds a failing lobe and one in a hundred a failing write. The figure that a point needs is therefore 4.57 standard deviations of its spread plus the amount by which mismatch lowers the mean. The spreads of the drawn cell are listed below, with the read margin in mV and the write trip in V.
+The array of 2,048 cells holds 4,096 lobes and 4,096 writes. At 4.57 standard deviations each falls short with a chance of 2.5e-6, so that one array in a hundred holds a failing lobe and one in a hundred a failing write. The figure that a point needs is therefore 4.57 standard deviations of its spread plus the amount by which mismatch lowers the mean. The spreads of the drawn cell are listed below, with the read margin in mV and the write trip in V. The write spreads were measured with both write cells on one swept source, where the first flip drags the second, and read low.
 
 | point | figure | nominal | mean | standard deviation | skew | least sample | depth of the least (sigmas) | drop of the mean | sigmas | needed |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -96,7 +96,7 @@ The array of 2,048 cells holds 4,096 lobes and 4,096 writes. At 4.57 standard de
 | write_worst | read margin (mV) | 537 | 537 | 26.1 | -0.05 | 477 | 2.28 | 0.744 | 4.57 | 120 |
 | write_worst | write trip (V) | 0.251 | 0.281 | 0.0413 | 0.16 | 0.174 | 2.6 | 0 | 4.57 | 0.189 |
 
-The spreads of the first drawing, with a pulldown of 0.64 um and a pullup length of 0.15 um, are listed below. Its narrower pulldown gives a wider read spread.
+The spreads of the first drawing, with a pulldown of 0.64 um and a pullup length of 0.15 um, are listed below. Its narrower pulldown gives a wider read spread. The write spreads were measured with both write cells on one swept source, where the first flip drags the second, and read low.
 
 | point | figure | nominal | mean | standard deviation | skew | least sample | depth of the least (sigmas) | drop of the mean | sigmas | needed |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -107,9 +107,9 @@ The spreads of the first drawing, with a pulldown of 0.64 um and a pullup length
 | write_worst | read margin (mV) | 522 | 521 | 30.1 | -0.06 | 450 | 2.37 | 0.944 | 4.57 | 138 |
 | write_worst | write trip (V) | 0.222 | 0.252 | 0.0427 | 0.12 | 0.142 | 2.58 | 0 | 4.57 | 0.195 |
 
-Each row's minimum is the largest figure that either drawing needs at any of the three points, rounded up. That is 148 mV for the read margin and 0.220 V for the write trip, both from the first drawing at the worst read point. The drawn cell needs at most 124 mV and 0.207 V, so the minima hold a margin over its own spread, and a redraw with a narrower spread does not lower them.
+Each row's minimum is the largest figure that either drawing needs at any of the three points, rounded up. That is 148 mV for the read margin and 0.220 V for the write trip, both from the first drawing at the worst read point. The drawn cell needs at most 124 mV of read margin, so the read minimum holds a margin over its own read spread, and a redraw with a narrower read spread does not lower it.
 
-The rule takes each spread as normal. The read spreads are close to it, with a skew between -0.06 and 0. The write spreads lean low at tt and at the worst read point, with skews of -0.22 to -0.66 and their least samples up to 3.7 standard deviations under the mean, so the figures they need there may read low. At the worst write point, which sets the least write trip, they do not, with skews of 0.12 and 0.16.
+The rule takes each spread as normal. The read spreads are close to it, with a skew between -0.06 and 0. The write spreads lean low at tt and at the worst read point, with skews of -0.22 to -0.66 and their least samples up to 3.7 standard deviations under the mean, so the figures they need there may read low. At the worst write point, which sets the least write trip, their skews of 0.12 and 0.16 add no such error.
 
 ## 7. Sign-off rows
 

@@ -11,6 +11,8 @@ The picked decoder is shape (6,0) of a 2,048-bit memory with 32-bit words, the d
 | energy | 1.005 pJ | 3.0 pJ | 2.4 pJ | tt, 1.95 V, 125 C |
 | leakage | 1.17 uA | 10 uA | 8 uA | ff, 1.95 V, 125 C |
 
+These are the path model's figures, not the drawn decoder's. The extracted decoder is slower, rises more slowly and draws more energy per access, and it misses the delay row at ss, 1.6 V and -40 C.
+
 The predecode wires run in metal3 since commit 3093f68, in place of metal2, and the kit file gives their resistance and capacitance. Against the metal2 wires at commit a7a17f4, the screened delay of the pick rose from 0.986 ns by 0.7% and its energy from 0.994 pJ by 1.1%. Its rise fell from 136 ps by 4.6%, and its leakage did not move.
 
 ## 2. Run
